@@ -1,0 +1,18 @@
+.subckt crimsar_bias IBIAS RANGE PD VBN VDD VSS
+
+* POWER-DOWN
+XMPDN pd_b PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPDP pd_b PD VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPASS IBIAS pd_b VBN VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u    ; 1 uA at a few mV of drop
+XMSINK IBIAS PD VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u       ; takes the pin current in power-down
+XMOFF VBN PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u        ; holds every tail off
+
+* MIRROR DIODE
+XMDIODE VBN VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u          ; one unit, weak inversion at 1 uA
+
+* SLOW RANGE
+XMRANGE VBN RANGE slow VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMSLOW slow VBN VSS VSS sg13_lv_nmos w=28u l=1u ng=7 as=9.52p ad=9.52p ps=56.68u pd=56.68u       ; seven more units, tail ratio 8 to 1
+
+Cwire VBN VSS cparasitic c=10f
+.ends crimsar_bias
