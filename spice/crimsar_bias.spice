@@ -14,5 +14,5 @@ XMDIODE VBN VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u p
 XMRANGE VBN RANGE slow VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMSLOW slow VBN VSS VSS sg13_lv_nmos w=28u l=1u ng=7 as=9.52p ad=9.52p ps=56.68u pd=56.68u       ; seven more units, tail ratio 8 to 1
 
-Cwire VBN VSS cparasitic c=10f
+XCWIRE VBN VSS cparasitic c=10f
 .ends crimsar_bias

@@ -43,8 +43,8 @@ XMRESP1 dec_b qb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 XMRESP2 dec_b DEC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * WIRE LOADS
-CWINP INP VSS cparasitic c=5f
-CWINN INN VSS cparasitic c=5f
-CWOUTP outp VSS cparasitic c=5f
-CWOUTN outn VSS cparasitic c=5f
+XCWINP INP VSS cparasitic c=5f
+XCWINN INN VSS cparasitic c=5f
+XCWOUTP outp VSS cparasitic c=5f
+XCWOUTN outn VSS cparasitic c=5f
 .ends crimsar_comparator
