@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed against the requirements before design work started, by working concrete
+cases through it at the worst corners, and reviewed a second time later for the conversion
+sequence. Each row below is a case that held, with the fix taken and the test or run that covers
+it. Runs marked "not run yet" have not been made; they are listed in ``signoff/pending`` where
+a row depends on them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - LTOP reset to VSS by an hv NMOS. At ff_hot, codes whose LSB bits all push one side take
+       LTOPP near -0.44 V, so the reset switch conducts 0.06 to 0.5 uA and the slow range loses
+       2 to 13 LSB on those codes.
+     - serious
+     - LTOPP and LTOPN are driven to REFP and REFN in cycle 15 and shorted while tracking, so LTOP
+       stays between 0.03 and 0.97 V and lv switches suffice.
+     - Slow-range conversions at ff_hot on codes 30/31 and 992/993 with LTOP's extremes printed
+       (make target). Not run yet.
+   * - 2
+     - The NMOS putting the boost capacitor's bottom plate on VIN has its body at VSS, so at
+       ss_cold with VIN near 1.0 V the boosted gate ends 0.1 to 0.3 V short and SFDR falls to
+       50 to 55 dB.
+     - serious
+     - Both NMOS that pass VIN under the boosted gate sit in an isolated p-well that follows VIN
+       while the switch is on.
+     - ``sample`` bench at every corner (switch_sfdr row), and a DC run at ss_cold printing VG - VIN
+       at 0.05, 0.55 and 1.05 V.
+   * - 3
+     - The clock edge that captures a decision also starts the latch reset, leaving 0 +- 100 ps
+       of hold margin at ff_hot.
+     - serious
+     - An SR latch in the comparator holds DEC until the next strobe. The flow gets a minimum input
+       delay on DEC.
+     - ``convert`` at ff_hot with 0.3 ns of extra clock insertion, and the flow's hold check. Neither
+       is built yet.
+   * - 4
+     - With the bottom pairs floating for bit 9, the top-plate common mode falls to about 0.40 V, so
+       an lv NMOS pair either starves its tail or outgrows the parasitic budget.
+     - serious
+     - Input common mode 0.55 V, pair in weak inversion (W of 6 um or less, L of 1 um or more),
+       comparator working from 0.40 to 0.65 V.
+     - ``comparator`` bench at 0.40 and 0.65 V of common mode, ``comparator_noise``, and ``convert``
+       at ss_cold.
+   * - 5
+     - Each DAC step divides by C + Cp while the input is held unattenuated, so with 80 to 110 fF of
+       Cp the reach falls below a -0.5 dBFS sine at ff_hot.
+     - serious
+     - Cp budgeted at 75 fF from sized devices, test sines at -1 dBFS, full scale reported as an
+       untrimmed gain error.
+     - Step simulation of the loaded cdac at ff_hot and a full-scale ramp (recorded). Not run yet.
+   * - 6
+     - The preamp output sign at the sampling instant sets 0.7 to 1.3 fC of overlap charge on the
+       top plates, a 0.6 to 1.1 LSB step at mid-scale.
+     - moderate
+     - The preamp outputs are shorted while SAMPLE is high.
+     - Two conversions at +-0.3 LSB around zero (recorded). Not run yet.
+   * - 7
+     - Share switches end with only VDD/2 of gate drive. A small lv NMOS on the 16-unit pair has a
+       170 ns time constant at ss_cold, leaving a residue set by the previous code.
+     - serious
+     - Share switches sized for 25 ns or less at ss_cold.
+     - ``cdac_share`` deck at ss_cold with the previous code alternating 0x000 and 0x3FF.
+   * - 8
+     - The preamp loads do not follow RANGE, so slow-range gain falls with the tail while the noise
+       bandwidth stays.
+     - moderate
+     - rhigh loads switched by RANGE.
+     - ``comparator_noise`` with RANGE high and model SNDR at 62.5 kS/s (recorded). Not run yet.
+   * - 9
+     - Slow power needs the fast run's own quiescent draw. Subtracting the slow one counts the fast
+       tail as switching energy.
+     - moderate
+     - ``convert`` has a 1 us fast idle window with the clock stopped and prints both quiescent
+       draws.
+     - ``tests/test_convert.py`` case with known numbers that fails when the two are swapped.
+   * - 10
+     - The whole-converter run was never timed and could pass signoff's 30 minute limit.
+     - serious
+     - A timed two-conversion run first, logic within 25 flip-flops, convert sets its own minutes.
+     - ``make timed``, recorded in the README, and the CI log's wall time.
+   * - 11
+     - PD did not gate the clock, so the flip-flops kept switching and leaking in power-down.
+     - moderate
+     - Latch-based clock gate on PD, every plate at REFN in power-down.
+     - ``powerdown`` at 85 C with the clock running.
+   * - 12
+     - The noise table used block figures better than the rows allow and had no settling line.
+     - moderate
+     - Design targets tighter than the rows, a settling residue line and a column at the rows.
+     - Model bench at ff_hot with comparator noise and distortion at their limits. The model is not
+       built yet.
+   * - 13
+     - The bottom-plate pairs share while the tops float, and the tops are sampled while the
+       bottoms float, so nothing resets the pairs' common mode. The shared level climbs about
+       5 mV a conversion in the fast range, and bottom-switch leakage shifts it up to 0.33 V in
+       the slow range at ff_hot.
+     - serious
+     - The sampling switches turn on in cycle 15 and in the wake state, while every bottom plate
+       is driven, and sharing starts in cycle 0, so each share happens with the tops driven.
+     - Shared level over 50 conversions in both ranges (``make shared_level``).
