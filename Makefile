@@ -3,7 +3,7 @@ CONFIG := signoff/crimsar.toml
 CORNER ?= tt
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all synth test convert timed sample comparator comparator_noise powerdown signoff clean
+.PHONY: all synth test convert timed sample comparator comparator_noise cdac_share powerdown signoff clean
 
 all: synth
 
@@ -29,7 +29,7 @@ convert: synth
 timed: synth
 	/usr/bin/time -f "wall %e s" env CRIMSAR_CONVERSIONS=2 $(SIM) convert --corner tt
 
-sample comparator comparator_noise powerdown: synth
+sample comparator comparator_noise cdac_share powerdown: synth
 	$(SIM) $@ --corner $(CORNER)
 
 # WHOLE SIGN-OFF

@@ -1,0 +1,114 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "scripts" / "sfdr.py"
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import sfdr  # noqa: E402
+
+SIZE = 64
+CYCLES = 31
+THIRD_ALIAS = 3 * CYCLES - SIZE  # 93 cycles fold to bin 29
+
+
+def record(amplitude=1.0, spurs=(), offset=0.55):
+    """64 samples of a 31-cycle sine plus spurs given as (bin, level in dB below a 1 V tone, phase)."""
+    return [offset + amplitude * math.sin(2 * math.pi * CYCLES * n / SIZE + 0.3)
+            + sum(10 ** (level / 20) * math.sin(2 * math.pi * index * n / SIZE + phase)
+                  for index, level, phase in spurs)
+            for n in range(SIZE)]
+
+
+def write(path, samples):
+    path.write_text("".join(f" {float(n):.10e}  {value:.10e} \n" for n, value in enumerate(samples)))
+    return path
+
+
+def run(*arguments):
+    return subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)], capture_output=True, text=True)
+
+
+# KNOWN ANSWERS
+def test_third_harmonic_at_70_dbc():
+    result, signal_bin, spur_bin = sfdr.sfdr(record(spurs=[(THIRD_ALIAS, -70, 1.1)]))
+    assert result == pytest.approx(70.0, abs=0.1)
+    assert (signal_bin, spur_bin) == (CYCLES, THIRD_ALIAS)
+
+
+def test_committed_case_prints_70_db():
+    done = run(CASES / "sfdr_third_70dbc.txt")
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["sfdr_db"]) == pytest.approx(70.0, abs=0.1)
+    assert int(figures["sfdr_spur_bin"]) == THIRD_ALIAS
+
+
+@pytest.mark.parametrize("level", [-55.0, -68.0, -85.0])
+def test_spur_level_is_read_back(level):
+    result, _, _ = sfdr.sfdr(record(spurs=[(2, level, 0.4)]))
+    assert result == pytest.approx(-level, abs=0.1)
+
+
+def test_dc_offset_is_not_a_spur():
+    result, _, _ = sfdr.sfdr(record(offset=0.9, spurs=[(THIRD_ALIAS, -80, 0.0)]))
+    assert result == pytest.approx(80.0, abs=0.1)
+
+
+# LARGEST SPUR
+@pytest.mark.parametrize("third, second", [(-62.0, -75.0), (-75.0, -62.0)])
+def test_larger_of_two_spurs_sets_sfdr(third, second):
+    samples = record(spurs=[(THIRD_ALIAS, third, 0.7), (2, second, 2.0)])
+    result, _, spur_bin = sfdr.sfdr(samples)
+    assert result == pytest.approx(62.0, abs=0.1)
+    assert spur_bin == (THIRD_ALIAS if third > second else 2)
+
+
+# AMPLITUDE
+def test_halved_signal_costs_6_db():
+    result, _, _ = sfdr.sfdr(record(amplitude=0.5, spurs=[(THIRD_ALIAS, -70, 1.1)]))
+    assert result == pytest.approx(70.0 - 20 * math.log10(2), abs=0.1)
+
+
+def test_printed_amplitude_follows_signal(tmp_path):
+    done = run(write(tmp_path / "half.txt", record(amplitude=0.5)))
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["sfdr_signal_v"]) == pytest.approx(0.5, abs=0.001)
+
+
+# BAD INPUT
+def test_missing_file_fails(tmp_path):
+    done = run(tmp_path / "absent.txt")
+    assert done.returncode != 0
+    assert "sfdr_db" not in done.stdout
+
+
+def test_truncated_record_fails():
+    done = run(CASES / "sfdr_truncated.txt")
+    assert done.returncode != 0
+    assert "sfdr_db" not in done.stdout
+
+
+def test_garbled_line_fails():
+    done = run(CASES / "sfdr_garbled.txt")
+    assert done.returncode != 0
+    assert "sfdr_db" not in done.stdout
+
+
+def test_indices_out_of_order_fail(tmp_path):
+    path = write(tmp_path / "swapped.txt", record())
+    lines = path.read_text().splitlines(keepends=True)
+    lines[3], lines[4] = lines[4], lines[3]
+    path.write_text("".join(lines))
+    assert run(path).returncode != 0
+
+
+def test_empty_record_fails(tmp_path):
+    path = tmp_path / "empty.txt"
+    path.write_text("")
+    assert run(path).returncode != 0
