@@ -3,9 +3,10 @@ CONFIG := signoff/crimsar.toml
 CORNER ?= tt
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all synth test convert timed sample comparator comparator_noise cdac_share powerdown signoff clean
+.PHONY: all synth netlists test convert timed sample comparator comparator_noise cdac_share powerdown \
+	shared_level shared_level_slow signoff clean
 
-all: synth
+all: synth netlists
 
 # LOGIC
 synth: build/sar/crimsar_sar.spice
@@ -17,6 +18,14 @@ build/sar/crimsar_sar.json: rtl/crimsar_sar.sv synth/crimsar_sar.tcl
 build/sar/crimsar_sar.spice: build/sar/crimsar_sar.json scripts/sar_netlist.py
 	$(PYTHON) scripts/sar_netlist.py $< $@
 
+# GENERATED NETLISTS
+# The committed array and driver netlists must equal these; sign-off compares them.
+netlists: build/netlists/crimsar_cdac.spice
+
+build/netlists/crimsar_cdac.spice: scripts/cdac_netlist.py
+	mkdir -p build/netlists
+	$(PYTHON) scripts/cdac_netlist.py --cdac $@ --driver build/netlists/crimsar_dac_driver.spice
+
 # TESTS
 test:
 	$(PYTHON) -m pytest -q tests
@@ -25,12 +34,24 @@ test:
 convert: synth
 	$(SIM) convert --corner $(CORNER)
 
-# Two conversions instead of eight, for the simulator's speed on the whole converter.
+# Two conversions instead of eight, for the simulator's speed on the whole converter. Two codes
+# are too few for the fitted error, so convert ends non-zero after printing its codes and power,
+# and the target reports the wall time all the same.
 timed: synth
-	/usr/bin/time -f "wall %e s" env CRIMSAR_CONVERSIONS=2 $(SIM) convert --corner tt
+	-/usr/bin/time -f "wall %e s" env CRIMSAR_CONVERSIONS=2 $(SIM) convert --corner tt
 
 sample comparator comparator_noise cdac_share powerdown: synth
 	$(SIM) $@ --corner $(CORNER)
+
+# RECORDED RUNS
+# Too long for CI. Each prints its figures, which are copied into doc/records.rst.
+RECORDS := records/crimsar_records.toml
+
+shared_level: synth
+	signoff sim $(RECORDS) shared_level_fast --corner tt
+
+shared_level_slow: synth
+	signoff sim $(RECORDS) shared_level_slow --corner ff_hot
 
 # WHOLE SIGN-OFF
 signoff: synth

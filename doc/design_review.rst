@@ -68,7 +68,8 @@ a row depends on them.
        170 ns time constant at ss_cold, leaving a residue set by the previous code.
      - serious
      - Share switches sized for 25 ns or less at ss_cold.
-     - ``cdac_share`` deck at ss_cold with the previous code alternating 0x000 and 0x3FF.
+     - ``cdac_share`` deck at ss_cold with the previous code alternating 0x000 and 0x3FF, run outside
+       CI (``make cdac_share CORNER=ss_cold``): 2.30 ns, residue below 1e-5 mV, schematic.
    * - 8
      - The preamp loads do not follow RANGE, so slow-range gain falls with the tail while the noise
        bandwidth stays.
@@ -86,12 +87,13 @@ a row depends on them.
      - The whole-converter run was never timed and could pass signoff's 30 minute limit.
      - serious
      - A timed two-conversion run first, logic within 25 flip-flops, convert sets its own minutes.
-     - ``make timed``, recorded in the README, and the CI log's wall time.
+     - ``make timed`` at tt: 722 s for 6.89 us simulated, recorded in the README, and the CI log's
+       wall time.
    * - 11
      - PD did not gate the clock, so the flip-flops kept switching and leaking in power-down.
      - moderate
      - Latch-based clock gate on PD, every plate at REFN in power-down.
-     - ``powerdown`` at 85 C with the clock running.
+     - ``powerdown`` at 85 C with the clock running, every corner in CI.
    * - 12
      - The noise table used block figures better than the rows allow and had no settling line.
      - moderate
@@ -106,4 +108,5 @@ a row depends on them.
      - serious
      - The sampling switches turn on in cycle 15 and in the wake state, while every bottom plate
        is driven, and sharing starts in cycle 0, so each share happens with the tops driven.
-     - Shared level over 50 conversions in both ranges (``make shared_level``).
+     - Shared level over 50 fast-range conversions at tt (``make shared_level``) and 20 slow-range
+       conversions at ff_hot (``make shared_level_slow``), recorded in ``doc/records.rst``.

@@ -29,6 +29,8 @@ CLOCK_START = 1.4e-6
 IDLE_SETTLE = 0.5e-6              # idle windows are averaged over their last half microsecond
 SLOW_IDLE = 1.9e-6
 
+PER_DECK = 4                      # conversions a deck, decks run side by side
+
 BITS = range(9, -1, -1)
 SAVED = ([f"v(dout{bit})" for bit in BITS]
          + ["v(done)", "v(xadc.sample)", "i(vvdd)", "i(vrefp)"])
@@ -59,10 +61,24 @@ def timeline(conversions):
     }
 
 
-def input_voltage(time, sign):
+def input_voltage(time, sign, shift=0.0):
     """One side of the test sine at the pin's source, in V."""
     frequency = SIGNAL_RATIO / (CONVERSION_CYCLES * FAST_PERIOD)
-    return COMMON_MODE + sign * AMPLITUDE / 2 * math.sin(2 * math.pi * frequency * time + PHASE)
+    return COMMON_MODE + sign * AMPLITUDE / 2 * math.sin(2 * math.pi * frequency * time + PHASE + shift)
+
+
+def deck_plan(conversions):
+    """First conversion and count of each deck. Deck k runs conversions k*PER_DECK onwards
+    from its own power-up, with the sine advanced so that its samples continue the sequence."""
+    plan = []
+    for first in range(0, conversions, PER_DECK):
+        plan.append((first, min(PER_DECK, conversions - first)))
+    return plan
+
+
+def phase_shift(first):
+    """Sine phase that puts conversion `first` of one long run at a deck's first conversion."""
+    return 2 * math.pi * SIGNAL_RATIO * first
 
 
 def pwl(points):
@@ -83,8 +99,9 @@ def step_points(level_before, level_after, at, vdd, edge=1e-9):
 
 
 # DECK
-def deck(header, netlist, top, vdd, conversions, table):
+def deck(header, netlist, top, vdd, conversions, table, shift=0.0):
     times = timeline(conversions)
+    phase = math.degrees(PHASE + shift)
     frequency = SIGNAL_RATIO / (CONVERSION_CYCLES * FAST_PERIOD)
     pd = [(0.0, vdd), (PD_RELEASE, vdd), (PD_RELEASE + 1e-9, 0.0),
           (times["pd_again"], 0.0), (times["pd_again"] + 1e-9, vdd),
@@ -94,6 +111,11 @@ def deck(header, netlist, top, vdd, conversions, table):
         f".include {header}",
         f".include {netlist}",
         f".include {top}",
+        "",
+        "* The isolbox diode's inner node stalls ngspice on 'timestep too small' now and then.",
+        "* A failing run went through with 1 TOhm from every node to ground, which moves a top plate",
+        "* by under 1 uV a conversion.",
+        ".option rshunt=1e12",
         "",
         "* SUPPLIES AND REFERENCES",
         "VVDD vdd 0 {vdd}",
@@ -108,9 +130,9 @@ def deck(header, netlist, top, vdd, conversions, table):
         "CIBIAS ibias 0 1p",
         "",
         "* INPUT",
-        f"VINP inp_source 0 sin({COMMON_MODE} {AMPLITUDE / 2:.6g} {frequency:.6g} 0 0 {math.degrees(PHASE):.6g})",
+        f"VINP inp_source 0 sin({COMMON_MODE} {AMPLITUDE / 2:.6g} {frequency:.6g} 0 0 {phase:.9g})",
         "RINP inp_source vinp 50",
-        f"VINN inn_source 0 sin({COMMON_MODE} {-AMPLITUDE / 2:.6g} {frequency:.6g} 0 0 {math.degrees(PHASE):.6g})",
+        f"VINN inn_source 0 sin({COMMON_MODE} {-AMPLITUDE / 2:.6g} {frequency:.6g} 0 0 {phase:.9g})",
         "RINN inn_source vinn 50",
         "",
         "* CONTROLS",
@@ -236,63 +258,129 @@ def slow_power(fast_run, fast_quiescent, slow_quiescent, fast_rate=1e6, slow_rat
 
 
 # RUN
-def simulate(folder, text):
+def start(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / "convert.sp"
     deck_path.write_text(text)
     log = folder / "convert_ngspice.log"
-    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck_path)], cwd=folder)
-    if result.returncode != 0:
-        raise ConvertError(f"ngspice stopped with code {result.returncode}; see {log}")
-    for line in log.read_text().splitlines():
-        if line.lower().lstrip().startswith("error") or "error:" in line.lower():
-            raise ConvertError(f"ngspice: {line.strip()}")
+    return subprocess.Popen(["ngspice", "-b", "-o", str(log), str(deck_path)], cwd=folder), log
+
+
+def finish(process, log):
+    code = process.wait()
+    if code != 0:
+        raise ConvertError(f"ngspice stopped with code {code}; see {log}")
+    problem = log_problem(log.read_text())
+    if problem:
+        raise ConvertError(f"ngspice: {problem}; see {log}")
+
+
+def simulate(folder, text):
+    finish(*start(folder, text))
+
+
+def simulate_all(jobs, workers):
+    """Run (folder, text) decks, at most `workers` at a time, each ngspice on one thread."""
+    running, failures = [], []
+    for folder, text in jobs:
+        if len(running) == workers:
+            try:
+                finish(*running.pop(0))
+            except ConvertError as error:
+                failures.append(str(error))
+        running.append(start(folder, text))
+    for process, log in running:
+        try:
+            finish(process, log)
+        except ConvertError as error:
+            failures.append(str(error))
+    if failures:
+        raise ConvertError("; ".join(failures))
+
+
+def log_problem(text):
+    """The first line of an ngspice log that shows an error or an aborted analysis."""
+    for line in text.splitlines():
+        lowered = line.lower().strip()
+        if lowered.startswith("error") or "error:" in lowered or "aborted" in lowered \
+                or "timestep too small" in lowered:
+            return line.strip()
+    return None
+
+
+def measure(table_path, vdd, conversions, shift):
+    """Codes with their differential inputs, and the three draws, of one deck's table."""
+    table = read_table(table_path, SAVED)
+    results = codes(table, vdd)
+    if len(results) != conversions:
+        raise ConvertError(f"{table_path}: {len(results)} conversions finished, not {conversions}")
+    inputs = [input_voltage(at, 1, shift) - input_voltage(at, -1, shift) for at, _ in results]
+    times = timeline(conversions)
+    draws = (average_power(table, times["converting"], vdd),
+             average_power(table, times["fast_idle"], vdd),
+             average_power(table, times["slow_idle"], vdd))
+    return results, inputs, draws
+
+
+def workers_available():
+    return max(1, len(os.sched_getaffinity(0)))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--conversions", type=int, default=int(os.environ.get("CRIMSAR_CONVERSIONS", 8)))
-    parser.add_argument("--table", type=Path, help="read this wrdata file instead of simulating")
+    parser.add_argument("--table", type=Path, help="read this wrdata file of one deck instead of simulating")
     arguments = parser.parse_args(argv)
 
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         folder = Path(os.environ.get("SIGNOFF_DIR", "build/convert")).resolve()
-        table_path = arguments.table or folder / "convert.txt"
-        if arguments.table is None:
+        if arguments.table is not None:
+            decks = [(arguments.table, arguments.conversions, 0.0, 0)]
+        else:
             top = Path("spice/crimsar.spice").resolve()
-            text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], top, vdd,
-                        arguments.conversions, table_path)
-            simulate(folder, text)
+            decks, jobs = [], []
+            for index, (first, count) in enumerate(deck_plan(arguments.conversions)):
+                run_folder = folder / f"deck{index}"
+                table_path = run_folder / "convert.txt"
+                shift = phase_shift(first)
+                jobs.append((run_folder, deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                              top, vdd, count, table_path, shift)))
+                decks.append((table_path, count, shift, index))
+            simulate_all(jobs, min(len(jobs), workers_available()))
 
-        table = read_table(table_path, SAVED)
-        results = codes(table, vdd)
-        if len(results) != arguments.conversions:
-            raise ConvertError(f"{len(results)} conversions finished, not {arguments.conversions}")
-        inputs = [input_voltage(at, 1) - input_voltage(at, -1) for at, _ in results]
-        error, gain, offset = fitted_error([code for _, code in results], inputs)
-
-        times = timeline(arguments.conversions)
-        fast_quiescent = average_power(table, times["fast_idle"], vdd)
-        fast_run = average_power(table, times["converting"], vdd)
-        slow_quiescent = average_power(table, times["slow_idle"], vdd)
+        listing, inputs, draws = [], [], []
+        for table_path, count, shift, index in decks:
+            deck_results, deck_inputs, deck_draws = measure(table_path, vdd, count, shift)
+            listing += [(index, at, code) for at, code in deck_results]
+            inputs += deck_inputs
+            draws.append(deck_draws)
+        fast_run, fast_quiescent, slow_quiescent = np.mean(draws, axis=0)
         slow, energy = slow_power(fast_run, fast_quiescent, slow_quiescent)
     except (ConvertError, KeyError, OSError) as error:
         print(f"convert failed: {error}", file=sys.stderr)
         return 1
 
-    with open(folder / "codes.txt", "w") as listing:
-        for (at, code), vin in zip(results, inputs):
-            listing.write(f"{at * 1e6:9.4f} us  {vin * 1e3:9.2f} mV  code {code:4d}  ideal {vin / LSB + 512:8.2f}\n")
+    with open(folder / "codes.txt", "w") as output:
+        for (index, at, code), vin in zip(listing, inputs):
+            output.write(f"deck {index}  {at * 1e6:9.4f} us  {vin * 1e3:9.2f} mV  code {code:4d}"
+                         f"  ideal {vin / LSB + 512:8.2f}\n")
     print((folder / "codes.txt").read_text(), end="")
-    print(f"error_lsb = {error:.4f}")
-    print(f"gain_code_per_lsb = {gain:.5f}")
-    print(f"offset_code = {offset:.3f}")
     print(f"power_fast_uw = {fast_run * 1e6:.3f}")
     print(f"quiescent_fast_uw = {fast_quiescent * 1e6:.3f}")
     print(f"quiescent_slow_uw = {slow_quiescent * 1e6:.3f}")
     print(f"energy_pj = {energy * 1e12:.3f}")
     print(f"power_slow_uw = {slow * 1e6:.3f}")
+
+    # The fit comes last, so a run of two conversions still prints its codes and power.
+    try:
+        error, gain, offset = fitted_error([code for _, _, code in listing], inputs)
+    except ConvertError as error:
+        print(f"convert failed: {error}", file=sys.stderr)
+        return 1
+    print(f"error_lsb = {error:.4f}")
+    print(f"gain_code_per_lsb = {gain:.5f}")
+    print(f"offset_code = {offset:.3f}")
     return 0
 
 

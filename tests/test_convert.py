@@ -197,3 +197,42 @@ def test_main_fails_on_a_missing_table(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert convert.main(["--table", str(tmp_path / "absent.txt")]) == 1
+
+
+# NGSPICE LOG
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_aborted_transient_is_caught():
+    problem = convert.log_problem((CASES / "ngspice_aborted.log").read_text())
+    assert problem is not None and "Timestep too small" in problem
+
+
+def test_clean_log_passes():
+    assert convert.log_problem((CASES / "ngspice_clean.log").read_text()) is None
+
+
+# DECKS
+def test_eight_conversions_take_two_decks_of_four():
+    assert convert.deck_plan(8) == [(0, 4), (4, 4)]
+    assert convert.deck_plan(2) == [(0, 2)]
+    assert convert.deck_plan(5) == [(0, 4), (4, 1)]
+
+
+def test_shifted_deck_continues_the_sine():
+    start = 2.5e-6
+    period = convert.CONVERSION_CYCLES * convert.FAST_PERIOD
+    for first in (1, 4, 7):
+        for sign in (1, -1):
+            long_run = convert.input_voltage(start + first * period, sign)
+            shifted = convert.input_voltage(start, sign, convert.phase_shift(first))
+            assert shifted == pytest.approx(long_run, abs=1e-9)
+    assert convert.input_voltage(start, 1, convert.phase_shift(4)) != pytest.approx(
+        convert.input_voltage(start + 2 * period, 1), abs=1e-3)
+
+
+def test_deck_writes_the_shifted_phase():
+    text = convert.deck("h", "n", "t", 1.2, 4, "x", convert.phase_shift(4))
+    degrees = np.degrees(convert.PHASE + convert.phase_shift(4))
+    line = next(line for line in text.splitlines() if line.startswith("VINP"))
+    assert float(line.rstrip(")").split()[-1]) == pytest.approx(degrees, rel=1e-8)

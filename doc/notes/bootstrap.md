@@ -29,7 +29,7 @@ Every device that the boosted gate, the boost node or the PMOS gate node reaches
 
 The well and the boost bottom plate are parked only after the gate has fallen. An hv inverter with a low trip point senses the gate, and two lv inverters delay its output (park). If either were parked while the switches still conduct, the parking NMOS would pull current from VIN through the 50 Ohm source right at the sampling instant. In simulation, park rises about 1 ns after the gate has reached VSS.
 
-The well follows VIN through XMWIN while the gate is high, so the main switch and XMBOT have no body effect and their threshold does not depend on the input. The drain junction of XMSW on VOUT sees the well return to VSS after the sample is taken. We kept that junction small (shared drain of two fingers) because the charge it couples into the top plate depends on the held voltage.
+The well follows VIN through XMWIN while the gate is high, so the main switch and XMBOT have no body effect and their threshold does not depend on the input. The drain junction of XMSW on VOUT sees the well return to VSS after the sample is taken. That junction is kept small (shared drain of two fingers) because the charge it couples into the top plate depends on the held voltage.
 
 ## Results
 
@@ -53,13 +53,13 @@ The lowest ratio of 0.928 means the boost capacitor is at least 12.9 times the b
 
 ## Design failures
 
-Operating point of the sample testbench. The first run stopped in the operating point with every node at NaN. The top plates float while the switch is open, and each unit's 55 mOhm series resistor ties its internal node to the floating plate, so the matrix is singular. We start the top plates at the common mode with .ic, which only sets the state before the first tracking window.
+Operating point of the sample testbench. The first run stopped in the operating point with every node at NaN. The top plates float while the switch is open, and each unit's 55 mOhm series resistor ties its internal node to the floating plate, so the matrix is singular. The top plates start at the common mode with .ic, which only sets the state before the first tracking window.
 
-Boost ratio at ff_hot. With a 24 um x 24 um boost capacitor the lowest (VG - VIN)/VDD was 0.905 at ff_hot, which is below the 10/11 that a tenfold boost capacitor gives. The bcs capacitors are 10 % smaller, and more charge is lost at 85 C. We enlarged the capacitor to 28 um x 28 um, which gives 0.928.
+Boost ratio at ff_hot. With a 24 um x 24 um boost capacitor the lowest (VG - VIN)/VDD was 0.905 at ff_hot, which is below the 10/11 that a tenfold boost capacitor gives. The bcs capacitors are 10 % smaller, and more charge is lost at 85 C. The capacitor was enlarged to 28 um x 28 um, which gives 0.928.
 
 ## Body tie check
 
-To see that the testbench detects the distortion that the isolated well removes, we ran it at ss_cold with plain ngspice on a copy of the netlist, with the bodies tied to VSS.
+To see that the testbench detects the distortion that the isolated well removes, it was run at ss_cold with plain ngspice on a copy of the netlist, with the bodies tied to VSS.
 
 | Change | sample.sfdr_db at ss_cold |
 |---|---|

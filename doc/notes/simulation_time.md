@@ -1,0 +1,15 @@
+# Simulation time of the whole converter
+
+The whole converter holds about 2100 MOS, 1458 of them in the synthesized logic, 476 in the DAC drivers, and 108 cap_cmim. Every MOS is a PSP 103 instance, so the cost of a run follows the number of time points closely.
+
+## Timed run
+
+`make timed` runs two fast-range conversions at tt, with 6.89 us simulated (PD release, 1 us of fast idle with the clock stopped, the wake state, two conversions and the slow idle window). It took 722 s of wall time on one thread and 9144 time points, which is 105 s per simulated microsecond. Two codes are too few for the fitted error, so the run ends non-zero after printing the codes and power.
+
+## Design failures
+
+Time step of the long decks. The first powerdown run took 702 s for 2 us and 21083 time points, a 95 ps step on average, although the clock is gated off. ngspice takes the smaller of the print step and a fiftieth of the span as its largest step when none is given, so `.tran 0.1n 2u` never stepped more than 0.1 ns. The shared-level deck had the same fault with 0.2 ns. Both now give a largest step of 5 ns, as the convert deck does, and the steps still shrink at every edge through the truncation-error control.
+
+Reltol. With reltol=1e-3 instead of 1e-4, the first 2.2 us of the convert deck took 80 s instead of 152 s. The sign-off options keep 1e-4. Looser tolerances have been seen to stop SG13G2 MOS runs with 'timestep too small' on these machines, the codes of the 1e-3 run were not compared, and the convert bench fits within its time at 1e-4.
+
+Time step too small in the isolated well. The first shared-level run stopped at 2.0004 us, inside the wake state with nothing switching, on 'Timestep too small' in the p-well diode of the bootstrap's isolbox (the kit's dinner diode, with 500 kOhm in series and no capacitance on its inner node). The same deck with a print step of 0.1 ns instead of 0.2 ns ran through, and the failure repeated exactly with 0.2 ns, so it is numerical and not a fault of the circuit. The slow-range shared-level run at ff_hot then stopped the same way at 48.5 us with the 0.1 ns step. The failing 2.3 us deck ran through with any one of gmin=1e-11, abstol=1e-11 or rshunt=1e12, so the whole-converter decks of convert.py and shared_level.py now carry `.option rshunt=1e12`. It puts 1 TOhm from every node to ground, which moves a 1.2 pF top plate by under 1 uV in a 1 us conversion and under 10 uV in a 16 us slow one, far below the kit's own junction leakage. convert.py now also fails a run whose log shows an aborted analysis, which the first version read as a short table.
