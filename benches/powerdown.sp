@@ -44,7 +44,7 @@ CDONE done 0 20f
 
 * The first microsecond lets the power-down state settle; the average is taken over the next
 * sixteen clock cycles, so every clock edge's charge is counted.
-.tran 0.1n 2u
+.tran 0.1n 2u 0 5n
 .meas tran supply_ua avg par('-i(vvdd)*1e6') from=1u to=2u
 .meas tran reference_ua avg par('-i(vrefp)*1e6') from=1u to=2u
 .meas tran leakage_ua param='supply_ua + reference_ua'
