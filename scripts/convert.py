@@ -13,8 +13,10 @@ import numpy as np
 LSB = 2.0 / 1024                  # V, differential
 COMMON_MODE = 0.55                # V
 AMPLITUDE = 10 ** (-1 / 20)       # -1 dBFS, differential peak in V
-SIGNAL_RATIO = 11 / 23            # input frequency over sample rate
-PHASE = 0.3                       # rad
+# The sine advances 135 degrees a conversion, so eight conversions take it at eight phases
+# 45 degrees apart and the codes spread from near mid-scale to near full scale.
+SIGNAL_RATIO = 3 / 8              # input frequency over sample rate
+PHASE = 0.0                       # rad
 BIAS_CURRENT = 1e-6               # A into IBIAS, counted at VDD
 REFP = 1.0
 REFN = 0.0
@@ -111,11 +113,6 @@ def deck(header, netlist, top, vdd, conversions, table, shift=0.0):
         f".include {header}",
         f".include {netlist}",
         f".include {top}",
-        "",
-        "* The isolbox diode's inner node stalls ngspice on 'timestep too small' now and then.",
-        "* A failing run went through with 1 TOhm from every node to ground, which moves a top plate",
-        "* by under 1 uV a conversion.",
-        ".option rshunt=1e12",
         "",
         "* SUPPLIES AND REFERENCES",
         "VVDD vdd 0 {vdd}",
@@ -258,42 +255,63 @@ def slow_power(fast_run, fast_quiescent, slow_quiescent, fast_rate=1e6, slow_rat
 
 
 # RUN
-def start(folder, text):
+# The kit's isolbox diode has an inner node with no capacitance, and now and then ngspice
+# stalls on it at a clock edge with 'timestep too small'. Which edge depends on the print
+# step, so a deck that stalls is run again with the next one. Every retry is reported.
+PRINT_STEPS = ("0.1n", "0.07n", "0.13n")
+
+
+def start(folder, text, attempt=0):
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / "convert.sp"
-    deck_path.write_text(text)
+    deck_path.write_text(text.replace(f"tran {PRINT_STEPS[0]} ", f"tran {PRINT_STEPS[attempt]} ", 1))
     log = folder / "convert_ngspice.log"
-    return subprocess.Popen(["ngspice", "-b", "-o", str(log), str(deck_path)], cwd=folder), log
+    process = subprocess.Popen(["ngspice", "-b", "-o", str(log), str(deck_path)], cwd=folder)
+    return {"process": process, "log": log, "folder": folder, "original": text, "attempt": attempt}
 
 
-def finish(process, log):
-    code = process.wait()
-    if code != 0:
+def stalled(problem):
+    return problem is not None and "timestep too small" in problem.lower()
+
+
+def finish(run):
+    """Wait for a run. Returns a run to wait for in its place when a stalled deck is retried."""
+    code = run["process"].wait()
+    log = run["log"]
+    problem = log_problem(log.read_text()) if log.is_file() else None
+    if stalled(problem) and run["attempt"] + 1 < len(PRINT_STEPS):
+        kept = log.with_name(f"convert_ngspice_stalled{run['attempt']}.log")
+        log.replace(kept)
+        retry = run["attempt"] + 1
+        print(f"{run['folder'].name}: {problem}; running again with a print step of "
+              f"{PRINT_STEPS[retry]} (log of the stalled run in {kept.name})", file=sys.stderr)
+        return start(run["folder"], run["original"], retry)
+    if code != 0 and problem is None:
         raise ConvertError(f"ngspice stopped with code {code}; see {log}")
-    problem = log_problem(log.read_text())
     if problem:
         raise ConvertError(f"ngspice: {problem}; see {log}")
+    return None
 
 
 def simulate(folder, text):
-    finish(*start(folder, text))
+    simulate_all([(folder, text)], 1)
 
 
 def simulate_all(jobs, workers):
     """Run (folder, text) decks, at most `workers` at a time, each ngspice on one thread."""
+    waiting = list(jobs)
     running, failures = [], []
-    for folder, text in jobs:
-        if len(running) == workers:
-            try:
-                finish(*running.pop(0))
-            except ConvertError as error:
-                failures.append(str(error))
-        running.append(start(folder, text))
-    for process, log in running:
+    while waiting or running:
+        while waiting and len(running) < workers:
+            running.append(start(*waiting.pop(0)))
+        run = running.pop(0)
         try:
-            finish(process, log)
+            again = finish(run)
         except ConvertError as error:
             failures.append(str(error))
+            continue
+        if again is not None:
+            running.append(again)
     if failures:
         raise ConvertError("; ".join(failures))
 

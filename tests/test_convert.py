@@ -236,3 +236,46 @@ def test_deck_writes_the_shifted_phase():
     degrees = np.degrees(convert.PHASE + convert.phase_shift(4))
     line = next(line for line in text.splitlines() if line.startswith("VINP"))
     assert float(line.rstrip(")").split()[-1]) == pytest.approx(degrees, rel=1e-8)
+
+
+# RETRY OF A STALLED DECK
+class FakeNgspice:
+    """Stands in for ngspice: writes the next canned log and records the deck it was given."""
+
+    logs = []
+    decks = []
+
+    def __init__(self, command, cwd):
+        log = Path(command[command.index("-o") + 1])
+        FakeNgspice.decks.append(Path(command[-1]).read_text())
+        log.write_text(FakeNgspice.logs.pop(0))
+
+    def wait(self):
+        return 0
+
+
+def fake_runs(monkeypatch, names):
+    FakeNgspice.logs = [(CASES / name).read_text() for name in names]
+    FakeNgspice.decks = []
+    monkeypatch.setattr(convert.subprocess, "Popen", FakeNgspice)
+
+
+def test_stalled_deck_runs_again_with_the_next_print_step(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, ["ngspice_aborted.log", "ngspice_clean.log"])
+    convert.simulate(tmp_path / "deck0", "title\ntran 0.1n 5u 0 5n\n")
+    assert [deck.splitlines()[1] for deck in FakeNgspice.decks] == ["tran 0.1n 5u 0 5n", "tran 0.07n 5u 0 5n"]
+    assert (tmp_path / "deck0" / "convert_ngspice_stalled0.log").is_file()
+
+
+def test_deck_that_always_stalls_fails(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, ["ngspice_aborted.log"] * 3)
+    with pytest.raises(ConvertError):
+        convert.simulate(tmp_path / "deck0", "title\ntran 0.1n 5u 0 5n\n")
+    assert len(FakeNgspice.decks) == 3
+
+
+def test_one_stalled_deck_fails_the_run(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, ["ngspice_clean.log"] + ["ngspice_aborted.log"] * 3)
+    jobs = [(tmp_path / "deck0", "a\ntran 0.1n 5u 0 5n\n"), (tmp_path / "deck1", "b\ntran 0.1n 5u 0 5n\n")]
+    with pytest.raises(ConvertError):
+        convert.simulate_all(jobs, 2)

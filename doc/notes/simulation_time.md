@@ -12,4 +12,4 @@ Time step of the long decks. The first powerdown run took 702 s for 2 us and 210
 
 Reltol. With reltol=1e-3 instead of 1e-4, the first 2.2 us of the convert deck took 80 s instead of 152 s. The sign-off options keep 1e-4. Looser tolerances have been seen to stop SG13G2 MOS runs with 'timestep too small' on these machines, the codes of the 1e-3 run were not compared, and the convert bench fits within its time at 1e-4.
 
-Time step too small in the isolated well. The first shared-level run stopped at 2.0004 us, inside the wake state with nothing switching, on 'Timestep too small' in the p-well diode of the bootstrap's isolbox (the kit's dinner diode, with 500 kOhm in series and no capacitance on its inner node). The same deck with a print step of 0.1 ns instead of 0.2 ns ran through, and the failure repeated exactly with 0.2 ns, so it is numerical and not a fault of the circuit. The slow-range shared-level run at ff_hot then stopped the same way at 48.5 us with the 0.1 ns step. The failing 2.3 us deck ran through with any one of gmin=1e-11, abstol=1e-11 or rshunt=1e12, so the whole-converter decks of convert.py and shared_level.py now carry `.option rshunt=1e12`. It puts 1 TOhm from every node to ground, which moves a 1.2 pF top plate by under 1 uV in a 1 us conversion and under 10 uV in a 16 us slow one, far below the kit's own junction leakage. convert.py now also fails a run whose log shows an aborted analysis, which the first version read as a short table.
+Time step too small in the isolated well. The first shared-level run stopped at 2.0004 us, inside the wake state and 0.4 ns after a rising clock edge, on 'Timestep too small' in the p-well diode of the bootstrap's isolbox (the kit's dinner diode, whose series resistance leaves an inner node with no capacitance). The same deck with a print step of 0.1 ns instead of 0.2 ns ran through, and the failure repeated exactly with 0.2 ns, so it is numerical and not a fault of the circuit. The slow-range shared-level run at ff_hot then stopped the same way at 48.5 us with the 0.1 ns step, and again at 59.5 us with `.option rshunt=1e12` added. Each stall came within 0.5 ns of a clock edge. The failing 2.3 us deck ran through with any one of gmin=1e-11, abstol=1e-11 or rshunt=1e12, which shows how fragile the event is but cures nothing, so no option was kept. convert.py now runs a deck that stalls again with the next print step of 0.1, 0.07 and 0.13 ns, keeps the stalled log beside the new one and reports the retry, and fails the run after the third stall. It also fails a run whose log shows any other aborted analysis, which the first version read as a short table. shared_level.py runs its decks the same way.
