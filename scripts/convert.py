@@ -29,6 +29,9 @@ WAKE_CYCLES = 16
 PD_RELEASE = 0.2e-6
 CLOCK_START = 1.4e-6
 IDLE_SETTLE = 0.5e-6              # idle windows are averaged over their last half microsecond
+# After the slow-range release, three clock cycles take the logic into the wake state, where the
+# clock stops. The sampling switches then hold the comparator inputs at the input common mode,
+# as in a slow conversion, instead of leaving the top plates where power-down pushed them.
 SLOW_IDLE = 1.9e-6
 
 PER_DECK = 4                      # conversions a deck, decks run side by side
@@ -50,6 +53,7 @@ def timeline(conversions):
     first = CLOCK_START + (SYNC_CYCLES + WAKE_CYCLES) * FAST_PERIOD
     pd_again = clock_stop + 0.1e-6
     slow_release = pd_again + 0.3e-6
+    slow_wake = slow_release + 0.1e-6
     return {
         "cycles": cycles,
         "clock_stop": clock_stop,
@@ -58,6 +62,7 @@ def timeline(conversions):
         "pd_again": pd_again,
         "range_slow": pd_again + 0.1e-6,
         "slow_release": slow_release,
+        "slow_wake": slow_wake,
         "slow_idle": (slow_release + SLOW_IDLE - IDLE_SETTLE, slow_release + SLOW_IDLE),
         "stop": slow_release + SLOW_IDLE,
     }
@@ -87,8 +92,8 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
 
 
-def clock_points(start, cycles, period, vdd, edge=1e-9):
-    points = [(0.0, 0.0)]
+def clock_points(start, cycles, period, vdd, edge=1e-9, points=None):
+    points = [(0.0, 0.0)] if points is None else list(points)
     for cycle in range(cycles):
         rise = start + cycle * period
         fall = rise + period / 2
@@ -133,7 +138,9 @@ def deck(header, netlist, top, vdd, conversions, table, shift=0.0):
         "RINN inn_source vinn 50",
         "",
         "* CONTROLS",
-        "VCLK clk_source 0 " + pwl(clock_points(CLOCK_START, times["cycles"], FAST_PERIOD, vdd)),
+        "VCLK clk_source 0 " + pwl(clock_points(times["slow_wake"], SYNC_CYCLES + 1, FAST_PERIOD, vdd,
+                                                points=clock_points(CLOCK_START, times["cycles"],
+                                                                    FAST_PERIOD, vdd))),
         "RCLK clk_source clk 50",
         "VPD pd_source 0 " + pwl(pd),
         "RPD pd_source pd 1k",
@@ -145,6 +152,10 @@ def deck(header, netlist, top, vdd, conversions, table, shift=0.0):
         + " ".join(f"dout{bit}" for bit in BITS) + " done vdd 0 crimsar",
         *[f"CDOUT{bit} dout{bit} 0 20f" for bit in BITS],
         "CDONE done 0 20f",
+        "",
+        "* The top plates float while PD holds the sampling switches open, so the operating",
+        "* point is given their start. The first tracking window overwrites it.",
+        f".ic v(xadc.topp)={COMMON_MODE} v(xadc.topn)={COMMON_MODE}",
         "",
         ".control",
         "set num_threads=1",
@@ -255,16 +266,25 @@ def slow_power(fast_run, fast_quiescent, slow_quiescent, fast_rate=1e6, slow_rat
 
 
 # RUN
-# The kit's isolbox diode has an inner node with no capacitance, and now and then ngspice
-# stalls on it at a clock edge with 'timestep too small'. Which edge depends on the print
-# step, so a deck that stalls is run again with the next one. Every retry is reported.
-PRINT_STEPS = ("0.1n", "0.07n", "0.13n")
+# Now and then ngspice stalls at a clock edge with 'timestep too small'. Some stalls, in the
+# kit's isolbox diode, move with the print step. Others, at ff_hot under Gear integration,
+# stay at the same instant whatever the step and pass with the trapezoidal rule. A deck
+# that stalls is run again with the next attempt below, and every retry is reported.
+ATTEMPTS = (("0.1n", None), ("0.1n", "trap"), ("0.07n", None))
+
+
+def attempt_text(text, attempt):
+    step, method = ATTEMPTS[attempt]
+    text = text.replace(f"tran {ATTEMPTS[0][0]} ", f"tran {step} ", 1)
+    if method:
+        text = text.replace("\n.control\n", f"\n.option method={method}\n.control\n", 1)
+    return text
 
 
 def start(folder, text, attempt=0):
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / "convert.sp"
-    deck_path.write_text(text.replace(f"tran {PRINT_STEPS[0]} ", f"tran {PRINT_STEPS[attempt]} ", 1))
+    deck_path.write_text(attempt_text(text, attempt))
     log = folder / "convert_ngspice.log"
     process = subprocess.Popen(["ngspice", "-b", "-o", str(log), str(deck_path)], cwd=folder)
     return {"process": process, "log": log, "folder": folder, "original": text, "attempt": attempt}
@@ -279,12 +299,13 @@ def finish(run):
     code = run["process"].wait()
     log = run["log"]
     problem = log_problem(log.read_text()) if log.is_file() else None
-    if stalled(problem) and run["attempt"] + 1 < len(PRINT_STEPS):
+    if stalled(problem) and run["attempt"] + 1 < len(ATTEMPTS):
         kept = log.with_name(f"convert_ngspice_stalled{run['attempt']}.log")
         log.replace(kept)
         retry = run["attempt"] + 1
-        print(f"{run['folder'].name}: {problem}; running again with a print step of "
-              f"{PRINT_STEPS[retry]} (log of the stalled run in {kept.name})", file=sys.stderr)
+        step, method = ATTEMPTS[retry]
+        print(f"{run['folder'].name}: {problem}; running again with a print step of {step}"
+              f"{' and method=' + method if method else ''} (log of the stalled run in {kept.name})")
         return start(run["folder"], run["original"], retry)
     if code != 0 and problem is None:
         raise ConvertError(f"ngspice stopped with code {code}; see {log}")

@@ -260,11 +260,15 @@ def fake_runs(monkeypatch, names):
     monkeypatch.setattr(convert.subprocess, "Popen", FakeNgspice)
 
 
-def test_stalled_deck_runs_again_with_the_next_print_step(tmp_path, monkeypatch):
-    fake_runs(monkeypatch, ["ngspice_aborted.log", "ngspice_clean.log"])
-    convert.simulate(tmp_path / "deck0", "title\ntran 0.1n 5u 0 5n\n")
-    assert [deck.splitlines()[1] for deck in FakeNgspice.decks] == ["tran 0.1n 5u 0 5n", "tran 0.07n 5u 0 5n"]
+def test_stalled_deck_runs_again_with_trap_then_another_print_step(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, ["ngspice_aborted.log", "ngspice_aborted.log", "ngspice_clean.log"])
+    convert.simulate(tmp_path / "deck0", "title\n.control\ntran 0.1n 5u 0 5n\n.endc\n")
+    first, second, third = (deck.splitlines() for deck in FakeNgspice.decks)
+    assert first == ["title", ".control", "tran 0.1n 5u 0 5n", ".endc"]
+    assert second == ["title", ".option method=trap", ".control", "tran 0.1n 5u 0 5n", ".endc"]
+    assert third == ["title", ".control", "tran 0.07n 5u 0 5n", ".endc"]
     assert (tmp_path / "deck0" / "convert_ngspice_stalled0.log").is_file()
+    assert (tmp_path / "deck0" / "convert_ngspice_stalled1.log").is_file()
 
 
 def test_deck_that_always_stalls_fails(tmp_path, monkeypatch):
@@ -279,3 +283,17 @@ def test_one_stalled_deck_fails_the_run(tmp_path, monkeypatch):
     jobs = [(tmp_path / "deck0", "a\ntran 0.1n 5u 0 5n\n"), (tmp_path / "deck1", "b\ntran 0.1n 5u 0 5n\n")]
     with pytest.raises(ConvertError):
         convert.simulate_all(jobs, 2)
+
+
+# SLOW IDLE WINDOW
+def test_slow_idle_follows_three_clock_cycles_after_the_slow_release():
+    times = convert.timeline(4)
+    text = convert.deck("h", "n", "t", VDD, 4, "x")
+    line = next(line for line in text.splitlines() if line.startswith("VCLK"))
+    values = [float(field) for field in line[line.index("(") + 1:-1].split()]
+    points = list(zip(values[0::2], values[1::2]))
+    assert all(later[0] >= earlier[0] for earlier, later in zip(points, points[1:]))
+    rises = [time for (time, level), (_, before) in zip(points[1:], points) if level > VDD / 2 > before]
+    after_release = [time for time in rises if time > times["slow_release"]]
+    assert len(after_release) == convert.SYNC_CYCLES + 1
+    assert after_release[-1] < times["slow_idle"][0] - 1e-6
