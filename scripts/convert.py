@@ -266,11 +266,11 @@ def slow_power(fast_run, fast_quiescent, slow_quiescent, fast_rate=1e6, slow_rat
 
 
 # RUN
-# Now and then ngspice stalls at a clock edge with 'timestep too small'. Some stalls, in the
-# kit's isolbox diode, move with the print step. Others, at ff_hot under Gear integration,
-# stay at the same instant whatever the step and pass with the trapezoidal rule. A deck
+# Now and then ngspice stalls just after a clock edge with 'timestep too small'. Under Gear
+# integration a stall repeats at the same instant whatever the print step at ff_hot, and moves
+# with the print step at tt. Under the trapezoidal rule it moves with the print step. A deck
 # that stalls is run again with the next attempt below, and every retry is reported.
-ATTEMPTS = (("0.1n", None), ("0.1n", "trap"), ("0.07n", None))
+ATTEMPTS = (("0.1n", None), ("0.1n", "trap"), ("0.07n", "trap"), ("0.07n", None))
 
 
 def attempt_text(text, attempt):

@@ -260,26 +260,26 @@ def fake_runs(monkeypatch, names):
     monkeypatch.setattr(convert.subprocess, "Popen", FakeNgspice)
 
 
-def test_stalled_deck_runs_again_with_trap_then_another_print_step(tmp_path, monkeypatch):
+def test_stalled_deck_runs_again_with_trap_and_other_print_steps(tmp_path, monkeypatch):
     fake_runs(monkeypatch, ["ngspice_aborted.log", "ngspice_aborted.log", "ngspice_clean.log"])
     convert.simulate(tmp_path / "deck0", "title\n.control\ntran 0.1n 5u 0 5n\n.endc\n")
     first, second, third = (deck.splitlines() for deck in FakeNgspice.decks)
     assert first == ["title", ".control", "tran 0.1n 5u 0 5n", ".endc"]
     assert second == ["title", ".option method=trap", ".control", "tran 0.1n 5u 0 5n", ".endc"]
-    assert third == ["title", ".control", "tran 0.07n 5u 0 5n", ".endc"]
+    assert third == ["title", ".option method=trap", ".control", "tran 0.07n 5u 0 5n", ".endc"]
     assert (tmp_path / "deck0" / "convert_ngspice_stalled0.log").is_file()
     assert (tmp_path / "deck0" / "convert_ngspice_stalled1.log").is_file()
 
 
 def test_deck_that_always_stalls_fails(tmp_path, monkeypatch):
-    fake_runs(monkeypatch, ["ngspice_aborted.log"] * 3)
+    fake_runs(monkeypatch, ["ngspice_aborted.log"] * 4)
     with pytest.raises(ConvertError):
         convert.simulate(tmp_path / "deck0", "title\ntran 0.1n 5u 0 5n\n")
-    assert len(FakeNgspice.decks) == 3
+    assert len(FakeNgspice.decks) == 4
 
 
 def test_one_stalled_deck_fails_the_run(tmp_path, monkeypatch):
-    fake_runs(monkeypatch, ["ngspice_clean.log"] + ["ngspice_aborted.log"] * 3)
+    fake_runs(monkeypatch, ["ngspice_clean.log"] + ["ngspice_aborted.log"] * 4)
     jobs = [(tmp_path / "deck0", "a\ntran 0.1n 5u 0 5n\n"), (tmp_path / "deck1", "b\ntran 0.1n 5u 0 5n\n")]
     with pytest.raises(ConvertError):
         convert.simulate_all(jobs, 2)

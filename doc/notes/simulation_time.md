@@ -16,6 +16,6 @@ Time step too small in the isolated well. The first shared-level run stopped at 
 
 Stall at ff_hot. Both convert decks at ff_hot stopped at 1.99405 us, 0.3 ns after a falling clock edge in the wake state, on 'timestep too small' with REFP or REFN named. Unlike the isolbox stall, it came at the same instant with print steps of 0.1, 0.07 and 0.13 ns and with gmin=1e-11, abstol=1e-10 or rshunt=1e12. With method=trap the same deck ran past it to 2.1 us, also when `.option method=trap` follows the sign-off header's method=gear.
 
-convert.py therefore runs a deck that stalls again, first with method=trap and then with a print step of 0.07 ns, keeps each stalled log beside the new one, reports the retry, and fails the run after the third stall. It also fails a run whose log shows any other aborted analysis, which the first version read as a short table. shared_level.py runs its decks the same way.
+Under method=trap the ff_hot deck stalled later, at 3.43 us with a 0.1 ns print step and at 3.49 us with 0.13 ns, each 0.3 ns after a falling clock edge, and ran to 4 us with 0.07 ns. convert.py therefore runs a deck that stalls again with method=trap, then method=trap and a 0.07 ns print step, then Gear and a 0.07 ns print step. It keeps each stalled log beside the new one, prints the retry, and fails the run after the fourth stall. It also fails a run whose log shows any other aborted analysis, which the first version read as a short table. shared_level.py runs its decks the same way.
 
 Operating point at ss_cold. The convert decks at ss_cold stopped in the operating point, after gmin and source stepping had failed, with the isolbox's deep n-well diode named. PD holds the sampling switches open at time zero, so the top plates float, and at -40 C the switches' leakage no longer defines them. The decks now give TOPP and TOPN a start at 0.55 V with .ic, as the sample bench does, and the operating point then converges. The first tracking window overwrites the start.
