@@ -31,8 +31,10 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # BENCHES, ONE CORNER AT A TIME
+# signoff sim prints the figures, and the codes follow from the run folder.
 convert: synth
-	$(SIM) convert --corner $(CORNER)
+	$(SIM) convert --corner $(CORNER); status=$$?; \
+	cat build/signoff/crimsar.sim.convert/spec/convert/$(CORNER)/codes.txt; exit $$status
 
 # Two conversions instead of eight, for the simulator's speed on the whole converter. Two codes
 # are too few for the fitted error, so convert ends non-zero after printing its codes and power,

@@ -109,4 +109,7 @@ a row depends on them.
      - The sampling switches turn on in cycle 15 and in the wake state, while every bottom plate
        is driven, and sharing starts in cycle 0, so each share happens with the tops driven.
      - Shared level over 50 fast-range conversions at tt (``make shared_level``) and 20 slow-range
-       conversions at ff_hot (``make shared_level_slow``), recorded in ``doc/records.rst``.
+       conversions at ff_hot (``make shared_level_slow``), recorded in ``doc/records.rst``. The fast
+       run stopped in ngspice after 13 conversions, within which the pair stayed within 1.02 mV of
+       0.5 V with no trend (schematic). The slow-range run stopped in
+       ngspice and has no result. Both runs are listed in ``signoff/pending``.

@@ -157,12 +157,17 @@ def deck(header, netlist, top, vdd, conversions, table, shift=0.0):
         "* point is given their start. The first tracking window overwrites it.",
         f".ic v(xadc.topp)={COMMON_MODE} v(xadc.topn)={COMMON_MODE}",
         "",
+        "* Under Gear, ngspice stops on 'timestep too small' just after some clock edges of this",
+        "* deck, at ff_hot at the same instant whatever the print step. The trapezoidal rule with a",
+        "* 0.07 ns print step ran through where Gear and longer print steps stopped.",
+        ".option method=trap",
+        "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "save " + " ".join(SAVED),
-        f"tran 0.1n {times['stop']:.6g} 0 5n",
+        f"tran 0.07n {times['stop']:.6g} 0 5n",
         f"wrdata {table} " + " ".join(SAVED),
         "quit",
         ".endc",
@@ -266,52 +271,21 @@ def slow_power(fast_run, fast_quiescent, slow_quiescent, fast_rate=1e6, slow_rat
 
 
 # RUN
-# Now and then ngspice stalls just after a clock edge with 'timestep too small'. Under Gear
-# integration a stall repeats at the same instant whatever the print step at ff_hot, and moves
-# with the print step at tt. Under the trapezoidal rule it moves with the print step. A deck
-# that stalls is run again with the next attempt below, and every retry is reported.
-ATTEMPTS = (("0.1n", None), ("0.1n", "trap"), ("0.07n", "trap"), ("0.07n", None))
-
-
-def attempt_text(text, attempt):
-    step, method = ATTEMPTS[attempt]
-    text = text.replace(f"tran {ATTEMPTS[0][0]} ", f"tran {step} ", 1)
-    if method:
-        text = text.replace("\n.control\n", f"\n.option method={method}\n.control\n", 1)
-    return text
-
-
-def start(folder, text, attempt=0):
+def start(folder, text):
     folder.mkdir(parents=True, exist_ok=True)
     deck_path = folder / "convert.sp"
-    deck_path.write_text(attempt_text(text, attempt))
+    deck_path.write_text(text)
     log = folder / "convert_ngspice.log"
-    process = subprocess.Popen(["ngspice", "-b", "-o", str(log), str(deck_path)], cwd=folder)
-    return {"process": process, "log": log, "folder": folder, "original": text, "attempt": attempt}
+    return subprocess.Popen(["ngspice", "-b", "-o", str(log), str(deck_path)], cwd=folder), log
 
 
-def stalled(problem):
-    return problem is not None and "timestep too small" in problem.lower()
-
-
-def finish(run):
-    """Wait for a run. Returns a run to wait for in its place when a stalled deck is retried."""
-    code = run["process"].wait()
-    log = run["log"]
-    problem = log_problem(log.read_text()) if log.is_file() else None
-    if stalled(problem) and run["attempt"] + 1 < len(ATTEMPTS):
-        kept = log.with_name(f"convert_ngspice_stalled{run['attempt']}.log")
-        log.replace(kept)
-        retry = run["attempt"] + 1
-        step, method = ATTEMPTS[retry]
-        print(f"{run['folder'].name}: {problem}; running again with a print step of {step}"
-              f"{' and method=' + method if method else ''} (log of the stalled run in {kept.name})")
-        return start(run["folder"], run["original"], retry)
-    if code != 0 and problem is None:
-        raise ConvertError(f"ngspice stopped with code {code}; see {log}")
+def finish(process, log):
+    code = process.wait()
+    problem = log_problem(log.read_text()) if log.is_file() else f"no log at {log}"
     if problem:
         raise ConvertError(f"ngspice: {problem}; see {log}")
-    return None
+    if code != 0:
+        raise ConvertError(f"ngspice stopped with code {code}; see {log}")
 
 
 def simulate(folder, text):
@@ -325,14 +299,10 @@ def simulate_all(jobs, workers):
     while waiting or running:
         while waiting and len(running) < workers:
             running.append(start(*waiting.pop(0)))
-        run = running.pop(0)
         try:
-            again = finish(run)
+            finish(*running.pop(0))
         except ConvertError as error:
             failures.append(str(error))
-            continue
-        if again is not None:
-            running.append(again)
     if failures:
         raise ConvertError("; ".join(failures))
 

@@ -62,12 +62,15 @@ def deck(header, netlist, top, vdd, conversions, slow, table):
         "* point is given their start. The first tracking window overwrites it.",
         f".ic v(xadc.topp)={convert.COMMON_MODE} v(xadc.topn)={convert.COMMON_MODE}",
         "",
+        "* Integration as in the convert deck",
+        ".option method=trap",
+        "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "save " + " ".join(SAVED),
-        f"tran 0.1n {stop:.6g} 0 {period / 12.5:.3g}",   # largest step 5 ns fast, 80 ns slow
+        f"tran 0.07n {stop:.6g} 0 {period / 12.5:.3g}",   # largest step 5 ns fast, 80 ns slow
         f"wrdata {table} " + " ".join(SAVED),
         "quit",
         ".endc",

@@ -238,17 +238,14 @@ def test_deck_writes_the_shifted_phase():
     assert float(line.rstrip(")").split()[-1]) == pytest.approx(degrees, rel=1e-8)
 
 
-# RETRY OF A STALLED DECK
+# NGSPICE RUNS
 class FakeNgspice:
-    """Stands in for ngspice: writes the next canned log and records the deck it was given."""
+    """Stands in for ngspice: writes the next canned log."""
 
     logs = []
-    decks = []
 
     def __init__(self, command, cwd):
-        log = Path(command[command.index("-o") + 1])
-        FakeNgspice.decks.append(Path(command[-1]).read_text())
-        log.write_text(FakeNgspice.logs.pop(0))
+        Path(command[command.index("-o") + 1]).write_text(FakeNgspice.logs.pop(0))
 
     def wait(self):
         return 0
@@ -256,33 +253,25 @@ class FakeNgspice:
 
 def fake_runs(monkeypatch, names):
     FakeNgspice.logs = [(CASES / name).read_text() for name in names]
-    FakeNgspice.decks = []
     monkeypatch.setattr(convert.subprocess, "Popen", FakeNgspice)
 
 
-def test_stalled_deck_runs_again_with_trap_and_other_print_steps(tmp_path, monkeypatch):
-    fake_runs(monkeypatch, ["ngspice_aborted.log", "ngspice_aborted.log", "ngspice_clean.log"])
-    convert.simulate(tmp_path / "deck0", "title\n.control\ntran 0.1n 5u 0 5n\n.endc\n")
-    first, second, third = (deck.splitlines() for deck in FakeNgspice.decks)
-    assert first == ["title", ".control", "tran 0.1n 5u 0 5n", ".endc"]
-    assert second == ["title", ".option method=trap", ".control", "tran 0.1n 5u 0 5n", ".endc"]
-    assert third == ["title", ".option method=trap", ".control", "tran 0.07n 5u 0 5n", ".endc"]
-    assert (tmp_path / "deck0" / "convert_ngspice_stalled0.log").is_file()
-    assert (tmp_path / "deck0" / "convert_ngspice_stalled1.log").is_file()
-
-
-def test_deck_that_always_stalls_fails(tmp_path, monkeypatch):
-    fake_runs(monkeypatch, ["ngspice_aborted.log"] * 4)
+def test_stalled_deck_fails(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, ["ngspice_aborted.log"])
     with pytest.raises(ConvertError):
-        convert.simulate(tmp_path / "deck0", "title\ntran 0.1n 5u 0 5n\n")
-    assert len(FakeNgspice.decks) == 4
+        convert.simulate(tmp_path / "deck0", "title\ntran 0.07n 5u 0 5n\n")
 
 
 def test_one_stalled_deck_fails_the_run(tmp_path, monkeypatch):
-    fake_runs(monkeypatch, ["ngspice_clean.log"] + ["ngspice_aborted.log"] * 4)
-    jobs = [(tmp_path / "deck0", "a\ntran 0.1n 5u 0 5n\n"), (tmp_path / "deck1", "b\ntran 0.1n 5u 0 5n\n")]
+    fake_runs(monkeypatch, ["ngspice_clean.log", "ngspice_aborted.log"])
+    jobs = [(tmp_path / "deck0", "a\n"), (tmp_path / "deck1", "b\n")]
     with pytest.raises(ConvertError):
         convert.simulate_all(jobs, 2)
+
+
+def test_clean_decks_pass(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, ["ngspice_clean.log", "ngspice_clean.log"])
+    convert.simulate_all([(tmp_path / "deck0", "a\n"), (tmp_path / "deck1", "b\n")], 1)
 
 
 # SLOW IDLE WINDOW

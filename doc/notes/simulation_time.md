@@ -12,10 +12,12 @@ Time step of the long decks. The first powerdown run took 702 s for 2 us and 210
 
 Reltol. With reltol=1e-3 instead of 1e-4, the first 2.2 us of the convert deck took 80 s instead of 152 s. The sign-off options keep 1e-4. Looser tolerances have been seen to stop SG13G2 MOS runs with 'timestep too small' on these machines, the codes of the 1e-3 run were not compared, and the convert bench fits within its time at 1e-4.
 
-Time step too small in the isolated well. The first shared-level run stopped at 2.0004 us, inside the wake state and 0.4 ns after a rising clock edge, on 'Timestep too small' in the p-well diode of the bootstrap's isolbox (the kit's dinner diode, whose series resistance leaves an inner node with no capacitance). The same deck with a print step of 0.1 ns instead of 0.2 ns ran through, and the failure repeated exactly with 0.2 ns, so it is numerical and not a fault of the circuit. The slow-range shared-level run at ff_hot then stopped the same way at 48.5 us with the 0.1 ns step, and again at 59.5 us with `.option rshunt=1e12` added. Each stall came within 0.5 ns of a clock edge. The failing 2.3 us deck ran through with any one of gmin=1e-11, abstol=1e-11 or rshunt=1e12, which shows how fragile the event is but cures nothing, so no option was kept.
+Time step too small in the isolated well. The first shared-level run stopped at 2.0004 us, inside the wake state and 0.4 ns after a rising clock edge, on 'Timestep too small' in the p-well diode of the bootstrap's isolbox (the kit's dinner diode, whose series resistance leaves an inner node with no capacitance). The same deck with a print step of 0.1 ns instead of 0.2 ns ran through, and the failure repeated exactly with 0.2 ns. The slow-range shared-level run at ff_hot then stopped the same way at 48.5 us with the 0.1 ns step, and again at 59.5 us with `.option rshunt=1e12` added. A convert deck at tt with the sine at 3/8 of the sample rate stopped the same way at 3.90 us, twice, and ran through with a 0.07 ns print step. The failing 2.3 us deck also ran through with any one of gmin=1e-11, abstol=1e-11 or rshunt=1e12, which shows how fragile the event is but cures nothing, so none of those options was kept.
 
-Stall at ff_hot. Both convert decks at ff_hot stopped at 1.99405 us, 0.3 ns after a falling clock edge in the wake state, on 'timestep too small' with REFP or REFN named. Unlike the isolbox stall, it came at the same instant with print steps of 0.1, 0.07 and 0.13 ns and with gmin=1e-11, abstol=1e-10 or rshunt=1e12. With method=trap the same deck ran past it to 2.1 us, also when `.option method=trap` follows the sign-off header's method=gear.
+Stall at ff_hot. Both convert decks at ff_hot stopped at 1.99405 us, 0.3 ns after a falling clock edge in the wake state, on 'timestep too small' with REFP or REFN named. Under Gear it came at the same instant with print steps of 0.1, 0.07 and 0.13 ns and with gmin=1e-11, abstol=1e-10 or rshunt=1e12. A run with maxord=1 was ended unfinished. Under the trapezoidal rule deck 0 stopped later, at 3.43 us with a 0.1 ns print step, at 3.49 us with 0.13 ns and at 5.93 us with 0.07 ns, each 0.3 ns after a falling clock edge. Deck 1 ran through with the trapezoidal rule and a 0.1 ns print step. The convert rows at ff_hot are therefore not measured, and stay on `signoff/pending`. The cause is not found yet. REFP and REFN are joined by eight 40 um cap_cmim, whose kit model puts 55 mOhm in series with every capacitor, and that is the first place to look.
 
-Under method=trap the ff_hot deck stalled later, at 3.43 us with a 0.1 ns print step and at 3.49 us with 0.13 ns, each 0.3 ns after a falling clock edge, and ran to 4 us with 0.07 ns. convert.py therefore runs a deck that stalls again with method=trap, then method=trap and a 0.07 ns print step, then Gear and a 0.07 ns print step. It keeps each stalled log beside the new one, prints the retry, and fails the run after the fourth stall. It also fails a run whose log shows any other aborted analysis, which the first version read as a short table. shared_level.py runs its decks the same way.
+Integration of the whole-converter decks. The convert and shared-level decks now use `.option method=trap` and a 0.07 ns print step, after the sign-off header's method=gear. At tt this deck gave the same eight codes as Gear with a 0.07 ns print step, an error of 0.6628 LSB against 0.6610 LSB from the sampling instants, in 10894 time points a deck instead of about 14960, and ran in 18 minutes with its two decks side by side on a loaded machine. A deck that stalls fails the run, and convert.py reads any aborted analysis in the log as a failure, which the first version read as a short table.
 
 Operating point at ss_cold. The convert decks at ss_cold stopped in the operating point, after gmin and source stepping had failed, with the isolbox's deep n-well diode named. PD holds the sampling switches open at time zero, so the top plates float, and at -40 C the switches' leakage no longer defines them. The decks now give TOPP and TOPN a start at 0.55 V with .ic, as the sample bench does, and the operating point then converges. The first tracking window overwrites the start.
+
+Quiescent draws. The fast idle draw fell from 15.31 uW to 10.69 uW between the runs before and after the .ic and the trapezoidal rule came in. 10.69 uW matches the preamplifier's eight-unit tail of 8 uA plus the bias current counted at VDD, and which of the two changes moved it was not separated. The slow idle window was taken with the top plates where power-down had pushed them, which cut the preamplifier's tail off (1.28 uW). The slow idle window now follows three clock cycles that take the logic into the wake state, so the sampling switches hold the comparator inputs at the input common mode as in a slow conversion (3.12 uW).
