@@ -28,12 +28,12 @@ crimsar is a 10-bit differential SAR ADC hard macro on IHP SG13G2 for a low-powe
 
 ## Results
 
-Every figure below comes from the schematic (kit models, junction areas and estimated wire loads), with the logic as stdcell transistors wherever the whole converter runs. No layout is drawn yet and the real-number model is not built, so no figure comes from an extracted layout or from the model. Each was printed by `signoff sim signoff/crimsar.toml BENCH --corner CORNER` for the bench and corner named. `signoff run` prints the figures of every corner that CI runs.
+Every figure below comes from the schematic (kit models, junction areas and estimated wire loads), with the logic as stdcell transistors wherever the whole converter runs. No layout is drawn yet and the real-number model is not built, so no figure comes from an extracted layout or from the model. Each was printed by `signoff sim signoff/crimsar.toml BENCH --corner CORNER` for the bench and corner named, except the convert and powerdown figures at ss_cold and ff_hot, which come from the CI run of `signoff run signoff/crimsar.toml` (3601 s of sign-off). That run gave the same figures as the table for every other row.
 
 | Row | Limit | Figure | Bench, corner |
 |---|---|---|---|
 | convert_error_tt, convert_error | 1.5 LSB, 3 LSB max | 0.663 LSB | convert, tt |
-| convert_error | 3 LSB max | no figure yet: the run had not finished after 38 minutes, and `signoff run` prints it | convert, ss_cold |
+| convert_error | 3 LSB max | not measured, the run had not finished after 60 minutes | convert, ss_cold |
 | convert_error | 3 LSB max | not measured, ngspice stops (see below) | convert, ff_hot |
 | power_fast | 150 uW max | 23.58 uW | convert, tt |
 | power_slow | 15 uW max | 3.93 uW | convert, tt |
@@ -46,6 +46,8 @@ Every figure below comes from the schematic (kit models, junction areas and esti
 | comparator_noise | 500 uV max | 129.64 uV | comparator_noise, ss_cold |
 | comparator_noise | 500 uV max | 282.75 uV | comparator_noise, ff_hot |
 | powerdown_leakage (stretch) | 1 uA max | 0.773 uA | powerdown, tt at 85 C |
+| powerdown_leakage (stretch) | 1 uA max | 2.64 uA, not met | powerdown, ff_hot at 85 C |
+| powerdown_leakage (stretch) | 1 uA max | not measured, the operating point fails | powerdown, ss_cold at 85 C |
 
 The comparator noise is a .noise estimate of the preamplifier at 0.55 V of input common mode, not a transient noise figure of the clocked comparator. The convert bench converts a -1 dBFS sine at 3/8 of the sample rate, so eight conversions take it at eight phases 45 degrees apart. It runs them as two decks of four conversions side by side, each from its own power-up, with the sine of the second deck advanced by four conversions. The error is the worst distance of the eight codes from a straight line fitted to them, so offset and gain are removed. The fitted gain at tt is 1.042 code per LSB. It is the untrimmed gain error, as expected from the top-plate parasitic, which every DAC step divides by while the input is held unattenuated.
 
