@@ -2,7 +2,7 @@ Recorded runs
 =============
 
 Runs too long for CI are make targets on ``records/crimsar_records.toml``, which includes the
-locked limits and adds its own benches. Their results are kept here, failures too. Every figure
+sign-off configuration and adds its own benches. Their results are kept here, failures too. Every figure
 comes from the schematic with the logic as stdcell transistors.
 
 Shared bottom-plate level
