@@ -4,7 +4,8 @@ CORNER ?= tt
 SIM := signoff sim $(CONFIG)
 
 .PHONY: all synth netlists test convert timed sample comparator comparator_noise cdac_share powerdown \
-	shared_level shared_level_slow integration signoff clean
+	shared_level shared_level_slow integration ltop clock_insertion ramp zero_crossing bad_inputs \
+	signoff clean
 
 all: synth netlists
 
@@ -63,6 +64,25 @@ integration: synth
 	-signoff sim $(RECORDS) convert_two --corner $(CORNER)
 	$(PYTHON) scripts/integration_check.py $(INTEGRATION_RUNS).convert_two_reference/spec/convert_two_reference/$(CORNER) \
 		$(INTEGRATION_RUNS).convert_two/spec/convert_two/$(CORNER)
+
+# Each recorded sequence runs in its own output folder, so several can run at once.
+JOBS ?= 2
+RECORD_SIM = signoff sim $(RECORDS) -j $(JOBS) --out build/signoff/records.$@
+
+ltop: synth
+	$(RECORD_SIM) ltop --corner ff_hot
+
+clock_insertion: synth
+	$(RECORD_SIM) clock_insertion --corner ff_hot
+
+ramp: synth
+	$(RECORD_SIM) ramp_top ramp_bottom --corner tt,ss_cold,ff_hot
+
+zero_crossing: synth
+	$(RECORD_SIM) zero_crossing --corner tt,ss_cold,ff_hot
+
+bad_inputs: synth
+	$(RECORD_SIM) limits_and_abort range_change --corner tt,ff_hot
 
 # WHOLE SIGN-OFF
 signoff: synth

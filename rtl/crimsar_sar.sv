@@ -39,9 +39,10 @@ module crimsar_sar (
   assign run = release_sync[1];
 
   // STATE
-  // A 16-state Johnson counter. Every state window below is a two-input decode of
-  // bits that change one at a time, so no control line glitches at a clock edge.
-  // Bit k is high in states k+1 to k+8.
+  // A 16-state Johnson counter. Bit k is high in states k+1 to k+8. Every state window
+  // below is a two-input decode of bits that change one at a time, so a window never
+  // glitches. A window gated by the clock would, because the clock edge arrives before
+  // the counter moves, so the half-cycle LSB short is retimed by a falling-edge flip-flop.
   logic [7:0] johnson;
   logic       awake;                       // low during the 16 wake cycles
 
@@ -53,14 +54,12 @@ module crimsar_sar (
   logic state_15;
   logic state_14;
   logic states_0_to_2;
-  logic states_0_to_3;
   logic track_window;                      // states 15 and 0 to 3
   logic bit_window;                        // states 4 to 13
 
   assign state_15      = johnson[7] & ~johnson[6];
   assign state_14      = johnson[6] & ~johnson[5];
   assign states_0_to_2 = ~johnson[2] & ~johnson[7];
-  assign states_0_to_3 = ~johnson[3] & ~johnson[7];
   assign track_window  = ~johnson[3] & ~johnson[6];
   assign bit_window    = johnson[3] | johnson[5];
 
@@ -131,8 +130,16 @@ module crimsar_sar (
 
   // LSB TOP NODES
   // The short opens at the falling edge inside state 3, half a cycle before the
-  // sampling switches open.
-  assign LSHORT = converting & (states_0_to_2 | (states_0_to_3 & gated_clock));
+  // sampling switches open. The retimed copy is high from the falling edge inside
+  // state 2 to the one inside state 3, so it overlaps the window's end.
+  logic short_extension;
+
+  always_ff @(negedge gated_clock or negedge run) begin
+    if (!run) short_extension <= 1'b0;
+    else      short_extension <= states_0_to_2;
+  end
+
+  assign LSHORT = converting & (states_0_to_2 | short_extension);
   assign LPUP   = waking | (converting & state_15);
   assign LPDN   = ~run;
   assign LNDN   = ~run | waking | state_15;

@@ -59,7 +59,7 @@ APERTURE_MARGIN = 1e-11           # s, a fitted delay this close to the bound fa
 BITS = range(9, -1, -1)
 SAVED = ([f"v(dout{bit})" for bit in BITS]
          + ["v(done)", "v(xadc.sample)", "i(vvdd)", "i(vrefp)",
-            "v(xadc.strobe)", "v(xadc.topp)", "v(xadc.topn)"])
+            "v(xadc.strobe)", "v(xadc.topp)", "v(xadc.topn)", "v(xadc.lshort)"])
 STATISTICS = {"Accepted timepoints": "accepted", "Rejected timepoints": "rejected",
               "Transient iterations": "iterations"}
 
@@ -141,10 +141,14 @@ def step_points(level_before, level_after, at, vdd, edge=1e-9):
 
 # DECK
 def deck_text(header, netlist, top, vdd, table, title, clock, pd, range_points, frequency, phase,
-              stop, saved, max_step=MAX_STEP, integration="chosen"):
+              stop, saved, max_step=MAX_STEP, integration="chosen", sources=None):
     """A whole-converter deck: real sources behind their impedances, the converter, and a
-    transient that writes the saved vectors at every time point."""
+    transient that writes the saved vectors at every time point. sources replaces the test
+    sine by the given pair of source values for VINP and VINN."""
     degrees = math.degrees(phase)
+    if sources is None:
+        sources = (f"sin({COMMON_MODE} {AMPLITUDE / 2:.6g} {frequency:.6g} 0 0 {degrees:.9g})",
+                   f"sin({COMMON_MODE} {-AMPLITUDE / 2:.6g} {frequency:.6g} 0 0 {degrees:.9g})")
     lines = [
         title,
         f".include {header}",
@@ -164,9 +168,9 @@ def deck_text(header, netlist, top, vdd, table, title, clock, pd, range_points, 
         "CIBIAS ibias 0 1p",
         "",
         "* INPUT",
-        f"VINP inp_source 0 sin({COMMON_MODE} {AMPLITUDE / 2:.6g} {frequency:.6g} 0 0 {degrees:.9g})",
+        f"VINP inp_source 0 {sources[0]}",
         "RINP inp_source vinp 50",
-        f"VINN inn_source 0 sin({COMMON_MODE} {-AMPLITUDE / 2:.6g} {frequency:.6g} 0 0 {degrees:.9g})",
+        f"VINN inn_source 0 {sources[1]}",
         "RINN inn_source vinn 50",
         "",
         "* CONTROLS",
@@ -208,7 +212,7 @@ def deck_text(header, netlist, top, vdd, table, title, clock, pd, range_points, 
 
 
 def deck(header, netlist, top, vdd, conversions, table, shift=0.0, idle=True, segments=EDGE_SEGMENTS[0],
-         integration="chosen"):
+         integration="chosen", saved=SAVED):
     """Fast-range conversions from power-up, with the fast and slow idle windows if idle."""
     times = timeline(conversions, idle)
     frequency = SIGNAL_RATIO / (CONVERSION_CYCLES * FAST_PERIOD)
@@ -223,7 +227,7 @@ def deck(header, netlist, top, vdd, conversions, table, shift=0.0, idle=True, se
         range_points = step_points(0, 1, times["range_slow"], vdd)
     title = "crimsar whole converter, fast-range conversions" + (" and idle windows" if idle else "")
     return deck_text(header, netlist, top, vdd, table, title, clock, pd, range_points, frequency,
-                     PHASE + shift, times["stop"], SAVED, integration=integration)
+                     PHASE + shift, times["stop"], saved, integration=integration)
 
 
 # WAVEFORMS
@@ -427,6 +431,21 @@ def strobes(table, vdd):
     return [(float(at), value_at(time, difference, at)) for at in rises]
 
 
+def short_after_opening(table, vdd, settle=2e-9, after=5e-9):
+    """Highest LSHORT level, in V, from settle after the short opens to after past the
+    sampling instant, over every conversion. The short must stay open through the instant."""
+    time = table["time"]
+    opens = crossings(time, table["v(xadc.lshort)"], vdd / 2, rising=False)
+    worst = 0.0
+    for instant in crossings(time, table["v(xadc.sample)"], vdd / 2, rising=False):
+        before = opens[(opens < instant) & (opens > instant - FAST_PERIOD)]
+        if len(before) == 0:
+            raise ConvertError(f"the LSB short does not open in the cycle before {instant:.4g} s")
+        window = (time >= before[-1] + settle) & (time <= instant + after)
+        worst = max(worst, float(np.max(table["v(xadc.lshort)"][window])))
+    return worst
+
+
 def measure(table_path, vdd, conversions, shift, idle):
     """(sampling instant, sine shift, code) of each conversion, the strobes, and the draws of
     one deck's table: converting, and with idle windows also fast and slow quiescent."""
@@ -436,7 +455,8 @@ def measure(table_path, vdd, conversions, shift, idle):
         raise ConvertError(f"{table_path}: {len(results)} conversions finished, not {conversions}")
     samples = [(at, shift, code) for at, code in results]
     times = timeline(conversions, idle)
-    draws = {"converting": average_power(table, times["converting"], vdd)}
+    draws = {"converting": average_power(table, times["converting"], vdd),
+             "short": short_after_opening(table, vdd)}
     if idle:
         draws["fast_idle"] = average_power(table, times["fast_idle"], vdd)
         draws["slow_idle"] = average_power(table, times["slow_idle"], vdd)
@@ -497,12 +517,13 @@ def main(argv=None):
                 decks.append((table_path, count, shift, index, idle))
             logs, stalls = simulate_all(jobs, min(len(jobs), workers_available()))
 
-        listing, strobe_list, converting, quiescent = [], [], [], None
+        listing, strobe_list, converting, quiescent, short = [], [], [], None, 0.0
         for table_path, count, shift, index, idle in decks:
             deck_samples, deck_strobes, draws = measure(table_path, vdd, count, shift, idle)
             listing += [(index, at, shift, code) for at, shift, code in deck_samples]
             strobe_list += [(index, at, value) for at, value in deck_strobes]
             converting.append(draws["converting"])
+            short = max(short, draws["short"])
             if idle:
                 quiescent = (draws["fast_idle"], draws["slow_idle"])
         fast_run = float(np.mean(converting))
@@ -540,6 +561,7 @@ def main(argv=None):
                          f"  code {code:4d}  ideal {vin / LSB + 512:8.2f}\n")
     print((folder / "codes.txt").read_text(), end="")
     print(f"power_fast_uw = {fast_run * 1e6:.3f}")
+    print(f"short_after_opening_v = {short:.4f}")
     if quiescent is not None:
         print(f"quiescent_fast_uw = {quiescent[0] * 1e6:.3f}")
         print(f"quiescent_slow_uw = {quiescent[1] * 1e6:.3f}")

@@ -210,6 +210,32 @@ def test_undecided_output_fails():
         convert.codes(coded_table([0x200], middle_bit=4), VDD)
 
 
+def short_table(glitch=None, opens=True):
+    """Two sampling instants, each with the LSB short opening half a clock cycle before it."""
+    time = np.arange(0, 2e-6, 0.1e-9)
+    sample = pulse(time, 0.0, 0.3e-6) + pulse(time, 1e-6, 1.3e-6)
+    short = np.zeros_like(time)
+    if opens:
+        short = pulse(time, 0.1e-6, 0.3e-6 - 31.25e-9) + pulse(time, 1.1e-6, 1.3e-6 - 31.25e-9)
+    if glitch is not None:
+        short += pulse(time, glitch, glitch + 0.3e-9)
+    return {"time": time, "v(xadc.sample)": sample, "v(xadc.lshort)": short}
+
+
+def test_short_open_through_the_instant_reads_low():
+    assert convert.short_after_opening(short_table(), VDD) == pytest.approx(0.0)
+
+
+def test_short_glitch_at_the_instant_is_caught():
+    assert convert.short_after_opening(short_table(glitch=1.3e-6 - 0.1e-9), VDD) == pytest.approx(VDD)
+    assert convert.short_after_opening(short_table(glitch=0.3e-6 + 1e-9), VDD) == pytest.approx(VDD)
+
+
+def test_short_that_never_opens_fails():
+    with pytest.raises(ConvertError):
+        convert.short_after_opening(short_table(opens=False), VDD)
+
+
 # FILES
 def write_table(path, rows, names=None):
     names = names or ["time"] + convert.SAVED

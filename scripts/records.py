@@ -1,0 +1,340 @@
+#!/usr/bin/env python3
+"""Recorded whole-converter runs on transistors with chosen inputs, ranges and power-down events."""
+
+import argparse
+import os
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+import convert
+from convert import LSB, ConvertError
+
+FAST_PERIOD = convert.FAST_PERIOD
+SLOW_PERIOD = 1e-6
+INPUT_EDGE = 10e-9
+SAVED = ([f"v(dout{bit})" for bit in convert.BITS]
+         + ["v(done)", "v(xadc.sample)", "v(xadc.strobe)", "v(xadc.topp)", "v(xadc.topn)",
+            "v(xadc.ltopp)", "v(xadc.ltopn)"])
+TOP_CODE = 1023
+
+
+def code_centre(code):
+    """Differential input, in V, at the middle of an ideal code."""
+    return (code + 0.5 - 512) * LSB
+
+
+def ideal_code(value):
+    return min(max(int(np.floor(value / LSB + 512)), 0), TOP_CODE)
+
+
+# SEQUENCE
+@dataclass
+class Run:
+    """PD released, then the synchronizer, the wake and one conversion of each input (V,
+    differential). With abort_state, PD is asserted a quarter cycle into that state of the
+    last conversion, which never finishes."""
+    inputs: list
+    slow: bool = False
+    abort_state: int = None
+
+
+@dataclass
+class PowerDown:
+    """PD high for a number of clock cycles with the clock running. With slow set, RANGE and
+    the clock period change halfway through, as a microcontroller would change them."""
+    cycles: int
+    slow: bool = None
+
+
+@dataclass
+class Sequence:
+    clock: list = field(default_factory=list)
+    pd: list = field(default_factory=list)
+    range_points: list = field(default_factory=list)
+    inputs: list = field(default_factory=list)        # (time, differential V)
+    conversions: list = field(default_factory=list)   # (start, input, period, finishes)
+    powered_down: list = field(default_factory=list)  # (from, to)
+    stop: float = 0.0
+
+
+def sequence(steps, vdd, segments=convert.EDGE_SEGMENTS[0]):
+    """Source waveforms and conversion times of a list of Run and PowerDown steps. PD is high
+    from time zero until the first run, and every rising clock edge falls on one grid."""
+    if not steps or not isinstance(steps[0], Run):
+        raise ConvertError("a sequence starts with a run")
+    result = Sequence(clock=[(0.0, 0.0)], pd=[(0.0, vdd)])
+    slow = steps[0].slow
+    result.range_points = [(0.0, vdd if slow else 0.0)]
+    edge, pd_since = convert.PD_RELEASE, 0.0
+
+    for index, step in enumerate(steps):
+        period = SLOW_PERIOD if slow else FAST_PERIOD
+        last_step = index == len(steps) - 1
+
+        if isinstance(step, PowerDown):
+            half = step.cycles // 2
+            result.clock = convert.clock_points(edge, half, period, vdd, points=result.clock, segments=segments)
+            edge += half * period
+            if step.slow is not None and step.slow != slow:
+                slow = step.slow
+                result.range_points += [(edge, 0.0 if slow else vdd), (edge + 1e-9, vdd if slow else 0.0)]
+                period = SLOW_PERIOD if slow else FAST_PERIOD
+                edge += period / 2
+            rest = step.cycles - half
+            result.clock = convert.clock_points(edge, rest, period, vdd, points=result.clock, segments=segments)
+            edge += rest * period
+            continue
+
+        if step.slow != slow:
+            raise ConvertError("RANGE may change only while PD is high")
+        result.pd += [(edge, vdd), (edge + 1e-9, 0.0)]
+        result.powered_down.append((pd_since, edge))
+        first = edge + (convert.SYNC_CYCLES + convert.WAKE_CYCLES) * period
+        for number, value in enumerate(step.inputs):
+            start = first + number * convert.CONVERSION_CYCLES * period
+            # Each input moves in the state before tracking, once the previous code is final.
+            change = start - 1.75 * period if result.inputs else 0.0
+            result.inputs.append((change, value))
+            finishes = step.abort_state is None or number < len(step.inputs) - 1
+            result.conversions.append((start, value, period, finishes))
+        if step.abort_state is None:
+            cycles = convert.SYNC_CYCLES + convert.WAKE_CYCLES + convert.CONVERSION_CYCLES * len(step.inputs) + 1
+            pd_at = edge + cycles * period
+        else:
+            cycles = (convert.SYNC_CYCLES + convert.WAKE_CYCLES
+                      + convert.CONVERSION_CYCLES * (len(step.inputs) - 1) + step.abort_state + 1)
+            pd_at = edge + (cycles - 0.75) * period
+        result.clock = convert.clock_points(edge, cycles, period, vdd, points=result.clock, segments=segments)
+        edge += cycles * period
+        if last_step:
+            if step.abort_state is not None:
+                raise ConvertError("a sequence ends with a finished run")
+            result.stop = edge + 10e-9
+            break
+        result.pd += [(pd_at, 0.0), (pd_at + 1e-9, vdd)]
+        pd_since = pd_at
+    else:
+        raise ConvertError("a sequence ends with a run")
+    return result
+
+
+def input_sources(points):
+    """VINP and VINN as PWL sources stepping between differential levels about the common mode."""
+    plus, minus = [], []
+    for number, (at, value) in enumerate(points):
+        if number:
+            previous = points[number - 1][1]
+            plus.append((at, convert.COMMON_MODE + previous / 2))
+            minus.append((at, convert.COMMON_MODE - previous / 2))
+            at += INPUT_EDGE
+        plus.append((at, convert.COMMON_MODE + value / 2))
+        minus.append((at, convert.COMMON_MODE - value / 2))
+    return convert.pwl(plus), convert.pwl(minus)
+
+
+def deck(header, netlist, top, vdd, steps, table, title, segments=convert.EDGE_SEGMENTS[0],
+         max_step=convert.MAX_STEP):
+    plan = sequence(steps, vdd, segments)
+    return convert.deck_text(header, netlist, top, vdd, table, title, plan.clock, plan.pd,
+                             plan.range_points, 0.0, 0.0, plan.stop, SAVED, max_step=max_step,
+                             sources=input_sources(plan.inputs)), plan
+
+
+# READING
+def results(table, plan, vdd, delay=5e-9):
+    """Each finished conversion's input and code, the codes read while PD is high, and the
+    extremes of the LSB top nodes during the conversions."""
+    found = convert.codes(table, vdd, delay)
+    finishing = [(start, value, period) for start, value, period, finishes in plan.conversions if finishes]
+    if len(found) != len(finishing):
+        raise ConvertError(f"{len(found)} DONE pulses, not {len(finishing)}")
+    rows = []
+    for (instant, code), (start, value, period) in zip(found, finishing):
+        if not start < instant < start + 5 * period:
+            raise ConvertError(f"the code at {instant:.4g} s belongs to no conversion starting at {start:.4g} s")
+        rows.append((start, value, code))
+
+    time = table["time"]
+    asleep = []
+    for low, high in plan.powered_down:
+        at = (low + high) / 2
+        asleep.append(sum(int(convert.value_at(time, table[f"v(dout{bit})"], at) > vdd / 2) << bit
+                          for bit in convert.BITS))
+
+    converting = np.zeros_like(time, dtype=bool)
+    for start, _, period, finishes in plan.conversions:
+        if finishes:
+            converting |= (time > start + 4 * period) & (time < start + 14 * period)
+    ltop = np.concatenate([table["v(xadc.ltopp)"][converting], table["v(xadc.ltopn)"][converting]])
+    if ltop.size == 0:
+        raise ConvertError("no conversion lies inside the run")
+    return rows, asleep, (float(ltop.min()), float(ltop.max()))
+
+
+def clip_points(rows):
+    """Inputs, in V, at which a straight line through the unclipped codes reaches the top code
+    and leaves code zero. A least-squares line through floored codes runs half a code below the
+    transfer curve, so the transitions sit at 1022.5 and 0.5 on it."""
+    inside = [(value, code) for _, value, code in rows if 0 < code < TOP_CODE]
+    if len(inside) < 2:
+        raise ConvertError("fewer than two unclipped codes to draw the line through")
+    values, codes_seen = np.array(inside).T
+    gain, offset = np.polyfit(values, codes_seen, 1)
+    if gain <= 0:
+        raise ConvertError("the codes fall as the input rises")
+    return (TOP_CODE - 0.5 - offset) / gain, (0.5 - offset) / gain
+
+
+# SCENARIOS
+FAST_ABORT = [Run([1.0, -1.0, 0.3, -0.45, 0.2], abort_state=8), PowerDown(8), Run([0.2, -0.2])]
+SCENARIOS = {
+    # Slow conversions on codes whose LSB bits all push one side (the design review, finding 1)
+    "ltop": ([Run([code_centre(code) for code in (30, 31, 992, 993)], slow=True)], SLOW_PERIOD / 12.5),
+    # Inputs 0.3 LSB either side of zero (the design review, finding 6)
+    "zero": ([Run([0.3 * LSB, -0.3 * LSB])], convert.MAX_STEP),
+    # The top and bottom ends of the ramp (the design review, finding 5)
+    "ramp_top": ([Run(list(np.linspace(0.86, 1.0, 8)))], convert.MAX_STEP),
+    "ramp_bottom": ([Run(list(np.linspace(-0.86, -1.0, 8)))], convert.MAX_STEP),
+    # Inputs at the pins' limits, then PD in the middle of a conversion
+    "limits_and_abort": (FAST_ABORT, convert.MAX_STEP),
+    # RANGE changed while PD is high
+    "range_change": ([Run([0.25]), PowerDown(8, slow=True), Run([-0.25], slow=True)], convert.MAX_STEP),
+}
+
+
+def bit9_inputs(table, plan, vdd):
+    """Comparator input difference, in mV, at the first strobe of each finished conversion."""
+    values = []
+    strobes = convert.strobes(table, vdd)
+    for start, _, period, finishes in plan.conversions:
+        if finishes:
+            inside = [value for at, value in strobes if start < at < start + 6 * period]
+            if not inside:
+                raise ConvertError(f"no strobe in the conversion starting at {start:.4g} s")
+            values.append(inside[0] * 1e3)
+    return values
+
+
+# CLOCK INSERTION
+INSERTION_CELL = "sg13g2_dlygate4sd3_1"
+
+
+def late_clock_netlist(text):
+    """The netlist with every flip-flop's clock pin behind one delay cell a clock net, to stand for
+    clock-tree insertion (the design review, finding 3). Returns the text and the clock nets."""
+    lines, nets = [], []
+    inside = False
+    for line in text.splitlines():
+        if re.match(r"(?i)\.subckt\s+crimsar_sar\s", line):
+            inside = True
+        elif inside and re.match(r"(?i)\.ends", line):
+            for net in nets:
+                lines.append(f"XINSERT_{net} {net}_late {net} VDD VSS {INSERTION_CELL}")
+            inside = False
+        elif inside:
+            fields = line.split()
+            if fields and fields[-1].startswith("sg13g2_dfrbp"):
+                net = fields[2]
+                if net not in nets:
+                    nets.append(net)
+                fields[2] = f"{net}_late"
+                line = " ".join(fields)
+        lines.append(line)
+    if not nets:
+        raise ConvertError("no flip-flop found in crimsar_sar")
+    if not re.search(rf"(?im)^\.subckt\s+{INSERTION_CELL}\s", text):
+        raise ConvertError(f"the netlist lacks {INSERTION_CELL}")
+    return "\n".join(lines) + "\n", nets
+
+
+def insertion(header, netlist, top, vdd, folder):
+    """Eight fast-range conversions of the test sine with late flip-flop clocks."""
+    text, nets = late_clock_netlist(Path(netlist).read_text())
+    late = folder / "cells_late_clock.spice"
+    late.write_text(text)
+    clocks = [f"v(xadc.xsar.{net})" for net in nets] + [f"v(xadc.xsar.{net}_late)" for net in nets]
+    saved = convert.SAVED + clocks
+    table_path = folder / "convert.txt"
+    texts = [convert.deck(header, late, top, vdd, 8, table_path, idle=False, segments=segments, saved=saved)
+             for segments in convert.EDGE_SEGMENTS]
+    convert.simulate(folder, texts)
+    table = convert.read_table(table_path, saved)
+    found = convert.codes(table, vdd)
+    if len(found) != 8:
+        raise ConvertError(f"{len(found)} conversions finished, not 8")
+    instants = np.array([at for at, _ in found])
+    error, gain, offset, delay = convert.fitted_error(
+        [code for _, code in found], instants, lambda times: convert.differential_input(times, [0.0] * 8))
+    time = table["time"]
+    inserted = []
+    for net in nets:
+        early = convert.crossings(time, table[f"v(xadc.xsar.{net})"], vdd / 2, rising=True)
+        later = convert.crossings(time, table[f"v(xadc.xsar.{net}_late)"], vdd / 2, rising=True)
+        count = min(len(early), len(later))
+        if count == 0:
+            raise ConvertError(f"clock net {net} never rises")
+        inserted.append(float(np.median(later[:count] - early[:count])))
+    return found, error, gain, offset, delay, min(inserted)
+
+
+# MAIN
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("scenario", choices=sorted(SCENARIOS) + ["insertion"])
+    arguments = parser.parse_args(argv)
+
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        top = Path("spice/crimsar.spice").resolve()
+        if arguments.scenario == "insertion":
+            found, error, gain, offset, delay, inserted = insertion(header, netlist, top, vdd, folder)
+            for at, code in found:
+                print(f"{at * 1e6:9.4f} us  code {code:4d}")
+            print(f"clock_insertion_ns = {inserted * 1e9:.3f}")
+            print(f"error_lsb = {error:.4f}")
+            print(f"gain_code_per_lsb = {gain:.5f}")
+            print(f"offset_code = {offset:.3f}")
+            print(f"aperture_ns = {delay * 1e9:.3f}")
+            return 0
+
+        steps, max_step = SCENARIOS[arguments.scenario]
+        table_path = folder / "records.txt"
+        title = f"crimsar whole converter, recorded run {arguments.scenario}"
+        texts, plan = [], None
+        for segments in convert.EDGE_SEGMENTS:
+            text, plan = deck(header, netlist, top, vdd, steps, table_path, title, segments, max_step)
+            texts.append(text)
+        convert.simulate(folder, texts)
+        table = convert.read_table(table_path, SAVED)
+        rows, asleep, (ltop_low, ltop_high) = results(table, plan, vdd)
+        strobes = bit9_inputs(table, plan, vdd)
+    except (ConvertError, KeyError, OSError) as error:
+        print(f"records failed: {error}", file=sys.stderr)
+        return 1
+
+    for (start, value, code), strobe in zip(rows, strobes):
+        print(f"{start * 1e6:9.3f} us  input {value * 1e3:9.3f} mV  code {code:4d}  ideal {ideal_code(value):4d}"
+              f"  first strobe {strobe:9.4f} mV")
+    print(f"conversions_finished = {len(rows)}")
+    print(f"code_in_power_down_max = {max(asleep)}")
+    print(f"worst_code_difference = {max(abs(code - ideal_code(value)) for _, value, code in rows)}")
+    print(f"ltop_min_v = {ltop_low:.4f}")
+    print(f"ltop_max_v = {ltop_high:.4f}")
+    if arguments.scenario.startswith("ramp"):
+        try:
+            high, low = clip_points(rows)
+        except ConvertError as error:
+            print(f"records failed: {error}", file=sys.stderr)
+            return 1
+        print(f"clip_top_v = {high:.4f}" if arguments.scenario == "ramp_top" else f"clip_bottom_v = {low:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
