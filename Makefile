@@ -4,7 +4,7 @@ CORNER ?= tt
 SIM := signoff sim $(CONFIG)
 
 .PHONY: all synth netlists test convert timed sample comparator comparator_noise cdac_share powerdown \
-	shared_level shared_level_slow integration ltop clock_insertion ramp zero_crossing bad_inputs \
+	shared_level shared_level_slow integration ltop clock_insertion ramp zero_crossing bad_inputs crossings \
 	signoff clean
 
 all: synth netlists
@@ -83,6 +83,18 @@ zero_crossing: synth
 
 bad_inputs: synth
 	$(RECORD_SIM) limits_and_abort range_change --corner tt,ff_hot
+
+# Each block's shortest bench at the crossings of the specification's ranges. A failing
+# crossing does not stop the others.
+CROSSINGS := records/crimsar_crossings.toml
+CROSSING_BENCHES := sample cdac cdac_share comparator comparator_noise powerdown two_codes
+CROSSING_SIM = signoff sim $(CROSSINGS) $(CROSSING_BENCHES) -j $(JOBS)
+
+crossings: synth
+	-$(CROSSING_SIM) --corner ss_cold --at vdd=1.32 --out build/signoff/crossings.slow_cold_high_supply
+	-$(CROSSING_SIM) --corner ff_hot --at vdd=1.08 --out build/signoff/crossings.fast_hot_low_supply
+	-$(CROSSING_SIM) --corner ss_cold_bcs,ff_hot_wcs --out build/signoff/crossings.passives
+	-$(CROSSING_SIM) --corner tt --at temp=-40,85 --out build/signoff/crossings.typical_temperatures
 
 # WHOLE SIGN-OFF
 signoff: synth

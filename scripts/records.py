@@ -201,6 +201,8 @@ SCENARIOS = {
     "ramp_bottom": ([Run(list(np.linspace(-0.86, -1.0, 8)))], convert.MAX_STEP),
     # Inputs at the pins' limits, then PD in the middle of a conversion
     "limits_and_abort": (FAST_ABORT, convert.MAX_STEP),
+    # The whole converter's shortest run, for the crossings of the specification's ranges
+    "two_codes": ([Run([0.5, -0.25])], convert.MAX_STEP),
     # RANGE changed while PD is high
     "range_change": ([Run([0.25]), PowerDown(8, slow=True), Run([-0.25], slow=True)], convert.MAX_STEP),
 }
