@@ -3,7 +3,7 @@ CONFIG := signoff/crimsar.toml
 CORNER ?= tt
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all synth netlists test convert timed sample comparator comparator_noise cdac_share powerdown \
+.PHONY: all synth netlists test convert timed sample comparator comparator_noise cdac cdac_mismatch cdac_share powerdown \
 	shared_level shared_level_slow integration signoff clean
 
 all: synth netlists
@@ -42,8 +42,11 @@ convert: synth
 timed: synth
 	-/usr/bin/time -f "wall %e s" env CRIMSAR_CONVERSIONS=2 $(SIM) convert --corner tt
 
-sample comparator comparator_noise cdac_share powerdown: synth
+sample comparator comparator_noise cdac cdac_share powerdown: synth
 	$(SIM) $@ --corner $(CORNER)
+
+cdac_mismatch: synth
+	$(SIM) cdac --corner tt --samples 10
 
 # RECORDED RUNS
 # Too long for CI. Each prints its figures, which are copied into doc/records.rst.

@@ -7,15 +7,35 @@ RREFP refp_src refp 50
 VREFN refn_src 0 0
 RREFN refn_src refn 50
 
-* TOP PLATES
-* The sampling switches are held on, each shown as 50 Ohm and a 500 Ohm kit resistor.
-VTOP top_src 0 0.55
-RTOPP top_src topp_switch 50
-XRSWP topp_switch topp 0 rppd w=1u l=1.6u b=0
-XCCMPP topp 0 cparasitic c=30f ; comparator input
-RTOPN top_src topn_switch 50
-XRSWN topn_switch topn 0 rppd w=1u l=1.6u b=0
-XCCMPN topn 0 cparasitic c=30f ; comparator input
+* INPUT
+VINP inp_src 0 0.55
+VINN inn_src 0 0.55
+RINP inp_src inp 50
+RINN inn_src inn 50
+
+* BIAS
+IBIAS vdd ibias 1u
+RBIAS vdd ibias 10meg
+CBIAS vdd ibias 1p
+VRANGE range_src 0 0
+RRANGE range_src range 1k
+VPD pd_src 0 0
+RPD pd_src pd 1k
+
+* SAMPLING SWITCHES AND COMPARATOR
+* The switches track from the middle of the first refresh on. SAMPLE starts low so that
+* the operating point finds the boost capacitors charged. STROBE stays low.
+VSAMPLE sample_src 0 pwl(0 0 31.25n 0 32.25n {vdd})
+RSAMPLE sample_src sample 50
+XCLSAMPLE sample 0 cparasitic c=20f
+VSTROBE strobe_src 0 0
+RSTROBE strobe_src strobe 50
+XCLSTROBE strobe 0 cparasitic c=20f
+XBOOTP inp topp sample vdd 0 crimsar_bootstrap
+XBOOTN inn topn sample vdd 0 crimsar_bootstrap
+XCOMP topp topn strobe sample range vbn dec vdd 0 crimsar_comparator
+XBIAS ibias range pd vbn vdd 0 crimsar_bias
+XCLDEC dec 0 cparasitic c=20f
 
 * LOGIC
 * Refresh state for 62.5 ns, then 250 ns of share, with the previous code alternating
@@ -109,6 +129,9 @@ XDAC topp topn ltopp ltopn ph_b9 pl9 nh_b9 nl9 sh9 ph_b8 pl8 nh_b8 nl8 sh8 ph_b7
 + refp refn vdd 0 crimsar_cdac
 
 * ANALYSIS
+* The top plates float until SAMPLE rises, which leaves the operating point singular, so
+* they start from the input common mode.
+.ic v(topp)=0.55 v(topn)=0.55
 .save v(xdac.bp9) v(xdac.bn9) v(refp) v(refn) v(ltopp) v(ltopn) v(share9) v(sh9) v(ph_b9) v(pl9)
 .tran 0.1n 1251n
 

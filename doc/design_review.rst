@@ -56,7 +56,9 @@ a row depends on them.
      - serious
      - Cp budgeted at 75 fF from sized devices, test sines at -1 dBFS, full scale reported as an
        untrimmed gain error.
-     - Step simulation of the loaded cdac at ff_hot and a full-scale ramp (recorded). Not run yet.
+     - ``cdac`` bench (``make cdac CORNER=ff_hot``), the arrays held by the sampling switches and
+       loaded by the comparator: the codes clip at 0.950 V differential (1.90 Vpp) at ff_hot and
+       0.946 V at ss_cold, schematic. The full-scale ramp is not run yet.
    * - 6
      - The preamp output sign at the sampling instant sets 0.7 to 1.3 fC of overlap charge on the
        top plates, a 0.6 to 1.1 LSB step at mid-scale.
@@ -69,7 +71,8 @@ a row depends on them.
      - serious
      - Share switches sized for 25 ns or less at ss_cold.
      - ``cdac_share`` deck at ss_cold with the previous code alternating 0x000 and 0x3FF, run outside
-       CI (``make cdac_share CORNER=ss_cold``): 2.30 ns, residue below 1e-5 mV, schematic.
+       CI (``make cdac_share CORNER=ss_cold``) with the sampling switches and the comparator on the
+       top plates: 2.51 ns, residue below 1e-5 mV, schematic.
    * - 8
      - The preamp loads do not follow RANGE, so slow-range gain falls with the tail while the noise
        bandwidth stays.

@@ -1,0 +1,239 @@
+crimsar cdac: group weights of both arrays, held by the sampling switches and loaded by the comparator
+
+* TIMING
+* One fast-range cycle of refresh (state 15) and four of tracking with every pair shared,
+* with a mid-scale input, then the hold (state 4). Eleven moves follow, each for half a
+* cycle with every pair shared again in the other half:
+*   moves 0 to 8 group b = 9 - move up and groups b-1 to 1 down
+*   move 9       the dummy (group 0) alone up
+*   move 10      every group, dummy included, P plates to REFP and N plates to REFN
+* Moves 0 to 8 leave about 1 LSB on the top plates, the step between the two codes that
+* bit b separates, so every weight is taken where the comparator decides. Steps of whole
+* groups from mid-scale would swing the top plates by up to 0.5 V and fold the top-plate
+* parasitic's voltage dependence, which the transition levels never see, into the weights.
+* Move 10 comes last because the preamplifier takes longer than half a cycle to recover
+* from it, which would move the next base level.
+.param tcycle=62.5n edge=1n tstep=0.25n
+.param tshare={tcycle} tlshort={4.5*tcycle} thold={5*tcycle} tfirst={6*tcycle}
+.param tmove={tcycle/2-edge}
+.param vrefp=1.0 vrefn=0
+.csparam tcycle={tcycle} tstep={tstep} tfirst={tfirst} vrefp={vrefp} vrefn={vrefn}
+
+* SUPPLIES AND REFERENCES
+VDD vdd 0 {vdd}
+VREFP refp_src 0 {vrefp}
+RREFP refp_src refp 50
+VREFN refn_src 0 {vrefn}
+RREFN refn_src refn 50
+
+* INPUT
+VINP inp_src 0 0.55
+VINN inn_src 0 0.55
+RINP inp_src inp 50
+RINN inn_src inn 50
+
+* BIAS
+IBIAS vdd ibias 1u
+RBIAS vdd ibias 10meg
+CBIAS vdd ibias 1p
+VRANGE range_src 0 0
+RRANGE range_src range 1k
+VPD pd_src 0 0
+RPD pd_src pd 1k
+
+* SAMPLING SWITCHES
+* SAMPLE starts low so that the operating point finds the boost capacitor charged.
+VSAMPLE sample_src 0 pwl(0 0 {tcycle/2} 0 {tcycle/2+edge} {vdd} {thold} {vdd} {thold+edge} 0)
+RSAMPLE sample_src sample 50
+XCLSAMPLE sample 0 cparasitic c=20f
+XBOOTP inp topp sample vdd 0 crimsar_bootstrap
+XBOOTN inn topn sample vdd 0 crimsar_bootstrap
+
+* COMPARATOR
+* STROBE stays low, so the latch rests in reset and its kickback stays out of the steps.
+VSTROBE strobe_src 0 0
+RSTROBE strobe_src strobe 50
+XCLSTROBE strobe 0 cparasitic c=20f
+XCOMP topp topn strobe sample range vbn dec vdd 0 crimsar_comparator
+XBIAS ibias range pd vbn vdd 0 crimsar_bias
+XCLDEC dec 0 cparasitic c=20f
+
+* GROUP CONTROLS
+* The previous code is 0x000, so state 15 drives every P plate and LTOPP to REFP and
+* every N plate and LTOPN to REFN. Each SHARE line is the track step, the step down for
+* move 10 and its own train of low pulses in series, one pulse for each move that the group
+* takes part in. Each PUP line is the refresh pulse in series with its two moves up.
+VTRACK track_src 0 pwl(0 0 {tshare} 0 {tshare+edge} {vdd})
+VALL all_src track_src pwl(0 0 {tfirst+10*tcycle} 0 {tfirst+10*tcycle+edge} {-vdd})
+VREFRESH refresh_src 0 pwl(0 {vdd} {tshare} {vdd} {tshare+edge} 0)
+VLOW low_src 0 0
+VSHARE9 share9_src all_src pulse(0 {-vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 1)
+VSHARE8 share8_src all_src pulse(0 {-vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 2)
+VSHARE7 share7_src all_src pulse(0 {-vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 3)
+VSHARE6 share6_src all_src pulse(0 {-vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 4)
+VSHARE5 share5_src all_src pulse(0 {-vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 5)
+VSHARE4 share4_src all_src pulse(0 {-vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 6)
+VSHARE3 share3_src all_src pulse(0 {-vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 7)
+VSHARE2 share2_src all_src pulse(0 {-vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 8)
+VSHARE1 share1_src all_src pulse(0 {-vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 9)
+VSHARE0 share0_src all_src pulse(0 {-vdd} {tfirst+9*tcycle} {edge} {edge} {tmove} {tcycle} 1)
+VPUP9 pup9_src refresh_src pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {10*tcycle} 2)
+VPUP8 pup8_src refresh_src pulse(0 {vdd} {tfirst+1*tcycle} {edge} {edge} {tmove} {9*tcycle} 2)
+VPUP7 pup7_src refresh_src pulse(0 {vdd} {tfirst+2*tcycle} {edge} {edge} {tmove} {8*tcycle} 2)
+VPUP6 pup6_src refresh_src pulse(0 {vdd} {tfirst+3*tcycle} {edge} {edge} {tmove} {7*tcycle} 2)
+VPUP5 pup5_src refresh_src pulse(0 {vdd} {tfirst+4*tcycle} {edge} {edge} {tmove} {6*tcycle} 2)
+VPUP4 pup4_src refresh_src pulse(0 {vdd} {tfirst+5*tcycle} {edge} {edge} {tmove} {5*tcycle} 2)
+VPUP3 pup3_src refresh_src pulse(0 {vdd} {tfirst+6*tcycle} {edge} {edge} {tmove} {4*tcycle} 2)
+VPUP2 pup2_src refresh_src pulse(0 {vdd} {tfirst+7*tcycle} {edge} {edge} {tmove} {3*tcycle} 2)
+VPUP1 pup1_src refresh_src pulse(0 {vdd} {tfirst+8*tcycle} {edge} {edge} {tmove} {2*tcycle} 2)
+VPUP0 pup0_src refresh_src pulse(0 {vdd} {tfirst+9*tcycle} {edge} {edge} {tmove} {tcycle} 2)
+VNUP8 nup8_src 0 pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 1)
+VNUP7 nup7_src 0 pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 2)
+VNUP6 nup6_src 0 pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 3)
+VNUP5 nup5_src 0 pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 4)
+VNUP4 nup4_src 0 pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 5)
+VNUP3 nup3_src 0 pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 6)
+VNUP2 nup2_src 0 pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 7)
+VNUP1 nup1_src 0 pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 8)
+VLSHORT lshort_src 0 pwl(0 0 {tshare} 0 {tshare+edge} {vdd} {tlshort} {vdd} {tlshort+edge} 0)
+RSHARE9 share9_src share9 50
+RPUP9 pup9_src pup9 50
+RNUP9 low_src nup9 50
+RSHARE8 share8_src share8 50
+RPUP8 pup8_src pup8 50
+RNUP8 nup8_src nup8 50
+RSHARE7 share7_src share7 50
+RPUP7 pup7_src pup7 50
+RNUP7 nup7_src nup7 50
+RSHARE6 share6_src share6 50
+RPUP6 pup6_src pup6 50
+RNUP6 nup6_src nup6 50
+RSHARE5 share5_src share5 50
+RPUP5 pup5_src pup5 50
+RNUP5 nup5_src nup5 50
+RSHARE4 share4_src share4 50
+RPUP4 pup4_src pup4 50
+RNUP4 nup4_src nup4 50
+RSHARE3 share3_src share3 50
+RPUP3 pup3_src pup3 50
+RNUP3 nup3_src nup3 50
+RSHARE2 share2_src share2 50
+RPUP2 pup2_src pup2 50
+RNUP2 nup2_src nup2 50
+RSHARE1 share1_src share1 50
+RPUP1 pup1_src pup1 50
+RNUP1 nup1_src nup1 50
+RSHARE0 share0_src share0 50
+RPUP0 pup0_src pup0 50
+RNUP0 low_src nup0 50
+RLSHORT lshort_src lshort 50
+RLPUP refresh_src lpup 50
+RLPDN low_src lpdn 50
+RLNDN refresh_src lndn 50
+XCLSHARE9 share9 0 cparasitic c=20f
+XCLPUP9 pup9 0 cparasitic c=20f
+XCLNUP9 nup9 0 cparasitic c=20f
+XCLSHARE8 share8 0 cparasitic c=20f
+XCLPUP8 pup8 0 cparasitic c=20f
+XCLNUP8 nup8 0 cparasitic c=20f
+XCLSHARE7 share7 0 cparasitic c=20f
+XCLPUP7 pup7 0 cparasitic c=20f
+XCLNUP7 nup7 0 cparasitic c=20f
+XCLSHARE6 share6 0 cparasitic c=20f
+XCLPUP6 pup6 0 cparasitic c=20f
+XCLNUP6 nup6 0 cparasitic c=20f
+XCLSHARE5 share5 0 cparasitic c=20f
+XCLPUP5 pup5 0 cparasitic c=20f
+XCLNUP5 nup5 0 cparasitic c=20f
+XCLSHARE4 share4 0 cparasitic c=20f
+XCLPUP4 pup4 0 cparasitic c=20f
+XCLNUP4 nup4 0 cparasitic c=20f
+XCLSHARE3 share3 0 cparasitic c=20f
+XCLPUP3 pup3 0 cparasitic c=20f
+XCLNUP3 nup3 0 cparasitic c=20f
+XCLSHARE2 share2 0 cparasitic c=20f
+XCLPUP2 pup2 0 cparasitic c=20f
+XCLNUP2 nup2 0 cparasitic c=20f
+XCLSHARE1 share1 0 cparasitic c=20f
+XCLPUP1 pup1 0 cparasitic c=20f
+XCLNUP1 nup1 0 cparasitic c=20f
+XCLSHARE0 share0 0 cparasitic c=20f
+XCLPUP0 pup0 0 cparasitic c=20f
+XCLNUP0 nup0 0 cparasitic c=20f
+XCLLSHORT lshort 0 cparasitic c=20f
+XCLLPUP lpup 0 cparasitic c=20f
+XCLLPDN lpdn 0 cparasitic c=20f
+XCLLNDN lndn 0 cparasitic c=20f
+
+* ARRAYS AND DRIVERS
+XDRV share9 pup9 nup9 share8 pup8 nup8 share7 pup7 nup7 share6 pup6 nup6 share5 pup5 nup5 share4
++ pup4 nup4 share3 pup3 nup3 share2 pup2 nup2 share1 pup1 nup1 share0 pup0 nup0 lshort lpup lpdn
++ lndn ph_b9 pl9 nh_b9 nl9 sh9 ph_b8 pl8 nh_b8 nl8 sh8 ph_b7 pl7 nh_b7 nl7 sh7 ph_b6 pl6 nh_b6 nl6
++ sh6 ph_b5 pl5 nh_b5 nl5 sh5 ph_b4 pl4 nh_b4 nl4 sh4 ph_b3 pl3 nh_b3 nl3 sh3 ph_b2 pl2 nh_b2 nl2
++ sh2 ph_b1 pl1 nh_b1 nl1 sh1 ph_b0 pl0 nh_b0 nl0 sh0 lph_b lpl lnl lsh lsh_b vdd 0
++ crimsar_dac_driver
+XDAC topp topn ltopp ltopn ph_b9 pl9 nh_b9 nl9 sh9 ph_b8 pl8 nh_b8 nl8 sh8 ph_b7 pl7 nh_b7 nl7 sh7
++ ph_b6 pl6 nh_b6 nl6 sh6 ph_b5 pl5 nh_b5 nl5 sh5 ph_b4 pl4 nh_b4 nl4 sh4 ph_b3 pl3 nh_b3 nl3 sh3
++ ph_b2 pl2 nh_b2 nl2 sh2 ph_b1 pl1 nh_b1 nl1 sh1 ph_b0 pl0 nh_b0 nl0 sh0 lph_b lpl lnl lsh lsh_b
++ refp refn vdd 0 crimsar_cdac
+
+* The top plates float while SAMPLE is low at the start, which leaves the operating point
+* singular, so they start from the input common mode.
+.ic v(topp)=0.55 v(topn)=0.55
+
+.option klu
+.save v(topp) v(topn)
+.tran {tstep} {tfirst+10.5*tcycle}
+
+* WEIGHTS
+* Each level is read just before an edge: the base before each move and the moved level
+* at the end of its half cycle. weights.txt holds the weights of groups 9 to 0 in LSB of
+* the 2 V full scale. Group b's weight is move 9 - b's step plus the weights of groups b-1 to 1,
+* and the dummy's is its own step. reach_v is the step of move 10. settle_lsb is the most
+* that a level of moves 0 to 9 moved in the 5 ns before it was read.
+.control
+run
+linearize v(topp) v(topn)
+let differential = v(topp) - v(topn)
+let lsb = 2*(vrefp - vrefn)/1024
+let step = vector(11)
+let settle = 0
+let m = 0
+while m < 11
+  let base = differential[floor((tfirst + m*tcycle - 0.25n)/tstep + 0.5)]
+  let base_early = differential[floor((tfirst + m*tcycle - 5n)/tstep + 0.5)]
+  let moved = differential[floor((tfirst + (m + 0.5)*tcycle - 0.25n)/tstep + 0.5)]
+  let moved_early = differential[floor((tfirst + (m + 0.5)*tcycle - 5n)/tstep + 0.5)]
+  let step[m] = moved - base
+  if m < 10
+    let settle = max(settle, max(abs(moved - moved_early), abs(base - base_early))/lsb)
+  end
+  let m = m + 1
+end
+let reach_v = step[10]
+let settle_lsb = settle
+let own = vector(10)
+let own[0] = step[9]/lsb
+let total = 0
+let b = 1
+while b < 10
+  let own[b] = step[9 - b]/lsb + total
+  let total = total + own[b]
+  let b = b + 1
+end
+print reach_v settle_lsb
+set stepplot = $curplot
+setplot new
+let group = 9 - vector(10)
+let weight = vector(10)
+let k = 0
+while k < 10
+  let weight[k] = {$stepplot}.own[9 - k]
+  let k = k + 1
+end
+setscale group
+set wr_singlescale
+set wr_vecnames
+wrdata weights.txt weight
+.endc
+.end

@@ -65,13 +65,24 @@ Block figures that no row holds, from the schematic:
 
 | Figure | tt | ss_cold | Bench |
 |---|---|---|---|
-| share time constant, 16-unit pair | 1.18 ns | 2.30 ns | cdac_share |
+| share time constant, 16-unit pair | 1.21 ns | 2.51 ns | cdac_share |
 | share residue after the previous code 0x3FF or 0x000 | below 1e-5 mV | below 1e-5 mV | cdac_share |
 | driver delay | 1.10 ns | 1.49 ns | cdac_share |
 | break-before-make gap | 0.76 ns | 0.95 ns | cdac_share |
 | fast quiescent draw, clock stopped after the last conversion | 13.46 uW | | convert |
 | energy per conversion above it | 9.33 pJ | | convert |
 | slow quiescent draw, clock stopped in the wake state | 3.86 uW | | convert |
+
+The cdac bench measures the group weights of both arrays with the sampling switches holding and the comparator loading the top plates. Each weight is taken from a move that leaves about 1 LSB on the top plates, where the comparator decides, and scripts/cdac_dnl.py turns the weights into the transition levels of merged-capacitor switching and the worst |DNL| over codes 1 to 1022. The weights are written to weights.txt in the run folder for the model.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| worst \|DNL\|, no mismatch | 0.282 LSB | 0.277 LSB | 0.296 LSB |
+| reach, where the codes clip (differential) | 0.947 V | 0.946 V | 0.950 V |
+| group 5 (1 unit) | 15.04 LSB | 15.02 LSB | 15.04 LSB |
+| group 4 (8 LSB units) | 7.380 LSB | 7.376 LSB | 7.375 LSB |
+
+Without mismatch the worst code sits at a transition of bit 5 or above. There the step is 1 + 15e LSB, where e = 1.9 % is the shortfall of the LSB section's weights against group 5's, because the 16/15-unit coupling capacitor leaves out the parasitic on each LSB top node (about 12 fF by that shortfall). With the kit's capacitor and transistor mismatch at tt (`make cdac_mismatch`, seeds 1 to 10) the worst |DNL| ranged from 0.305 to 0.558 LSB with a median of 0.351 LSB, against the specification's 0.8 LSB for the model.
 
 ## Simulator time
 
@@ -102,7 +113,8 @@ python3 -m pip install pytest numpy && make test
 | synth | Yosys synthesis of rtl/crimsar_sar.sv and its transistor-level SPICE netlist |
 | netlists | the array and driver netlists from scripts/cdac_netlist.py, compared with the committed ones by sign-off |
 | test | pytest on the measurement scripts |
-| convert, sample, comparator, comparator_noise, cdac_share, powerdown | one bench at CORNER (default tt) |
+| convert, sample, comparator, comparator_noise, cdac, cdac_share, powerdown | one bench at CORNER (default tt) |
+| cdac_mismatch | the cdac bench at tt with 10 fixed mismatch seeds |
 | timed | two conversions at tt, with the wall time |
 | integration | two conversions at CORNER with the chosen integration settings and with the Gear reference, compared by scripts/integration_check.py |
 | shared_level, shared_level_slow | the shared bottom-plate level over many conversions, recorded in doc/records.rst |
