@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import resource
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -22,9 +23,10 @@ SAVED = ([f"v(dout{bit})" for bit in convert.BITS]
 TOP_CODE = 1023
 
 
-def code_centre(code):
-    """Differential input, in V, at the middle of an ideal code."""
-    return (code + 0.5 - 512) * LSB
+def code_centre(code, gain=1.0, offset=511.5):
+    """Differential input, in V, at the middle of a code of a converter with the given fitted
+    gain (code per LSB) and offset (code), as the convert bench fits them."""
+    return (code - offset) / gain * LSB
 
 
 def ideal_code(value):
@@ -192,8 +194,11 @@ def clip_points(rows):
 # SCENARIOS
 FAST_ABORT = [Run([1.0, -1.0, 0.3, -0.45, 0.2], abort_state=8), PowerDown(8), Run([0.2, -0.2])]
 SCENARIOS = {
-    # Slow conversions on codes whose LSB bits all push one side (the design review, finding 1)
-    "ltop": ([Run([code_centre(code) for code in (30, 31, 992, 993)], slow=True)], SLOW_PERIOD / 12.5),
+    # Slow conversions on codes whose LSB bits all push one side (the design review, finding 1).
+    # The inputs take the gain and offset that the convert bench fitted at ff_hot, so that the
+    # codes land on 30/31 and 992/993 there.
+    "ltop": ([Run([code_centre(code, 1.04376, 511.5) for code in (30, 31, 992, 993)], slow=True)],
+             SLOW_PERIOD / 12.5),
     # Inputs 0.3 LSB either side of zero (the design review, finding 6)
     "zero": ([Run([0.3 * LSB, -0.3 * LSB])], convert.MAX_STEP),
     # The top and bottom ends of the ramp (the design review, finding 5)
@@ -284,6 +289,11 @@ def insertion(header, netlist, top, vdd, folder):
 
 
 # MAIN
+def print_cpu():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"simulator_cpu_s = {used.ru_utime + used.ru_stime:.1f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("scenario", choices=sorted(SCENARIOS) + ["insertion"])
@@ -303,6 +313,7 @@ def main(argv=None):
             print(f"gain_code_per_lsb = {gain:.5f}")
             print(f"offset_code = {offset:.3f}")
             print(f"aperture_ns = {delay * 1e9:.3f}")
+            print_cpu()
             return 0
 
         steps, max_step = SCENARIOS[arguments.scenario]
@@ -328,6 +339,7 @@ def main(argv=None):
     print(f"worst_code_difference = {max(abs(code - ideal_code(value)) for _, value, code in rows)}")
     print(f"ltop_min_v = {ltop_low:.4f}")
     print(f"ltop_max_v = {ltop_high:.4f}")
+    print_cpu()
     if arguments.scenario.startswith("ramp"):
         try:
             high, low = clip_points(rows)

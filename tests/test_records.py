@@ -127,3 +127,5 @@ def test_missing_done_pulse_fails():
 def test_ideal_codes_saturate():
     assert records.ideal_code(1.0) == 1023 and records.ideal_code(-1.0) == 0
     assert records.ideal_code(0.3 * LSB) == 512 and records.ideal_code(-0.3 * LSB) == 511
+    assert records.code_centre(30) == pytest.approx(-481.5 * LSB)
+    assert records.code_centre(30, gain=1.05) == pytest.approx(-481.5 / 1.05 * LSB)
