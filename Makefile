@@ -4,6 +4,7 @@ CORNER ?= tt
 SIM := signoff sim $(CONFIG)
 
 .PHONY: all synth netlists test convert timed sample comparator comparator_noise cdac_share powerdown \
+	bootstrap_dc comparator_offset \
 	shared_level shared_level_slow integration signoff clean
 
 all: synth netlists
@@ -42,8 +43,12 @@ convert: synth
 timed: synth
 	-/usr/bin/time -f "wall %e s" env CRIMSAR_CONVERSIONS=2 $(SIM) convert --corner tt
 
-sample comparator comparator_noise cdac_share powerdown: synth
+sample comparator comparator_noise cdac_share powerdown bootstrap_dc: synth
 	$(SIM) $@ --corner $(CORNER)
+
+# One mismatch sample a seed, seeds 1 to 10.
+comparator_offset: synth
+	$(SIM) $@ --corner $(CORNER) --samples 10
 
 # RECORDED RUNS
 # Too long for CI. Each prints its figures, which are copied into doc/records.rst.

@@ -1,9 +1,11 @@
 crimsar sample: bootstrapped switches on the array top plates, SFDR of 64 held samples
 
 * TIMING
+* Clock states as in a conversion: SAMPLE high in states 15 and 0 to 3, a state per clock.
 .param fsample=1meg
+.param tclock={1/(16*fsample)}
 .param fin={31/64*fsample}
-.param ttrack=280n
+.param ttrack={5*tclock}
 .param tfirst=0.7u
 .param tsettle=10n
 .param tstep=0.5n
@@ -18,59 +20,157 @@ vinn sourcen 0 sin(0.55 -0.5 {fin} 0 0 20)
 rinp sourcep vinp 50
 rinn sourcen vinn 50
 
-* SAMPLE CLOCK
-vsample sample_source 0 pulse(0 {vdd} {tfirst} 1n 1n {ttrack-1n} {1/fsample})
-rsample sample_source sample 50
-
-* SWITCHES
-xswitchp vinp topp sample vdd 0 crimsar_bootstrap
-xswitchn vinn topn sample vdd 0 crimsar_bootstrap
-
 * REFERENCES
 vrefp refp_source 0 1.0
 vrefn refn_source 0 0
 rrefp refp_source refp 50
 rrefn refn_source refn 50
+XCREF0 refp refn cap_cmim w=40u l=40u
+XCREF1 refp refn cap_cmim w=40u l=40u
+XCREF2 refp refn cap_cmim w=40u l=40u
+XCREF3 refp refn cap_cmim w=40u l=40u
+XCREF4 refp refn cap_cmim w=40u l=40u
+XCREF5 refp refn cap_cmim w=40u l=40u
+XCREF6 refp refn cap_cmim w=40u l=40u
+XCREF7 refp refn cap_cmim w=40u l=40u
 
-* ARRAY CONTROL
-* Every group is refreshed (P plates to REFP, N plates to REFN) while holding and
-* shared from the second clock cycle of tracking until after the held sample is taken,
-* as in a conversion. The LTOP short opens half a clock cycle before SAMPLE falls.
-vdrive drive_source 0 pulse(0 {vdd} {tfirst+59n} 1n 1n 293n {1/fsample})
-vrefresh refresh_source 0 pulse({vdd} 0 {tfirst+59n} 1n 1n 293n {1/fsample})
-vshare share_source 0 pulse(0 {vdd} {tfirst+62n} 1n 1n 287n {1/fsample})
-vlshort lshort_source 0 pulse(0 {vdd} {tfirst+62n} 1n 1n {ttrack-95.75n} {1/fsample})
-vlshort_b lshort_b_source 0 pulse({vdd} 0 {tfirst+62n} 1n 1n {ttrack-95.75n} {1/fsample})
-vhigh high_source 0 {vdd}
-rdrive drive_source drive_b 50
-rrefresh refresh_source refresh 50
-rshare share_source share 50
+* BIAS
+ibias vdd ibias 1u
+rbias vdd ibias 10meg
+cbias vdd ibias 1p
+vrange range_source 0 0
+rrange range_source range 1k
+vpd pd_source 0 0
+rpd pd_source pd 1k
+xbias ibias range pd vbn vdd 0 crimsar_bias
+
+* SAMPLE AND STROBE
+* STROBE rests low. The first strobe of a conversion comes half a clock after SAMPLE falls,
+* later than the held sample is read, so strobing would only lengthen the run.
+vsample sample_source 0 pulse(0 {vdd} {tfirst} 1n 1n {ttrack-1n} {1/fsample})
+rsample sample_source sample 50
+vstrobe strobe_source 0 0
+rstrobe strobe_source strobe 50
+
+* LOGIC LEVELS
+* The sources start in state 15 with SAMPLE still low, so every bottom plate and LTOP node is
+* driven at the operating point. Groups 9 to 1 share in states 0 to 4 and are otherwise refreshed,
+* P plates to REFP and N plates to REFN. A conversion keeps groups 8 to 1 shared a state longer
+* each, which falls after the held sample is read. The dummy pair and LTOP are refreshed in
+* state 15 and the LTOP short opens half a clock before SAMPLE falls.
+vshare share_source 0 pulse(0 {vdd} {tfirst+tclock} 1n 1n {5*tclock-1n} {1/fsample})
+vpup pup_source 0 pulse({vdd} 0 {tfirst+tclock} 1n 1n {5*tclock-1n} {1/fsample})
+vdummy dummy_source 0 pulse(0 {vdd} {tfirst+tclock} 1n 1n {1/fsample-tclock-1n} {1/fsample})
+vrefresh refresh_source 0 pulse({vdd} 0 {tfirst+tclock} 1n 1n {1/fsample-tclock-1n} {1/fsample})
+vlshort lshort_source 0 pulse(0 {vdd} {tfirst+tclock} 1n 1n {3.5*tclock-1n} {1/fsample})
+vlow low_source 0 0
+rshare9 share_source share9 50
+rpup9 pup_source pup9 50
+rnup9 low_source nup9 50
+rshare8 share_source share8 50
+rpup8 pup_source pup8 50
+rnup8 low_source nup8 50
+rshare7 share_source share7 50
+rpup7 pup_source pup7 50
+rnup7 low_source nup7 50
+rshare6 share_source share6 50
+rpup6 pup_source pup6 50
+rnup6 low_source nup6 50
+rshare5 share_source share5 50
+rpup5 pup_source pup5 50
+rnup5 low_source nup5 50
+rshare4 share_source share4 50
+rpup4 pup_source pup4 50
+rnup4 low_source nup4 50
+rshare3 share_source share3 50
+rpup3 pup_source pup3 50
+rnup3 low_source nup3 50
+rshare2 share_source share2 50
+rpup2 pup_source pup2 50
+rnup2 low_source nup2 50
+rshare1 share_source share1 50
+rpup1 pup_source pup1 50
+rnup1 low_source nup1 50
+rshare0 dummy_source share0 50
+rpup0 refresh_source pup0 50
+rnup0 low_source nup0 50
 rlshort lshort_source lshort 50
-rlshort_b lshort_b_source lshort_b 50
-rhigh high_source high 50
-rlow low 0 50
-XCLDRIVE drive_b 0 cparasitic c=20f
-XCLREFRESH refresh 0 cparasitic c=20f
-XCLSHARE share 0 cparasitic c=20f
+rlpup refresh_source lpup 50
+rlpdn low_source lpdn 50
+rlndn refresh_source lndn 50
+XCLSHARE9 share9 0 cparasitic c=20f
+XCLPUP9 pup9 0 cparasitic c=20f
+XCLNUP9 nup9 0 cparasitic c=20f
+XCLSHARE8 share8 0 cparasitic c=20f
+XCLPUP8 pup8 0 cparasitic c=20f
+XCLNUP8 nup8 0 cparasitic c=20f
+XCLSHARE7 share7 0 cparasitic c=20f
+XCLPUP7 pup7 0 cparasitic c=20f
+XCLNUP7 nup7 0 cparasitic c=20f
+XCLSHARE6 share6 0 cparasitic c=20f
+XCLPUP6 pup6 0 cparasitic c=20f
+XCLNUP6 nup6 0 cparasitic c=20f
+XCLSHARE5 share5 0 cparasitic c=20f
+XCLPUP5 pup5 0 cparasitic c=20f
+XCLNUP5 nup5 0 cparasitic c=20f
+XCLSHARE4 share4 0 cparasitic c=20f
+XCLPUP4 pup4 0 cparasitic c=20f
+XCLNUP4 nup4 0 cparasitic c=20f
+XCLSHARE3 share3 0 cparasitic c=20f
+XCLPUP3 pup3 0 cparasitic c=20f
+XCLNUP3 nup3 0 cparasitic c=20f
+XCLSHARE2 share2 0 cparasitic c=20f
+XCLPUP2 pup2 0 cparasitic c=20f
+XCLNUP2 nup2 0 cparasitic c=20f
+XCLSHARE1 share1 0 cparasitic c=20f
+XCLPUP1 pup1 0 cparasitic c=20f
+XCLNUP1 nup1 0 cparasitic c=20f
+XCLSHARE0 share0 0 cparasitic c=20f
+XCLPUP0 pup0 0 cparasitic c=20f
+XCLNUP0 nup0 0 cparasitic c=20f
 XCLLSHORT lshort 0 cparasitic c=20f
-XCLLSHORTB lshort_b 0 cparasitic c=20f
+XCLLPUP lpup 0 cparasitic c=20f
+XCLLPDN lpdn 0 cparasitic c=20f
+XCLLNDN lndn 0 cparasitic c=20f
 
-* ARRAYS
-xcdac topp topn ltopp ltopn drive_b low high refresh share drive_b low high refresh share drive_b
-+ low high refresh share drive_b low high refresh share drive_b low high refresh share drive_b low
-+ high refresh share drive_b low high refresh share drive_b low high refresh share drive_b low high
-+ refresh share drive_b low high refresh share drive_b low refresh lshort lshort_b refp refn vdd 0 crimsar_cdac
+* SWITCHES
+xswitchp vinp topp sample vdd 0 crimsar_bootstrap
+xswitchn vinn topn sample vdd 0 crimsar_bootstrap
 
-* COMPARATOR INPUT
-XCCOMPP topp 0 cparasitic c=30f
-XCCOMPN topn 0 cparasitic c=30f
+* ARRAYS AND DRIVERS
+xdriver share9 pup9 nup9 share8 pup8 nup8 share7 pup7 nup7 share6 pup6 nup6 share5 pup5 nup5
++ share4 pup4 nup4 share3 pup3 nup3 share2 pup2 nup2 share1 pup1 nup1 share0 pup0 nup0 lshort
++ lpup lpdn lndn ph_b9 pl9 nh_b9 nl9 sh9 ph_b8 pl8 nh_b8 nl8 sh8 ph_b7 pl7 nh_b7 nl7 sh7 ph_b6
++ pl6 nh_b6 nl6 sh6 ph_b5 pl5 nh_b5 nl5 sh5 ph_b4 pl4 nh_b4 nl4 sh4 ph_b3 pl3 nh_b3 nl3 sh3
++ ph_b2 pl2 nh_b2 nl2 sh2 ph_b1 pl1 nh_b1 nl1 sh1 ph_b0 pl0 nh_b0 nl0 sh0 lph_b lpl lnl lsh
++ lsh_b vdd 0 crimsar_dac_driver
+xcdac topp topn ltopp ltopn ph_b9 pl9 nh_b9 nl9 sh9 ph_b8 pl8 nh_b8 nl8 sh8 ph_b7 pl7 nh_b7 nl7
++ sh7 ph_b6 pl6 nh_b6 nl6 sh6 ph_b5 pl5 nh_b5 nl5 sh5 ph_b4 pl4 nh_b4 nl4 sh4 ph_b3 pl3 nh_b3
++ nl3 sh3 ph_b2 pl2 nh_b2 nl2 sh2 ph_b1 pl1 nh_b1 nl1 sh1 ph_b0 pl0 nh_b0 nl0 sh0 lph_b lpl lnl
++ lsh lsh_b refp refn vdd 0 crimsar_cdac
+
+* COMPARATOR
+xcomparator topp topn strobe sample range vbn dec vdd 0 crimsar_comparator
+xflop flop_q 0 dec vdd vdd 0 sg13g2_dfrbpq_1
+
+* WIRE LOADS
+XCWREFP refp 0 cparasitic c=60f
+XCWREFN refn 0 cparasitic c=60f
+XCWSAMPLE sample 0 cparasitic c=15f
+XCWSTROBE strobe 0 cparasitic c=10f
+XCWDEC dec 0 cparasitic c=10f
+XCWVBN vbn 0 cparasitic c=10f
 
 * The top plates float while holding, and the 55 mOhm series resistors of their units
 * leave the operating point singular, so they start from the common mode.
 .ic v(topp)=0.55 v(topn)=0.55
 
+* The run is bound by the driver's stdcells, evaluated at every iteration, so it uses the
+* trapezoidal rule and a 10 ns step limit. On a four-conversion cut at tt these moved the held
+* samples by less than 10 uV against Gear with a 2 ns limit, and took 40 % less time.
+.option klu method=trap
 .save v(topp) v(topn) v(sourcep) v(sourcen)
-.tran {tstep} {tfirst+64/fsample} 0 2n
+.tran {tstep} {tfirst+64/fsample} 0 10n
 
 * HELD SAMPLES
 * Each sample is taken tsettle after SAMPLE has fallen, once the well and the boost

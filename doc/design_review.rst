@@ -32,8 +32,10 @@ a row depends on them.
      - serious
      - Both NMOS that pass VIN under the boosted gate sit in an isolated p-well that follows VIN
        while the switch is on.
-     - ``sample`` bench at every corner (switch_sfdr row), and a DC run at ss_cold printing VG - VIN
-       at 0.05, 0.55 and 1.05 V.
+     - ``sample`` bench at every corner (switch_sfdr row), and ``bootstrap_dc`` at tt and ss_cold
+       printing VG - VIN at 0.05, 0.55 and 1.05 V with the real array, drivers and comparator. The
+       planted fault with XMBOT's body on VSS is not caught by the switch_sfdr row (bootstrap
+       note).
    * - 3
      - The clock edge that captures a decision also starts the latch reset, leaving 0 +- 100 ps
        of hold margin at ff_hot.
@@ -138,6 +140,17 @@ a row depends on them.
      - ``convert`` at ff_hot in CI. With four segments the Gear deck that used to stop at
        1.99405 us runs through that instant, and stopped later at 6.6878 us outside any clock
        edge (recorded in the simulation-time note).
+   * - 16
+     - The sample bench loaded the top plates with a linear 30 fF where the comparator's input
+       pair belongs, and drove the array's gate nets from pulse sources instead of the drivers.
+     - moderate
+     - The ``sample`` and ``bootstrap_dc`` benches hold crimsar_comparator with crimsar_bias, and
+       drive crimsar_cdac through crimsar_dac_driver from logic-level sources. ``cdac_share`` still
+       has 30 fF per side.
+     - switch_sfdr at every corner. With the comparator in place the row is missed at tt
+       (66.68 dB) and met at ss_cold (74.34 dB) and ff_hot (72.48 dB). The third harmonic comes
+       from the preamp's response after SAMPLE falls (bootstrap note), and how much of it
+       reaches the codes is not measured yet.
    * - 19
      - Two comments were wrong: the coupling capacitor was said to be resized from an extraction
        that does not exist, and REFP to REFN recovery was given as 1 ns although both 50 Ohm

@@ -37,9 +37,9 @@ Every figure below comes from the schematic (kit models, junction areas and esti
 | convert_error | 3 LSB max | 0.214 LSB | convert, ff_hot |
 | power_fast | 150 uW max | 22.79 uW | convert, tt |
 | power_slow | 15 uW max | 4.44 uW | convert, tt |
-| switch_sfdr | 68 dB min | 110.65 dB | sample, tt |
-| switch_sfdr | 68 dB min | 110.70 dB | sample, ss_cold |
-| switch_sfdr | 68 dB min | 92.96 dB | sample, ff_hot |
+| switch_sfdr | 68 dB min | 66.68 dB, not met | sample, tt |
+| switch_sfdr | 68 dB min | 74.34 dB | sample, ss_cold |
+| switch_sfdr | 68 dB min | 72.48 dB | sample, ff_hot |
 | comparator_time_fast | 25 ns max | 1.465 ns | comparator, ss_cold |
 | comparator_time_slow | 500 ns max | 1.803 ns | comparator, ss_cold |
 | comparator_noise | 500 uV max | 190.67 uV | comparator_noise, tt |
@@ -49,13 +49,15 @@ Every figure below comes from the schematic (kit models, junction areas and esti
 | powerdown_leakage (stretch) | 1 uA max | 2.64 uA, not met | powerdown, ff_hot at 85 C |
 | powerdown_leakage (stretch) | 1 uA max | not measured, the operating point fails | powerdown, ss_cold at 85 C |
 
+The switch_sfdr rows and the sample bench's aperture delays were printed later by `signoff sim signoff/crimsar.toml sample` at each corner, after the sample bench took in the comparator and the DAC drivers. With the comparator on the top plates the row is missed at tt. The bootstrapped switch note in doc/notes has the cause, which lies in the comparator's response after SAMPLE falls.
+
 The convert bench also prints the aperture delay that its fit finds, and the sample bench prints its own from its held samples. Both are negative, so the held sample matches the input ahead of SAMPLE's falling crossing.
 
 | Corner | convert, fitted | sample, held samples | convert gain |
 |---|---|---|---|
 | tt | -1.27 ns | -0.95 ns | 1.042 code per LSB |
-| ss_cold | -1.88 ns | -2.05 ns | 1.042 code per LSB |
-| ff_hot | -0.50 ns | -0.72 ns | 1.044 code per LSB |
+| ss_cold | -1.88 ns | -2.06 ns | 1.042 code per LSB |
+| ff_hot | -0.50 ns | -0.71 ns | 1.044 code per LSB |
 
 The comparator noise is a .noise estimate of the preamplifier at 0.55 V of input common mode, not a transient noise figure of the clocked comparator. The convert bench converts a -1 dBFS sine at 3/8 of the sample rate, so eight conversions take it at eight phases 45 degrees apart. It runs them in one deck from power-up, with the clock running from PD release as a microcontroller starts the macro. Each code's ideal is the input at the converter's own sampling instant, SAMPLE's falling crossing plus an aperture delay that is fitted together with the offset and gain, as in the three-parameter sine fit of the IEEE Standard for Terminology and Test Methods for Analog-to-Digital Converters. The error is the worst distance of the eight codes from that fit. The fitted gain, about 1.04 code per LSB at every corner, is the untrimmed gain error expected from the top-plate parasitic, which every DAC step divides by while the input is held unattenuated. The sample bench prints its own aperture delay from its held samples, beside the one that convert fits.
 
@@ -72,6 +74,10 @@ Block figures that no row holds, from the schematic:
 | fast quiescent draw, clock stopped after the last conversion | 13.46 uW | | convert |
 | energy per conversion above it | 9.33 pJ | | convert |
 | slow quiescent draw, clock stopped in the wake state | 3.86 uW | | convert |
+| comparator input-referred offset, fast range, seeds 1 to 10, mean and standard deviation | -2.23 mV, 2.60 mV | -1.68 mV, 2.19 mV | comparator_offset |
+| largest offset of those ten | -5.05 mV | -4.21 mV | comparator_offset |
+
+The offset bench bisects a DC differential input at 0.55 V of common mode, one strobe a step, down to 5 uV. With a seed, signoff loads the kit's mismatch sections (mos_tt_mismatch and the like), whose MOS and resistor parameters are drawn with agauss and gauss. In a plain ngspice deck with those sections, two equal devices got different delvto under each seed, other values under another seed, and the same values after alterparam and reset. Without a seed the bench gives 0.002 mV at tt and at ss_cold, within the bisection's resolution.
 
 ## Simulator time
 
@@ -102,7 +108,8 @@ python3 -m pip install pytest numpy && make test
 | synth | Yosys synthesis of rtl/crimsar_sar.sv and its transistor-level SPICE netlist |
 | netlists | the array and driver netlists from scripts/cdac_netlist.py, compared with the committed ones by sign-off |
 | test | pytest on the measurement scripts |
-| convert, sample, comparator, comparator_noise, cdac_share, powerdown | one bench at CORNER (default tt) |
+| convert, sample, comparator, comparator_noise, cdac_share, powerdown, bootstrap_dc | one bench at CORNER (default tt) |
+| comparator_offset | the comparator's input-referred offset at CORNER over seeds 1 to 10 |
 | timed | two conversions at tt, with the wall time |
 | integration | two conversions at CORNER with the chosen integration settings and with the Gear reference, compared by scripts/integration_check.py |
 | shared_level, shared_level_slow | the shared bottom-plate level over many conversions, recorded in doc/records.rst |

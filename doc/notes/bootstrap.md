@@ -33,23 +33,37 @@ The well follows VIN through XMWIN while the gate is high, so the main switch an
 
 ## Results
 
-All figures come from the schematic (kit models, estimated wire loads). The sample testbench drives both switches with a 2 Vpp differential sine at 31/64 of 1 MS/s through 50 Ohm per side and loads them with crimsar_cdac (every group shared to mid level while tracking, as in a conversion) and 30 fF per side for the comparator input. The held differential top-plate voltage is read 10 ns after SAMPLE falls, and scripts/sfdr.py computes the SFDR of the 64 samples.
+All figures come from the schematic (kit models, estimated wire loads). The sample testbench drives both switches with a 2 Vpp differential sine at 31/64 of 1 MS/s through 50 Ohm per side. The switches load onto crimsar_cdac, which crimsar_dac_driver drives from logic-level sources (50 Ohm, 1 ns edges, 20 fF) in the order of a conversion. SAMPLE is high in states 15 and 0 to 3, the groups share in states 0 to 4 and are otherwise driven with P plates at REFP and N plates at REFN, the dummy pair and LTOP are refreshed in state 15, and the LTOP short opens half a clock before SAMPLE falls. The top plates also carry crimsar_comparator, biased by crimsar_bias from 1 uA, with its SAMPLE pin on the sampling clock and STROBE held low. The first strobe of a conversion would come half a clock after SAMPLE falls, after the held sample has been read. The held differential top-plate voltage is read 10 ns after SAMPLE falls, and scripts/sfdr.py computes the SFDR of the 64 samples and the aperture delay.
 
-| Corner | sample.sfdr_db | Largest spur |
-|---|---|---|
-| tt | 110.65 | bin 27 |
-| ss_cold | 110.70 | bin 2 |
-| ff_hot | 92.96 | bin 29 (third harmonic) |
+The earlier testbench had 30 fF per side in place of the comparator and drove the array's gate nets from pulse sources (the design review, finding 16). Both sets of figures come from `signoff sim signoff/crimsar.toml sample --corner CORNER`.
 
-The bootstrap_dc testbench holds the inputs at DC and prints VG - VIN at the end of the second tracking window. The time constant is taken at 1.05 V from the decay of a 97 mV step between 10 mV and 1 mV of error, and includes the 50 Ohm source.
-
-| Corner | VG - VIN at 0.05 V | at 0.55 V | at 1.05 V | Lowest (VG - VIN)/VDD | Time constant |
+| Corner | sfdr_db, earlier testbench | sfdr_db | Largest spur | aperture_ns | Run time |
 |---|---|---|---|---|---|
-| tt | 1.148 V | 1.137 V | 1.126 V | 0.938 | 0.83 ns |
-| ss_cold | 1.043 V | 1.032 V | 1.021 V | 0.946 | 1.16 ns |
-| ff_hot | 1.250 V | 1.238 V | 1.226 V | 0.928 | 0.69 ns |
+| tt | 110.65 | 66.68, row missed | bin 29 (third harmonic) | -0.949 | 368 s |
+| ss_cold | 110.70 | 74.34 | bin 29 | -2.057 | 383 s |
+| ff_hot | 92.96 | 72.48 | bin 29 | -0.713 | 328 s |
 
-The lowest ratio of 0.928 means the boost capacitor is at least 12.9 times the boosted load, including the charge lost to it while the gate rises.
+The run times are wall times on a shared machine with one ngspice thread. The earlier testbench took 54 s at tt. The deck is bound by the evaluation of the driver's 476 stdcell MOS at every iteration, so it uses the trapezoidal rule and a 10 ns step limit. On a four-conversion cut at tt these moved the held samples by less than 10 uV against Gear with a 2 ns limit, and took 40 % less time. It still misses the 3 minutes a corner that we aim for.
+
+The third harmonic comes from the comparator's response after SAMPLE falls, not from the switch. The preamp outputs are released when SAMPLE falls, and with a full-scale input they swing to about +-0.72 V differential within the 10 ns before the read, which moves the floating top plates. On the tt deck rerun with plain ngspice and its record read at other instants, the SFDR was:
+
+| Read instant, from the start of SAMPLE's fall | SFDR at tt |
+|---|---|
+| 1 ns before (still tracking) | 106.75 dB |
+| 3 ns after | 73.25 dB |
+| 11 ns after (the testbench's instant) | 66.68 dB |
+| 51 ns after | 63.79 dB |
+
+A conversion brings the preamp back near balance as the DAC converges, so part of this error returns before the last decisions, while the part from the input pair's gate charge at the sampling instant stays. How much of it reaches the codes has not been measured. The convert bench holds the whole converter and is where that can be seen.
+
+The bootstrap_dc testbench holds the inputs at DC and prints VG - VIN at the end of the second tracking window. Each switch pair loads a crimsar_cdac with its own crimsar_dac_driver and crimsar_comparator, as in the sample testbench. The full-scale array has 1.05 V on its P side and 0.05 V on its N side and holds the code 0x3FF, and the middle array has 0.55 V on both sides and holds 0x200. The settling time constant is taken at 1.05 V between 10 mV and 1 mV of error, in state 15 after the full-scale code has left the P top plate about 0.49 V below its input. LTOPP is refreshed and the bottom plates recover through their drivers over the same nanoseconds, so this is the loaded array's settling. The earlier testbench used a 32-unit stand-in array whose bottom plates stepped by 0.1 V, and its time constant was the switch's own.
+
+| Corner | VG - VIN at 0.05 V | at 0.55 V | at 1.05 V | Lowest (VG - VIN)/VDD | Time constant | Run time |
+|---|---|---|---|---|---|---|
+| tt | 1.147 V | 1.137 V | 1.127 V | 0.939 | 1.60 ns | 324 s |
+| ss_cold | 1.042 V | 1.032 V | 1.022 V | 0.946 | 2.03 ns | 295 s |
+
+With the earlier testbench the same gate drives were within 1 mV of these (tt 1.148, 1.137 and 1.126 V, ss_cold 1.043, 1.032 and 1.021 V), and the time constants were 0.83 ns at tt, 1.16 ns at ss_cold and 0.69 ns at ff_hot. At ff_hot the earlier testbench gave 1.250, 1.238 and 1.226 V, a lowest ratio of 0.928, so the boost capacitor is at least 12.9 times the boosted load, including the charge lost to it while the gate rises. The new testbench has not been run at ff_hot.
 
 ## Design failures
 
@@ -59,12 +73,20 @@ Boost ratio at ff_hot. With a 24 um x 24 um boost capacitor the lowest (VG - VIN
 
 ## Body tie check
 
-To see that the testbench detects the distortion that the isolated well removes, it was run at ss_cold with plain ngspice on a copy of the netlist, with the bodies tied to VSS.
+To see that the testbench detects the distortion that the isolated well removes, the earlier testbench was run at ss_cold with plain ngspice on a copy of the netlist, with the bodies tied to VSS.
 
-| Change | sample.sfdr_db at ss_cold |
+| Change | sample.sfdr_db at ss_cold, earlier testbench |
 |---|---|
 | none | 110.70 |
 | XMBOT body at VSS | 110.38 |
 | XMSW and XMBOT bodies at VSS | 67.30 |
 
-XMBOT alone at VSS costs little in this design, because its 4 um width and the large boost capacitor still bring the bottom plate to VIN within the tracking window.
+The planted fault tests/faults/boost_bottom_body.patch puts XMBOT's body on VSS. On a patched copy of the project, `signoff sim signoff/crimsar.toml sample` gave the figures below with the present testbench.
+
+| Corner | sfdr_db, clean | sfdr_db, XMBOT body at VSS | sfdr_db, XMSW body at VSS |
+|---|---|---|---|
+| tt | 66.68 | 66.60 | not run |
+| ss_cold | 74.34 | 74.81 | 67.04 |
+| ff_hot | 72.48 | 72.49 | not run |
+
+XMBOT alone at VSS costs little in this design, because its 4 um width and the large boost capacitor still bring the bottom plate to VIN within the tracking window. The fault is therefore not caught by the switch_sfdr row at any corner where the clean design meets it. The main switch with its body on VSS fails the row at ss_cold, though by only 1 dB.
