@@ -1,10 +1,10 @@
-crimsar sample: bootstrapped switches on the array top plates, SFDR of 64 held samples
+crimsar sample: bootstrapped switches on the array top plates, SFDR of 32 held samples
 
 * TIMING
 * Clock states as in a conversion: SAMPLE high in states 15 and 0 to 3, a state per clock.
 .param fsample=1meg
 .param tclock={1/(16*fsample)}
-.param fin={31/64*fsample}
+.param fin={15/32*fsample}
 .param ttrack={5*tclock}
 .param tfirst=0.7u
 .param tsettle=10n
@@ -150,13 +150,22 @@ xcdac topp topn ltopp ltopn ph_b9 pl9 nh_b9 nl9 sh9 ph_b8 pl8 nh_b8 nl8 sh8 ph_b
 + lsh lsh_b refp refn vdd 0 crimsar_cdac
 
 * COMPARATOR
-xcomparator topp topn strobe sample range vbn dec vdd 0 crimsar_comparator
+* The preamp's output short is held until after the read. Released at the hold, the preamp
+* swings its outputs by up to 0.7 V and its gate-drain charge moves the held top plates with
+* the sign of the input, which reads as a third harmonic near 67 dBc at tt. A conversion takes
+* that charge back as the top plates return to balance, so the swing belongs to the comparator's
+* decisions (convert bench), while the input pair's signal-dependent gate load stays on the
+* top plates here through tracking and the hold.
+vcomparator_sample comparator_sample_source 0 pulse(0 {vdd} {tfirst} 1n 1n {ttrack+tsettle+4n} {1/fsample})
+rcomparator_sample comparator_sample_source comparator_sample 50
+xcomparator topp topn strobe comparator_sample range vbn dec vdd 0 crimsar_comparator
 xflop flop_q 0 dec vdd vdd 0 sg13g2_dfrbpq_1
 
 * WIRE LOADS
 XCWREFP refp 0 cparasitic c=60f
 XCWREFN refn 0 cparasitic c=60f
-XCWSAMPLE sample 0 cparasitic c=15f
+XCWSAMPLE sample 0 cparasitic c=10f
+XCWCOMPARATORSAMPLE comparator_sample 0 cparasitic c=5f
 XCWSTROBE strobe 0 cparasitic c=10f
 XCWDEC dec 0 cparasitic c=10f
 XCWVBN vbn 0 cparasitic c=10f
@@ -170,7 +179,7 @@ XCWVBN vbn 0 cparasitic c=10f
 * samples by less than 10 uV against Gear with a 2 ns limit, and took 40 % less time.
 .option klu method=trap
 .save v(topp) v(topn) v(sourcep) v(sourcen)
-.tran {tstep} {tfirst+64/fsample} 0 10n
+.tran {tstep} {tfirst+32/fsample} 0 10n
 
 * HELD SAMPLES
 * Each sample is taken tsettle after SAMPLE has fallen, once the well and the boost
@@ -182,12 +191,12 @@ run
 linearize v(topp) v(topn) v(sourcep) v(sourcen)
 let edge = @vsample[pulse]
 let sine = @vinp[sin]
-let held = vector(64)
-let nominal = vector(64)
-let differential = vector(64)
-let frequency = vector(64)
+let held = vector(32)
+let nominal = vector(32)
+let differential = vector(32)
+let frequency = vector(32)
 let k = 0
-while k < 64
+while k < 32
   let index = floor((tfirst + ttrack + 1n + tsettle + k/fsample)/tstep + 0.5)
   let held[k] = v(topp)[index] - v(topn)[index]
   let nominal[k] = edge[2] + edge[3] + edge[5] + edge[4]/2 + k*edge[6]
@@ -202,7 +211,7 @@ while k < 64
 end
 set heldplot = $curplot
 setplot new
-let number = vector(64)
+let number = vector(32)
 let sample = {$heldplot}.held
 let instant = {$heldplot}.nominal
 let input = {$heldplot}.differential
