@@ -27,6 +27,12 @@ XSAR CLK PD DEC SAMPLE STROBE SHARE9 PUP9 NUP9 SHARE8 PUP8 NUP8 SHARE7 PUP7 NUP7
 + SHARE0 PUP0 NUP0 LSHORT LPUP LPDN LNDN DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1
 + DOUT0 DONE VDD VSS crimsar_sar
 
+* POWER-DOWN CLAMPS
+* The top plates have no DC path while the sampling switches are off, so they are tied to VSS
+* in power-down. Off, each clamp leaks 0.43 pA at 1.05 V and adds 0.2 fF at ff_hot.
+XMCLAMPP TOPP PD VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; hv and long for the least leakage
+XMCLAMPN TOPN PD VSS VSS sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
 * REFERENCE DECOUPLING
 * Eight 40 um squares give about 20 pF, so the MSB step's 0.2 pC moves REFP by about 10 mV.
 * REFP to REFN recovers through both 50 Ohm sources in series, a 1.9 ns time constant.
@@ -46,4 +52,5 @@ XCWSAMPLE SAMPLE VSS cparasitic c=15f ; to both switches and the comparator
 XCWSTROBE STROBE VSS cparasitic c=10f
 XCWDEC DEC VSS cparasitic c=10f
 XCWVBN VBN VSS cparasitic c=10f
+XCWPD PD VSS cparasitic c=20f ; to the bias, the logic and the clamps
 .ends crimsar

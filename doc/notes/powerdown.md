@@ -1,0 +1,99 @@
+# Power-down
+
+With PD high the clock is gated, the logic is held in reset, the bias branches are cut, the sampling switches are open, every bottom plate sits at REFN, LTOP is pulled to VSS by the logic, and both top plates are clamped to VSS. Every figure below is a schematic figure with the logic as stdcell transistors, from the powerdown bench (PD high, clock running, current into VDD and REFP averaged from 1 us to 2 us) unless the text says otherwise.
+
+## Top-level devices
+
+| Device | Size | Function in power-down | Cost in operation |
+|---|---|---|---|
+| XMCLAMPP, XMCLAMPN | sg13_hv_nmos 0.3/1 um | TOPP and TOPN to VSS | 0.43 pA and 0.2 fF a side at ff_hot |
+
+## Operating point
+
+The powerdown deck stopped in its operating point at ss_cold. ngspice went through dynamic and true gmin stepping, source stepping and the transient operating point, ended with every node at NaN, and named the deep n-well diode of XBOOTP's isolbox. That diode is only where the iteration broke down. The cause is the top plates, which have no DC path while the sampling switches are off:
+- In an `op` of the same netlist at tt and 85 C, which converged after dynamic gmin stepping, TOPP and TOPN sat at 1.370 V, above VDD. Nothing drives them, so Newton stops wherever their residual current is below abstol.
+- At ss and -40 C the `op` failed gmin and source stepping as well, and we stopped its transient operating point after 9 CPU minutes.
+- With the two top-plate clamps added, the `op` converged after dynamic gmin stepping at tt 85 C, ss 85 C, ss -40 C and ff 85 C, with TOPP and TOPN at 0.25 uV.
+
+To look for other weak nodes we compared the ss -40 C `op` with and without `rshunt=1e11`. Beyond the top plates, only stdcell stack nodes, the internal nodes of the tie cells and the latch tail (0.94 V against 0.85 V) moved by more than 10 mV. These stay inside the rails and are defined in every other deck, so they were left alone. The boost nodes of crimsar_bootstrap, LTOP and the latch outputs are driven in power-down and did not move.
+
+The clamps are thick-oxide NMOS of 0.3/1 um on PD. Off, at ff and 85 C, each leaks 0.37 pA at 0.2 V and 0.43 pA at 1.05 V on its drain, against 16 pA for the sampling switch itself with VIN at 0.05 V and its drain at 1.1 V. Over a 0.75 us hold on 1.2 pF that is 0.27 uV, and over the 11 us hold of the slow range about 4 uV, both far inside 0.1 LSB (0.2 mV). The drain adds 0.23 fF at 0 V and 0.20 fF at 1.05 V, against a 75 fF top-plate parasitic budget. These figures come from a single-device deck with `op` and a 1 MHz `ac` analysis at ff, tt and ss. The lv NMOS was rejected because at ff and 85 C it leaks 0.48 nA (0.15/0.13 um) or 5.8 nA (0.15/1 um) at 1.1 V.
+
+After the clamps, the powerdown bench ran at every corner:
+
+| Corner, temperature | leakage_ua | Command |
+|---|---|---|
+| tt, 85 C | 0.652 | `signoff sim signoff/crimsar.toml powerdown --corner tt,ss_cold,ff_hot` |
+| ss_cold, 85 C | 0.296 | same |
+| ff_hot, 85 C | 2.314 | same |
+| tt, 27 C | 0.373 | `signoff sim signoff/crimsar.toml powerdown --corner tt --at temp=27` |
+| ss_cold, -40 C | operating point converged, transient stopped after 15 CPU minutes | `signoff sim signoff/crimsar.toml powerdown --corner ss_cold --at temp=-40` |
+
+Before the clamps the same bench gave 0.773 uA at tt and 85 C, and the sign-off before this change had 2.64 uA at ff_hot. We did not split the fall by block.
+
+## Where the current goes
+
+We gave every block, and every stdcell type in the logic and the drivers, its own VDD ammeter in a copy of the ff_hot powerdown deck with the clamps (KLU, same stimulus, run outside sign-off). The clock gate's three cells (the CLK inverter, the gating latch and the AND gate) are counted apart from the rest of the logic.
+
+| Part | ff_hot, 85 C (uA) |
+|---|---|
+| logic, clock gate cells | 0.673 |
+| logic, 21 flip-flops | 0.417 |
+| logic, 10 DOUT latches | 0.172 |
+| logic, all other cells | 0.434 |
+| DAC drivers | 0.497 |
+| comparator | 0.094 |
+| bootstraps, both | 0.019 |
+| bias and arrays | 0.005 |
+| total into VDD | 2.311 |
+
+The clock gate cells do not leak. They switch at 16 MHz, because CLK reaches them ahead of the gate, so a third of the figure is switching current. At ss_cold and 85 C this share is most of the 0.296 uA (attempt 1 below).
+
+## Attempts on the stretch row
+
+Every attempt was simulated as a copy of the project with the changed top-level netlist, with `signoff sim signoff/crimsar.toml powerdown --corner tt,ss_cold,ff_hot`, all at 85 C.
+
+| Attempt | tt | ss_cold | ff_hot | In the product |
+|---|---|---|---|---|
+| clamps only | 0.652 | 0.296 | 2.314 | yes |
+| 1, clock stopped at the input | 0.274 | 0.035 | 1.678 | no |
+| 2, header on the logic, first version | 0.133 | 0.022 | 0.692 | no |
+| 2, header on the logic, final | 0.127 | 0.020 | 0.663 | no, see below |
+
+Attempt 1 put a NAND of CLK and PD (with an inverter after it) in front of the logic's CLK pin, so that the internal clock sits low in power-down and the gating latch stays transparent. It costs 8 MOS and two gate delays in the clock path, which we did not measure. It missed the row at ff_hot and was taken out.
+
+Attempt 2 runs the logic from a switched rail (VDDL) behind a PMOS header (sg13_lv_pmos 40/0.25 um in 8 fingers, about 100 Ohm at ss_cold) that PD turns off, decoupled by a 40 um cap_cmim, with an NMOS that discharges VDDL and two that pull SAMPLE and STROBE to VSS in power-down. The DAC drivers stay on VDD, because their outputs must keep the plates at REFN. The logic's PD pin is driven by a NAND of pd_b and VDDL, so the logic stays in reset until VDDL is up and every flip-flop starts from reset. The NAND's VDDL input has the stronger PMOS and a weak NMOS stack, which moves its threshold toward VDD. With VDDL off, the logic's outputs fall to VSS. The drivers then hold every plate at REFN and the share and LTOP short switches open on their own, but LPDN and LNDN are lost, so LTOPP and LTOPN get the same clamp as the top plates. The first version had no VDDL discharge and no SAMPLE and STROBE pull-downs, and its operating point failed at ss_cold and -40 C with the whole logic floating. With the three added NMOS, the `op` at ss -40 C converged after dynamic gmin stepping, with VDDL at 0.2 uV and SAMPLE at 28 nV. In the ff 85 C `op` every logic output was below 20 mV.
+
+We checked the release with a scratch deck, not kept in the project: the powerdown bench with PD falling from 0.300 us to 0.301 us, run to 2.6 us with trap, reltol 2e-4 and KLU, at mid-scale input. Each corner ran at its own temperature. The clock edges were cut in three segments as in the convert decks, because with plain edges the deck stopped on 'timestep too small' in the isolbox diodes at every corner, with and without the header. The tt run with the clamps only had plain edges.
+
+| Corner | Netlist | pd_logic falls | VDDL in power-down | VDDL average | VDDL lowest | SAMPLE rises | DONE rises | Bit-9 input | First code |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | header | 0.3020 us | 4 uV | 1.1991 V | 1.1251 V | 0.38684 us | 2.2615 us | | 511 |
+| tt | clamps only | | | | | 0.38681 us | 2.2615 us | | 511 |
+| ss_cold | header | 0.3024 us | 3 uV | 1.0792 V | 1.0305 V | 0.38769 us | 2.2622 us | -0.74 uV | 512 |
+| ss_cold | clamps only | | | | | 0.38763 us | 2.2622 us | -0.37 uV | 511 |
+| ff_hot | header | 0.3019 us | 53 uV | 1.3187 V | 1.2129 V | 0.38645 us | 2.2612 us | | 511 |
+| ff_hot | clamps only | | | | | 0.38641 us | 2.2612 us | | 511 |
+
+With both inputs at 0.55 V, bit 9 decides on less than a microvolt, so 511 and 512 are both correct first codes. The two ss_cold runs held samples 0.4 uV apart and the comparator took opposite sides.
+
+The header drops VDDL by about 1 mV on average. At the worst clock edge VDDL dips by 49 mV at ss_cold, 75 mV at tt and 107 mV at ff_hot, and the decoupling recovers through the header. The flow's timing was not rerun with this supply. The header and its decoupling take about 1700 um2, most of it the 40 um cap_cmim.
+
+Costs of attempt 2 that the row does not show:
+- DOUT and DONE are not driven in power-down. They sit near VSS only through the off devices of the unpowered logic.
+- The logic's outputs now reach the drivers from VDDL, and its clock-edge current comes through the header, so the convert bench must be rerun at every corner.
+
+No third attempt was made, because attempt 2 met the row at every corner.
+
+Attempt 2 is not in the product. It leaves DOUT and DONE undriven in power-down, where a microcontroller's inputs expect a level, and it changes the logic's supply and reset path under every conversion, so the convert bench at every corner, the recorded sequences of the records page and the flow's timing would all have to be made again on it. The stretch row stays unmet at ff_hot with the clamps alone (2.314 uA), and attempt 2 is the route to it once the logic's outputs get a defined level in power-down.
+
+## Figures of attempt 2
+
+| Corner, temperature | leakage_ua | Command |
+|---|---|---|
+| tt, 85 C | 0.127 | `signoff sim signoff/crimsar.toml powerdown --corner tt,ss_cold,ff_hot` |
+| ss_cold, 85 C | 0.020 | same |
+| ff_hot, 85 C | 0.663 | same |
+| tt, 27 C | 0.019 | `signoff sim signoff/crimsar.toml powerdown --corner tt --at temp=27` |
+
+The powerdown bench was not run at ss_cold and -40 C with the final netlist. Its operating point there is the one that the release deck above started from.
