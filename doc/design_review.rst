@@ -23,8 +23,9 @@ a row depends on them.
      - serious
      - LTOPP and LTOPN are driven to REFP and REFN in cycle 15 and shorted while tracking, so LTOP
        stays between 0.03 and 0.97 V and lv switches suffice.
-     - Slow-range conversions at ff_hot on codes 30/31 and 992/993 with LTOP's extremes printed
-       (make target). Not run yet.
+     - Slow-range conversions at ff_hot aimed at codes 30/31 and 992/993 with LTOP's extremes
+       printed (``make ltop``, doc/records.rst): codes 31, 32, 991 and 992, LTOP between 0.009
+       and 0.937 V, schematic.
    * - 2
      - The NMOS putting the boost capacitor's bottom plate on VIN has its body at VSS, so at
        ss_cold with VIN near 1.0 V the boosted gate ends 0.1 to 0.3 V short and SFDR falls to
@@ -34,16 +35,17 @@ a row depends on them.
        while the switch is on.
      - ``sample`` bench at every corner (switch_sfdr row), and ``bootstrap_dc`` at tt and ss_cold
        printing VG - VIN at 0.05, 0.55 and 1.05 V with the real array, drivers and comparator. The
-       planted fault with XMBOT's body on VSS is not caught by the switch_sfdr row (bootstrap
-       note).
+       planted fault with XMBOT's body on VSS is not caught by the switch_sfdr row (88.65, 69.23
+       and 85.05 dB) and stays in the sign-off as a listed miss (bootstrapped switch note).
    * - 3
      - The clock edge that captures a decision also starts the latch reset, leaving 0 +- 100 ps
        of hold margin at ff_hot.
      - serious
      - An SR latch in the comparator holds DEC until the next strobe. The flow gets a minimum input
        delay on DEC.
-     - ``convert`` at ff_hot with 0.3 ns of extra clock insertion, and the flow's hold check. Neither
-       is built yet.
+     - ``convert`` at ff_hot with every flip-flop clock behind a delay cell, 0.337 ns of extra
+       insertion (``make clock_insertion``, doc/records.rst): the same eight codes as without it,
+       schematic. The flow's hold check is not built yet.
    * - 4
      - With the bottom pairs floating for bit 9, the top-plate common mode falls to about 0.40 V, so
        an lv NMOS pair either starves its tail or outgrows the parasitic budget.
@@ -60,13 +62,17 @@ a row depends on them.
        untrimmed gain error.
      - ``cdac`` bench (``make cdac CORNER=ff_hot``), the arrays held by the sampling switches and
        loaded by the comparator: the codes clip at 0.950 V differential (1.90 Vpp) at ff_hot and
-       0.946 V at ss_cold, schematic. The full-scale ramp is not run yet.
+       0.946 V at ss_cold, schematic. The ends of the full-scale ramp (``make ramp``,
+       doc/records.rst) put the clip points at +-0.958 V at tt, +-0.956 V at ss_cold and ff_hot, against a -1 dBFS
+       peak of 0.891 V.
    * - 6
      - The preamp output sign at the sampling instant sets 0.7 to 1.3 fC of overlap charge on the
        top plates, a 0.6 to 1.1 LSB step at mid-scale.
      - moderate
      - The preamp outputs are shorted while SAMPLE is high.
-     - Two conversions at +-0.3 LSB around zero (recorded). Not run yet.
+     - Two conversions at +-0.3 LSB around zero (``make zero_crossing``, doc/records.rst): codes
+       512 and 511 at every corner, with the comparator's first input at +0.578 to +0.582 mV and
+       -0.577 to -0.578 mV, the two signs equal within 3.4 uV, schematic.
    * - 7
      - Share switches end with only VDD/2 of gate drive. A small lv NMOS on the 16-unit pair has a
        170 ns time constant at ss_cold, leaving a residue set by the previous code.
@@ -114,10 +120,9 @@ a row depends on them.
      - The sampling switches turn on in cycle 15 and in the wake state, while every bottom plate
        is driven, and sharing starts in cycle 0, so each share happens with the tops driven.
      - Shared level over 50 fast-range conversions at tt (``make shared_level``) and 20 slow-range
-       conversions at ff_hot (``make shared_level_slow``), recorded in ``doc/records.rst``. The fast
-       run stopped in ngspice after 13 conversions, within which the pair stayed within 1.02 mV of
-       0.5 V with no trend (schematic). The slow-range run stopped in
-       ngspice and has no result. Both runs are listed in ``signoff/pending``.
+       conversions at ff_hot (``make shared_level_slow``), recorded in ``doc/records.rst``: the
+       pair within 4.35 mV of 0.5 V with -0.033 mV of drift in the fast range, and within 0.37 mV
+       with +0.044 mV of drift in the slow range, schematic.
    * - 14
      - The convert script took each code's ideal from the input at SAMPLE's falling crossing. The
        top plate lags VIN by the tracking time constant and the switch opens after SAMPLE
@@ -148,12 +153,35 @@ a row depends on them.
        pair belongs, and drove the array's gate nets from pulse sources instead of the drivers.
      - moderate
      - The ``sample`` and ``bootstrap_dc`` benches hold crimsar_comparator with crimsar_bias, and
-       drive crimsar_cdac through crimsar_dac_driver from logic-level sources. ``cdac_share`` still
-       has 30 fF per side.
-     - switch_sfdr at every corner. With the comparator in place the row is missed at tt
-       (66.68 dB) and met at ss_cold (74.34 dB) and ff_hot (72.48 dB). The third harmonic comes
-       from the preamp's response after SAMPLE falls (bootstrap note), and how much of it
-       reaches the codes is not measured yet.
+       drive crimsar_cdac through crimsar_dac_driver from logic-level sources. ``cdac_share`` holds
+       the sampling switches and the comparator in place of its stand-ins.
+     - switch_sfdr at every corner: 89.76, 69.21 and 85.20 dB at tt, ss_cold and ff_hot with the
+       comparator's output short held until the read (``signoff sim``, schematic). With the short
+       released at SAMPLE, as in the converter, the preamp's swing read as 66.68 dB at tt. That
+       charge returns as the top plates come back near balance, so it belongs to the comparator's
+       decisions and the convert bench (bootstrapped switch note).
+   * - 17
+     - LSHORT pulsed high for about one clock-to-Q at the edge from state 3 to state 4, because the
+       gated clock rises before Johnson bit 3, and the RTL comment said that no control line
+       glitches.
+     - moderate
+     - The half cycle of state 3 comes from a flip-flop on the falling edge of the gated clock,
+       whose output overlaps the end of the decoded window, and the comment is corrected (LSB
+       short note).
+     - ``convert`` prints the highest LSHORT level from 2 ns after the short opens to 5 ns after
+       each sampling instant: below 0.1 mV at ff_hot over eight conversions (schematic). With
+       the earlier logic the same figure was 0.1 mV, so on transistors the glitch did not reach
+       the net.
+   * - 18
+     - Power-down leakage 2.64 uA at ff_hot against the 1 uA stretch row, and the powerdown deck's
+       operating point failed at ss_cold with the top plates floating.
+     - minor (stretch)
+     - PD-gated thick-oxide clamps tie the top plates to VSS, so every corner converges. A supply
+       switch on the logic met the stretch row in a copy (0.663 uA at ff_hot) but leaves DOUT and
+       DONE undriven in power-down and is not in the product (power-down note).
+     - ``powerdown`` at 85 C at every corner: 0.652, 0.296 and 2.314 uA at tt, ss_cold and
+       ff_hot (``signoff sim``, schematic). The stretch row stays unmet at ff_hot and is listed in
+       ``signoff/pending``.
    * - 19
      - Two comments were wrong: the coupling capacitor was said to be resized from an extraction
        that does not exist, and REFP to REFN recovery was given as 1 ns although both 50 Ohm

@@ -137,13 +137,204 @@ tt and ff_hot.
 
 
 
+Two conversions around zero
+---------------------------
+
+``make zero_crossing`` converts +0.3 LSB and -0.3 LSB (+-0.586 mV differential) at every corner
+and prints the comparator's input difference at the first strobe of each conversion (design review,
+finding 6). The preamp outputs are shorted while SAMPLE is high, so the sign of the input leaves
+no charge of its own on the top plates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes
+     - First strobe, +0.3 LSB
+     - First strobe, -0.3 LSB
+     - Simulator time
+   * - tt
+     - 512, 511
+     - +0.5790 mV
+     - -0.5777 mV
+     - 303 s
+   * - ss_cold
+     - 512, 511
+     - +0.5784 mV
+     - -0.5766 mV
+     - 339 s
+   * - ff_hot
+     - 512, 511
+     - +0.5818 mV
+     - -0.5784 mV
+     - 348 s
+
+The two signs differ by at most 3.4 uV at the first strobe, against the 0.6 to 1.1 LSB step that
+the first plan would have had.
+
+Ends of the full-scale ramp
+---------------------------
+
+``make ramp`` converts eight inputs from 0.86 V to 1.00 V differential in steps of 20 mV
+(``ramp_top``) and the same below zero (``ramp_bottom``) at every corner, and draws a straight line
+through the codes that are not clipped to find where it reaches code 1023 and leaves code 0
+(design review, finding 5). The whole ramp is not converted, because each conversion costs about
+two minutes of simulator time. The ``cdac`` bench's step of every group, with the arrays held by
+the sampling switches and loaded by the comparator, gives the reach from the other side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Codes, +0.86 to +1.00 V
+     - Codes, -0.86 to -1.00 V
+     - Clip, top
+     - Clip, bottom
+     - Reach from the cdac bench
+   * - tt
+     - 970 981 992 1002 1013 1023 1023 1023
+     - 53 42 31 21 10 0 0 0
+     - +0.9578 V
+     - -0.9578 V
+     - 0.9474 V
+   * - ss_cold
+     - 970 981 992 1003 1014 1023 1023 1023
+     - 53 42 31 20 9 0 0 0
+     - +0.9555 V
+     - -0.9555 V
+     - 0.9462 V
+   * - ff_hot
+     - 971 982 992 1003 1014 1023 1023 1023
+     - 52 41 31 20 9 0 0 0
+     - +0.9563 V
+     - -0.9563 V
+     - 0.9503 V
+
+The codes clip at about +-0.956 V, 1.91 Vpp, at every corner, above the -1 dBFS test peak of
+0.891 V that the convert bench and the model use, so neither sees a clipped code. The cdac bench's
+figure, from one move of every group at once, sits 6 to 10 mV lower, and the difference was not
+traced. The review's
+estimate of 1.83 to 1.87 Vpp at ff_hot was pessimistic. Simulator time was 935 to 1497 s a deck,
+with the machine shared.
+
+Array weights and comparator offset with mismatch
+-------------------------------------------------
+
+With a seed, signoff loads the kit's mismatch sections (cap_typ_mismatch, mos_tt_mismatch and
+res_typ_mismatch at tt), in which every cap_cmim draws its own factor of 1 % over the square root
+of its area in um2 (0.2 % for a unit) and every MOS and resistor its own parameters. The runs below
+use seeds 1 to 10 at tt.
+
+``make cdac_mismatch`` (``signoff sim signoff/crimsar.toml cdac --corner tt --samples 10``) measures
+the group weights of both arrays, held by the sampling switches and loaded by the comparator, and
+the worst |DNL| over codes 1 to 1022 that they give under merged-capacitor switching.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Worst |DNL|
+     - At code
+     - Reach
+   * - 1
+     - 0.3745 LSB
+     - 511
+     - 0.9471 V
+   * - 2
+     - 0.3519 LSB
+     - 127
+     - 0.9467 V
+   * - 3
+     - 0.3057 LSB
+     - 31
+     - 0.9475 V
+   * - 4
+     - 0.5579 LSB
+     - 255
+     - 0.9476 V
+   * - 5
+     - 0.4453 LSB
+     - 511
+     - 0.9472 V
+   * - 6
+     - 0.3662 LSB
+     - 511
+     - 0.9480 V
+   * - 7
+     - 0.3045 LSB
+     - 255
+     - 0.9462 V
+   * - 8
+     - 0.3503 LSB
+     - 63
+     - 0.9478 V
+   * - 9
+     - 0.3209 LSB
+     - 127
+     - 0.9462 V
+   * - 10
+     - 0.3250 LSB
+     - 127
+     - 0.9474 V
+
+The median is 0.351 LSB and the worst seed 0.558 LSB. The design review estimated a median of
+0.40 LSB and a worst seed of 0.66 LSB from 0.2 % unit mismatch, most of it from the parasitic on
+the LSB top nodes that the 16/15 coupling capacitor leaves out. Without mismatch the same bench gives
+0.282 LSB at tt, 0.277 LSB at ss_cold and 0.296 LSB at ff_hot, all at transitions of bit 5 and
+above, where the LSB section's weights fall 1.9 % short of group 5's. The estimate holds as a
+slightly pessimistic bound. Each run took about 55 s of CPU time.
+
+``make comparator_offset CORNER=tt`` and ``CORNER=ss_cold`` bisect the DC differential input at
+which the comparator's decision changes, in the fast range at 0.55 V of common mode, down to 5 uV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 6
+     - 7
+     - 8
+     - 9
+     - 10
+   * - tt, mV
+     - 0.442
+     - 2.297
+     - -4.397
+     - -5.046
+     - -4.163
+     - 0.374
+     - -4.622
+     - -0.818
+     - -3.728
+     - -2.649
+   * - ss_cold, mV
+     - 1.389
+     - 1.829
+     - -3.147
+     - -2.644
+     - -3.928
+     - -0.256
+     - -4.211
+     - -0.222
+     - -3.118
+     - -2.463
+
+At tt the mean is -2.23 mV with a standard deviation of 2.60 mV, at ss_cold -1.68 mV and 2.19 mV.
+The offset is untrimmed and adds to the converter's offset, which the convert bench fits out.
+Without a seed the bench gives 0.002 mV at both corners.
+
 Shared bottom-plate level
 -------------------------
 
-``scripts/shared_level.py`` runs the whole converter on a -1 dBFS sine and reads, at every falling
-edge of SAMPLE, the common level of the bit-9 bottom-plate pair (BP9 and BN9) and of the LSB top
-nodes (LTOPP and LTOPN). The first sample follows the wake state and is left out. The middle
-level is 0.5 V.
+``scripts/shared_level.py`` runs the whole converter on the convert bench's -1 dBFS sine at 3/8 of
+the sample rate and reads, at every falling edge of SAMPLE, the common level of the bit-9
+bottom-plate pair (BP9 and BN9) and of the LSB top nodes (LTOPP and LTOPN). The first sample
+follows the wake state and is left out. The middle level is 0.5 V.
 
 .. list-table::
    :header-rows: 1
@@ -155,31 +346,125 @@ level is 0.5 V.
      - Worst from 0.5 V
      - Drift, last 10 against first 10
      - LTOP worst from 0.5 V
-   * - ``make shared_level``, fast range, tt, stopped at 14.84 us (see below)
-     - 12
-     - 0.49985 V
-     - 0.49939 V
-     - 1.02 mV
-     - +0.04 mV
-     - 46.9 mV
+     - Simulator time
+   * - ``make shared_level``, 50 conversions, fast range, tt
+     - 49
+     - 0.50375 V
+     - 0.50375 V
+     - 4.35 mV
+     - -0.033 mV
+     - 175.9 mV
+     - 6499 s
+   * - ``make shared_level_slow``, 20 conversions, slow range, ff_hot
+     - 19
+     - 0.49975 V
+     - 0.50018 V
+     - 0.37 mV
+     - +0.044 mV
+     - 153.9 mV
+     - 3271 s
 
-The fast-range run was asked for 50 conversions of a sine at 11/23 of the sample rate. ngspice
-stopped it at 14.84 us on 'timestep too small' at a falling clock edge, the Gear stall described
-in the simulation-time note. The 13 samples up to that
-point were read from the table that ngspice wrote when it stopped, so the figures above cover
-12 conversions after the first, not 50. They show the fix of review finding 13 holding: the pair
-sits within 1.02 mV of the middle level at every sampling instant, with no trend, where the
-review's case had the level climbing about 5 mV a conversion. The first sample sits at 0.4584 V
-and is left out, as the script does in every run, since it follows the wake state and not a
-conversion.
+Both runs went through every conversion with no stall, with the clock edges cut in five segments
+(simulation-time note). They show the fix of review finding 13 holding: the pair's level repeats
+with the eight-conversion pattern of the input and does not drift, where the review's case had it
+climbing about 5 mV a conversion. In the fast range it sits 3.6 to 4.4 mV above the middle, and
+in the slow range at ff_hot within 0.37 mV of it. An earlier fast-range run on a sine at 11/23 of
+the sample rate, before the LSB short was retimed and the clamps were added, stopped in ngspice
+after 13 conversions and had the pair within 1.02 mV of the middle. The 3 mV between the two was
+not traced. A common shift of the pair moves both top plates alike, so the comparator sees it only
+as common mode.
 
-The slow-range run at ff_hot has no result. ngspice stopped it on 'timestep too small' at 48.5 us,
-and again at 59.5 us with another setting, in the second and the third slow conversion. A third start
-was ended before it finished, to free the machine for the sign-off run. Both records stay on
-``signoff/pending`` until they run through.
+LTOP's common level at the sampling instants repeats with the input between 0.32 and 0.52 V in the
+fast range and between 0.35 and 0.39 V in the slow range at ff_hot, and does not drift. It stays
+well inside the rails, so no switch on LTOP turns on.
 
-LTOP's common level sits 42 to 47 mV above the middle at the sampling instants and does not drift
-(+0.6 mV over the run). It stays well inside the rails, so no switch on LTOP turns on.
+Crossings of the specification's ranges
+---------------------------------------
+
+``make crossings`` runs each block's shortest bench once at the crossings that the specification's
+ranges allow, through ``records/crimsar_crossings.toml``, which adds the two corners of passives
+against transistors: slow and cold at the high supply (ss_cold at 1.32 V), fast and hot at the low
+supply (ff_hot at 1.08 V), ss MOS with bcs resistors, capacitors and bipolars, ff MOS with wcs ones,
+and tt at -40 C and at 85 C. The powerdown bench holds its row's 85 C except at the two tt
+crossings. The bootstrapped switch is judged by the sample bench, the arrays and drivers by the
+cdac and cdac_share benches, the comparator and the bias by the comparator and comparator_noise
+benches, and the whole converter with its logic by two conversions (``two_codes``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - sample: SFDR (dB, 68 min)
+     - comparator: fast / slow decision (ns, 25 / 500 max)
+     - comparator_noise (uV, 500 max)
+     - cdac: worst DNL (LSB)
+     - cdac: reach (V)
+     - cdac_share: share time constant (ns)
+     - powerdown at 85 C (uA)
+     - two_codes: codes of +0.5 V and -0.25 V
+   * - ss, -40 C, 1.32 V
+     - 97.99
+     - 0.649 / 0.669
+     - 126.5
+     - 0.273
+     - 0.949
+     - 0.95
+     - 0.426
+     - 778, 378
+   * - ff, 85 C, 1.08 V
+     - 76.29
+     - 0.607 / 0.627
+     - 284.9
+     - 0.297
+     - 0.946
+     - 1.46
+     - 1.753 (stretch, over)
+     - 779, 377
+   * - ss MOS, bcs passives, -40 C, 1.08 V
+     - 91.42
+     - 1.277 / 1.224
+     - 176.2
+     - 0.296
+     - 0.949
+     - 2.10
+     - 0.296
+     - 779, 378
+   * - ff MOS, wcs passives, 85 C, 1.32 V
+     - 82.59
+     - 0.436 / 0.496
+     - 200.7
+     - 0.275
+     - 0.946
+     - 1.10
+     - 2.314 (stretch, over)
+     - 778, 378
+   * - tt, -40 C, 1.2 V
+     - 87.41
+     - 0.655 / 0.683
+     - 141.7
+     - 0.281
+     - 0.947
+     - 0.99
+     - 0.321
+     - 778, 378
+   * - tt, 85 C, 1.2 V
+     - 89.83
+     - 0.629 / 0.651
+     - 241.7
+     - 0.283
+     - 0.948
+     - 1.43
+     - 0.652
+     - 779, 378
+
+Every row of the specification that these benches print was met at every crossing, except the
+stretch row of power-down leakage, which is also missed at ff_hot and stays listed in
+``signoff/pending``. The two conversions gave 778 or 779 and 377 or 378 at every crossing,
+against 779 and 378 from the fitted gain of the convert bench (floor(1.0438 Vin/LSB + 512)). The
+share residue stayed below 1e-7 mV. LTOP dipped to -17 mV at ss_cold and 1.32 V during the two
+conversions, and to -3 mV at tt and -40 C, too little to forward-bias a junction. The runs were
+made on commit 131e15e and the tree just before it, on the 8-core machine with other runs beside
+them.
 
 Integration against the reference
 ---------------------------------
@@ -220,12 +505,8 @@ the case is listed in ``signoff/pending``.
 Runs not made yet
 -----------------
 
-These records are listed in ``signoff/pending`` and have no result yet:
+These records are listed in ``signoff/pending`` and have no result yet, because they need the
+real-number model:
 
-- slow-range conversions at ff_hot on codes 30/31 and 992/993 with LTOP's extremes
-- convert at ff_hot with 0.3 ns of extra clock insertion on the flip-flops
-- a full-scale ramp that finds where the codes clip, and the loaded cdac step run at ff_hot
-- two conversions at +-0.3 LSB around zero
 - slow-range comparator noise and the model's SNDR at 62.5 kS/s
 - the model at ff_hot with comparator noise and distortion at their rows
-- each block's shortest bench at the crossings of the specification's ranges

@@ -90,6 +90,15 @@ The cdac bench measures the group weights of both arrays with the sampling switc
 
 Without mismatch the worst code sits at a transition of bit 5 or above. There the step is 1 + 15e LSB, where e = 1.9 % is the shortfall of the LSB section's weights against group 5's, because the 16/15-unit coupling capacitor leaves out the parasitic on each LSB top node (about 12 fF by that shortfall). With the kit's capacitor and transistor mismatch at tt (`make cdac_mismatch`, seeds 1 to 10) the worst |DNL| ranged from 0.305 to 0.558 LSB with a median of 0.351 LSB, against the specification's 0.8 LSB for the model.
 
+## Planted faults
+
+The sign-off plants each fault below in a copy of the project and reruns the row it names at every corner of that row.
+
+| Fault | Slip | Row | Caught |
+|---|---|---|---|
+| bias_diode_width | the bias mirror diode drawn at w=40u in place of w=4u | comparator_noise | yes, 1683, 1647 and 1415 uV at tt, ss_cold and ff_hot (`signoff sim` on a patched copy) |
+| boost_bottom_body | XMBOT, the boost capacitor's bottom-plate NMOS, with its body on VSS instead of the isolated well | switch_sfdr | no, 88.65, 69.23 and 85.05 dB; listed as a miss in `signoff/pending` |
+
 ## Simulator time
 
 The whole converter is about 2100 MOS (1458 of them in the synthesized logic and 476 in the DAC drivers) and 108 cap_cmim, all PSP 103 instances whose evaluation takes 90 % of a run. The convert decks use KLU, the trapezoidal rule at reltol 2e-4, and clock edges written as runs of breakpoints. Against Gear at reltol 1e-4 on the two-conversion deck of the first timeline (four edge segments) these settings gave the same codes and every comparator input within 0.1 mV at each corner, in 60 % of the CPU time. On the present deck (`make integration`, doc/records.rst) they did so at tt and ff_hot, while at ss_cold one decision flipped where the reference's comparator input was 19 uV, which stays listed in `signoff/pending`. The simulation-time note in doc/notes has the measured account, the ff_hot stall and its cause (a NaN from the PSP model at a Newton iterate, from which ngspice cannot recover), and the settings that were tried and rejected. In the sign-off run on two cores, the convert bench took 1017 s of simulator CPU time at tt, 1016 s at ss_cold and 904 s at ff_hot, one deck of about 19000 time points each with no stalled run, so the bench allows 34 minutes a corner.
@@ -125,6 +134,8 @@ python3 -m pip install pytest numpy && make test
 | timed | two conversions at tt, with the wall time |
 | integration | two conversions at CORNER with the chosen integration settings and with the Gear reference, compared by scripts/integration_check.py |
 | shared_level, shared_level_slow | the shared bottom-plate level over many conversions, recorded in doc/records.rst |
+| ltop, clock_insertion, ramp, zero_crossing, bad_inputs | the recorded sequences of scripts/records.py on the whole converter (slow-range codes with every LSB bit on one side, late flip-flop clocks, the ends of the ramp, +-0.3 LSB, inputs beyond reach with power-down and range changes), recorded in doc/records.rst |
+| crossings | each block's shortest bench at the crossings of the specification's supply, temperature and process ranges, recorded in doc/records.rst |
 | signoff | the whole sign-off |
 
 ## Documents
