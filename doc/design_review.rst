@@ -61,10 +61,10 @@ a row depends on them.
      - Cp budgeted at 75 fF from sized devices, test sines at -1 dBFS, full scale reported as an
        untrimmed gain error.
      - ``cdac`` bench (``make cdac CORNER=ff_hot``), the arrays held by the sampling switches and
-       loaded by the comparator: the codes clip at 0.950 V differential (1.90 Vpp) at ff_hot and
-       0.946 V at ss_cold, schematic. The ends of the full-scale ramp (``make ramp``,
-       doc/records.rst) put the clip points at +-0.958 V at tt, +-0.956 V at ss_cold and ff_hot, against a -1 dBFS
-       peak of 0.891 V.
+       loaded by the comparator: a reach of 0.950 V differential (1.90 Vpp) at ff_hot and 0.946 V
+       at ss_cold, schematic. The ends of the full-scale ramp (``make ramp``, doc/records.rst)
+       put the clip points at +-0.958 V at tt and +-0.956 V at ss_cold and ff_hot, against a
+       -1 dBFS peak of 0.891 V.
    * - 6
      - The preamp output sign at the sampling instant sets 0.7 to 1.3 fC of overlap charge on the
        top plates, a 0.6 to 1.1 LSB step at mid-scale.

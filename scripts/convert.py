@@ -431,13 +431,15 @@ def strobes(table, vdd):
     return [(float(at), value_at(time, difference, at)) for at in rises]
 
 
-def short_after_opening(table, vdd, settle=2e-9, after=5e-9):
+def short_after_opening(table, vdd, window, settle=2e-9, after=5e-9):
     """Highest LSHORT level, in V, from settle after the short opens to after past the
-    sampling instant, over every conversion. The short must stay open through the instant."""
+    sampling instant, over every conversion inside window. The short must stay open through
+    the instant. SAMPLE also falls outside conversions, where PD is asserted."""
     time = table["time"]
     opens = crossings(time, table["v(xadc.lshort)"], vdd / 2, rising=False)
+    instants = crossings(time, table["v(xadc.sample)"], vdd / 2, rising=False)
     worst = 0.0
-    for instant in crossings(time, table["v(xadc.sample)"], vdd / 2, rising=False):
+    for instant in instants[(instants > window[0]) & (instants < window[1])]:
         before = opens[(opens < instant) & (opens > instant - FAST_PERIOD)]
         if len(before) == 0:
             raise ConvertError(f"the LSB short does not open in the cycle before {instant:.4g} s")
@@ -456,7 +458,7 @@ def measure(table_path, vdd, conversions, shift, idle):
     samples = [(at, shift, code) for at, code in results]
     times = timeline(conversions, idle)
     draws = {"converting": average_power(table, times["converting"], vdd),
-             "short": short_after_opening(table, vdd)}
+             "short": short_after_opening(table, vdd, times["converting"])}
     if idle:
         draws["fast_idle"] = average_power(table, times["fast_idle"], vdd)
         draws["slow_idle"] = average_power(table, times["slow_idle"], vdd)

@@ -210,6 +210,9 @@ def test_undecided_output_fails():
         convert.codes(coded_table([0x200], middle_bit=4), VDD)
 
 
+WHOLE = (0.0, 2e-6)
+
+
 def short_table(glitch=None, opens=True):
     """Two sampling instants, each with the LSB short opening half a clock cycle before it."""
     time = np.arange(0, 2e-6, 0.1e-9)
@@ -223,17 +226,25 @@ def short_table(glitch=None, opens=True):
 
 
 def test_short_open_through_the_instant_reads_low():
-    assert convert.short_after_opening(short_table(), VDD) == pytest.approx(0.0)
+    assert convert.short_after_opening(short_table(), VDD, WHOLE) == pytest.approx(0.0)
 
 
 def test_short_glitch_at_the_instant_is_caught():
-    assert convert.short_after_opening(short_table(glitch=1.3e-6 - 0.1e-9), VDD) == pytest.approx(VDD)
-    assert convert.short_after_opening(short_table(glitch=0.3e-6 + 1e-9), VDD) == pytest.approx(VDD)
+    assert convert.short_after_opening(short_table(glitch=1.3e-6 - 0.1e-9), VDD, WHOLE) == pytest.approx(VDD)
+    assert convert.short_after_opening(short_table(glitch=0.3e-6 + 1e-9), VDD, WHOLE) == pytest.approx(VDD)
+
+
+def test_sample_falling_outside_the_conversions_is_not_judged():
+    table = short_table()
+    table["v(xadc.sample)"] = table["v(xadc.sample)"] + pulse(table["time"], 1.6e-6, 1.7e-6)
+    assert convert.short_after_opening(table, VDD, (0.0, 1.5e-6)) == pytest.approx(0.0)
+    with pytest.raises(ConvertError):
+        convert.short_after_opening(table, VDD, WHOLE)
 
 
 def test_short_that_never_opens_fails():
     with pytest.raises(ConvertError):
-        convert.short_after_opening(short_table(opens=False), VDD)
+        convert.short_after_opening(short_table(opens=False), VDD, WHOLE)
 
 
 # FILES
