@@ -28,15 +28,15 @@ crimsar is a 10-bit differential SAR ADC hard macro on IHP SG13G2 for a low-powe
 
 ## Results
 
-Every figure below comes from the schematic (kit models, junction areas and estimated wire loads), with the logic as stdcell transistors wherever the whole converter runs. No layout is drawn yet and the real-number model is not built, so no figure comes from an extracted layout or from the model. Each was printed by `signoff run signoff/crimsar.toml`, run whole on two cores of the development machine (1929 s of wall time and 59 CPU-minutes of sign-off). A clean-clone run of `.ci/run` on eight cores gave the same figures in 931 s of sign-off wall time and 55.7 CPU-minutes.
+Every figure below comes from the schematic (kit models, junction areas and estimated wire loads), with the logic as stdcell transistors wherever the whole converter runs. No layout is drawn yet and the real-number model is not built, so no figure comes from an extracted layout or from the model. Each was printed by `signoff run signoff/crimsar.toml` in a clean-clone run of `.ci/run` at commit bf1e130 on the eight-core development machine (1189 s of sign-off wall time and 77.8 CPU-minutes, SIGNOFF OPEN).
 
 | Row | Limit | Figure | Bench, corner |
 |---|---|---|---|
 | convert_error_tt, convert_error | 1.5 LSB, 3 LSB max | 0.163 LSB | convert, tt |
 | convert_error | 3 LSB max | 0.162 LSB | convert, ss_cold |
 | convert_error | 3 LSB max | 0.214 LSB | convert, ff_hot |
-| power_fast | 150 uW max | 22.79 uW | convert, tt |
-| power_slow | 15 uW max | 4.44 uW | convert, tt |
+| power_fast | 150 uW max | 22.59 uW | convert, tt |
+| power_slow | 15 uW max | 4.45 uW | convert, tt |
 | switch_sfdr | 68 dB min | 89.76 dB | sample, tt |
 | switch_sfdr | 68 dB min | 69.21 dB | sample, ss_cold |
 | switch_sfdr | 68 dB min | 85.20 dB | sample, ff_hot |
@@ -49,15 +49,15 @@ Every figure below comes from the schematic (kit models, junction areas and esti
 | powerdown_leakage (stretch) | 1 uA max | 0.296 uA | powerdown, ss_cold at 85 C |
 | powerdown_leakage (stretch) | 1 uA max | 2.314 uA, not met | powerdown, ff_hot at 85 C |
 
-The switch_sfdr and powerdown_leakage rows and the sample bench's aperture delays were printed later by `signoff sim signoff/crimsar.toml sample` and `powerdown` at each corner, after the sample bench took in the comparator and the DAC drivers and the top plates got their power-down clamps. The sample bench holds the comparator's preamp short until the held sample is read, because the preamp's swing after the hold belongs to the comparator's decisions and not to the switch (bootstrapped switch note). The power-down note has the clamps, where the leakage goes, and the three attempts on the stretch row.
+The sample bench now holds the comparator and the DAC drivers, and the top plates have power-down clamps. The sample bench holds the comparator's preamp short until the held sample is read, because the preamp's swing after the hold belongs to the comparator's decisions and not to the switch (bootstrapped switch note). The power-down note has the clamps, where the leakage goes, and the three attempts on the stretch row.
 
 The convert bench also prints the aperture delay that its fit finds, and the sample bench prints its own from its held samples. Both are negative, so the held sample matches the input ahead of SAMPLE's falling crossing.
 
 | Corner | convert, fitted | sample, held samples | convert gain |
 |---|---|---|---|
-| tt | -1.27 ns | -0.94 ns | 1.042 code per LSB |
-| ss_cold | -1.88 ns | -2.05 ns | 1.042 code per LSB |
-| ff_hot | -0.50 ns | -0.71 ns | 1.044 code per LSB |
+| tt | -1.31 ns | -0.94 ns | 1.042 code per LSB |
+| ss_cold | -1.95 ns | -2.05 ns | 1.042 code per LSB |
+| ff_hot | -0.54 ns | -0.71 ns | 1.044 code per LSB |
 
 The comparator noise is a .noise estimate of the preamplifier at 0.55 V of input common mode, not a transient noise figure of the clocked comparator. The convert bench converts a -1 dBFS sine at 3/8 of the sample rate, so eight conversions take it at eight phases 45 degrees apart. It runs them in one deck from power-up, with the clock running from PD release as a microcontroller starts the macro. Each code's ideal is the input at the converter's own sampling instant, SAMPLE's falling crossing plus an aperture delay that is fitted together with the offset and gain, as in the three-parameter sine fit of the IEEE Standard for Terminology and Test Methods for Analog-to-Digital Converters. The error is the worst distance of the eight codes from that fit. The fitted gain, about 1.04 code per LSB at every corner, is the untrimmed gain error expected from the top-plate parasitic, which every DAC step divides by while the input is held unattenuated. The sample bench prints its own aperture delay from its held samples, beside the one that convert fits.
 
@@ -71,9 +71,9 @@ Block figures that no row holds, from the schematic:
 | share residue after the previous code 0x3FF or 0x000 | below 1e-5 mV | below 1e-5 mV | cdac_share |
 | driver delay | 1.10 ns | 1.49 ns | cdac_share |
 | break-before-make gap | 0.76 ns | 0.95 ns | cdac_share |
-| fast quiescent draw, clock stopped after the last conversion | 13.46 uW | | convert |
-| energy per conversion above it | 9.33 pJ | | convert |
-| slow quiescent draw, clock stopped in the wake state | 3.86 uW | | convert |
+| fast quiescent draw, clock stopped after the last conversion | 13.42 uW | | convert |
+| energy per conversion above it | 9.17 pJ | | convert |
+| slow quiescent draw, clock stopped in the wake state | 3.87 uW | | convert |
 | comparator input-referred offset, fast range, seeds 1 to 10, mean and standard deviation | -2.23 mV, 2.60 mV | -1.68 mV, 2.19 mV | comparator_offset |
 | largest offset of those ten | -5.05 mV | -4.21 mV | comparator_offset |
 
@@ -101,7 +101,7 @@ The sign-off plants each fault below in a copy of the project and reruns the row
 
 ## Simulator time
 
-The whole converter is about 2100 MOS (1458 of them in the synthesized logic and 476 in the DAC drivers) and 108 cap_cmim, all PSP 103 instances whose evaluation takes 90 % of a run. The convert decks use KLU, the trapezoidal rule at reltol 2e-4, and clock edges written as runs of breakpoints. Against Gear at reltol 1e-4 on the two-conversion deck of the first timeline (four edge segments) these settings gave the same codes and every comparator input within 0.1 mV at each corner, in 60 % of the CPU time. On the present deck (`make integration`, doc/records.rst) they did so at tt and ff_hot, while at ss_cold one decision flipped where the reference's comparator input was 19 uV, which stays listed in `signoff/pending`. The simulation-time note in doc/notes has the measured account, the ff_hot stall and its cause (a NaN from the PSP model at a Newton iterate, from which ngspice cannot recover), and the settings that were tried and rejected. In the sign-off run on two cores, the convert bench took 1017 s of simulator CPU time at tt, 1016 s at ss_cold and 904 s at ff_hot, one deck of about 19000 time points each with no stalled run, so the bench allows 34 minutes a corner.
+The whole converter is about 2100 MOS (1458 of them in the synthesized logic and 476 in the DAC drivers) and 108 cap_cmim, all PSP 103 instances whose evaluation takes 90 % of a run. The convert decks use KLU, the trapezoidal rule at reltol 2e-4, and clock edges written as runs of breakpoints. Against Gear at reltol 1e-4 on the two-conversion deck of the first timeline (four edge segments) these settings gave the same codes and every comparator input within 0.1 mV at each corner, in 60 % of the CPU time. On the present deck (`make integration`, doc/records.rst) they did so at tt and ff_hot, while at ss_cold one decision flipped where the reference's comparator input was 19 uV, which stays listed in `signoff/pending`. The simulation-time note in doc/notes has the measured account, the ff_hot stall and its cause (a NaN from the PSP model at a Newton iterate, from which ngspice cannot recover), and the settings that were tried and rejected. In the sign-off run on two cores, the convert bench took 1017 s of simulator CPU time at tt, 1016 s at ss_cold and 904 s at ff_hot, one deck of about 19000 time points each with no stalled run, so the bench allows 34 minutes a corner. In the clean-clone run at bf1e130 on eight cores it took 982 s at tt, 1009 s at ss_cold and 977 s at ff_hot, again with no stalled run.
 
 ## Getting started
 
