@@ -187,10 +187,6 @@ def deck_text(header, netlist, top, vdd, table, title, clock, pd, range_points, 
         *[f"CDOUT{bit} dout{bit} 0 20f" for bit in BITS],
         "CDONE done 0 20f",
         "",
-        "* The top plates are started at the common mode. The PD clamps pull them toward VSS",
-        "* until the release, and the first tracking window overwrites them.",
-        f".ic v(xadc.topp)={COMMON_MODE} v(xadc.topn)={COMMON_MODE}",
-        "",
         "* INTEGRATION",
         "* Set after the sign-off header, so these take precedence over its method and reltol.",
         f".option {INTEGRATION[integration]}",
@@ -443,26 +439,26 @@ def short_after_opening(table, vdd, window, settle=2e-9, after=5e-9):
         before = opens[(opens < instant) & (opens > instant - FAST_PERIOD)]
         if len(before) == 0:
             raise ConvertError(f"the LSB short does not open in the cycle before {instant:.4g} s")
-        window = (time >= before[-1] + settle) & (time <= instant + after)
-        worst = max(worst, float(np.max(table["v(xadc.lshort)"][window])))
+        span = (time >= before[-1] + settle) & (time <= instant + after)
+        worst = max(worst, float(np.max(table["v(xadc.lshort)"][span])))
     return worst
 
 
 def measure(table_path, vdd, conversions, shift, idle):
-    """(sampling instant, sine shift, code) of each conversion, the strobes, and the draws of
-    one deck's table: converting, and with idle windows also fast and slow quiescent."""
+    """(sampling instant, sine shift, code) of each conversion, the strobes, the draws of one
+    deck's table (converting, and with idle windows also fast and slow quiescent), and the
+    highest LSHORT level after the short opens."""
     table = read_table(table_path, SAVED)
     results = codes(table, vdd)
     if len(results) != conversions:
         raise ConvertError(f"{table_path}: {len(results)} conversions finished, not {conversions}")
     samples = [(at, shift, code) for at, code in results]
     times = timeline(conversions, idle)
-    draws = {"converting": average_power(table, times["converting"], vdd),
-             "short": short_after_opening(table, vdd, times["converting"])}
+    draws = {"converting": average_power(table, times["converting"], vdd)}
     if idle:
         draws["fast_idle"] = average_power(table, times["fast_idle"], vdd)
         draws["slow_idle"] = average_power(table, times["slow_idle"], vdd)
-    return samples, strobes(table, vdd), draws
+    return samples, strobes(table, vdd), draws, short_after_opening(table, vdd, times["converting"])
 
 
 def statistics(text):
@@ -521,11 +517,11 @@ def main(argv=None):
 
         listing, strobe_list, converting, quiescent, short = [], [], [], None, 0.0
         for table_path, count, shift, index, idle in decks:
-            deck_samples, deck_strobes, draws = measure(table_path, vdd, count, shift, idle)
+            deck_samples, deck_strobes, draws, deck_short = measure(table_path, vdd, count, shift, idle)
             listing += [(index, at, shift, code) for at, shift, code in deck_samples]
             strobe_list += [(index, at, value) for at, value in deck_strobes]
             converting.append(draws["converting"])
-            short = max(short, draws["short"])
+            short = max(short, deck_short)
             if idle:
                 quiescent = (draws["fast_idle"], draws["slow_idle"])
         fast_run = float(np.mean(converting))

@@ -336,7 +336,6 @@ def main(argv=None):
               f"  first strobe {strobe:9.4f} mV")
     print(f"conversions_finished = {len(rows)}")
     print(f"code_in_power_down_max = {max(asleep)}")
-    print(f"worst_code_difference = {max(abs(code - ideal_code(value)) for _, value, code in rows)}")
     print(f"ltop_min_v = {ltop_low:.4f}")
     print(f"ltop_max_v = {ltop_high:.4f}")
     print_cpu()

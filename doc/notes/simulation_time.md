@@ -85,6 +85,6 @@ Time step of the long decks. The first powerdown run took 702 s for 2 us and 210
 
 Time step too small in the isolated well. The first shared-level run stopped at 2.0004 us on 'Timestep too small' in the p-well diode of the bootstrap's isolbox, and ran through with another print step. The shared-level deck now comes from the convert deck writer, with its clock edges and integration settings.
 
-Operating point at ss_cold. The convert decks at ss_cold stopped in the operating point, with the isolbox's deep n-well diode named. PD holds the sampling switches open at time zero, so the top plates float. The decks give TOPP and TOPN a start at 0.55 V with .ic, and the first tracking window overwrites it. PD-gated clamps now hold both top plates at VSS in power-down (power-down note), which let the powerdown deck's operating point converge at every corner. The convert decks keep the .ic, which the clamps pull down before the release.
+Operating point at ss_cold. The convert decks at ss_cold stopped in the operating point, with the isolbox's deep n-well diode named. PD holds the sampling switches open at time zero, so the top plates float. The decks first gave TOPP and TOPN a start at 0.55 V with .ic. PD-gated clamps now hold both top plates at VSS in power-down (power-down note), which gives them a DC path, so the operating point of the powerdown deck converges at every corner and the whole-converter decks no longer carry the .ic.
 
 Quiescent draws. The slow idle window follows three clock cycles that take the logic into the wake state, so the sampling switches hold the comparator inputs at the input common mode, as in a slow conversion.
