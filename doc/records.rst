@@ -471,9 +471,12 @@ Integration against the reference
 
 ``make integration CORNER=...`` runs the two-conversion convert deck twice, with the chosen
 integration settings (trapezoidal, reltol 2e-4) and with the reference (Gear, reltol 1e-4), and
-compares the codes and the comparator input difference at each of the 20 strobes. The runs
-below were made with the same decks and commands outside sign-off, on the 8-core machine with
-the sign-off running beside them, five clock-edge segments and one deck from power-up.
+compares the codes and the comparator input difference at each of the 20 strobes. The acceptance
+rule is the same codes and every strobe within 0.1 mV. The first three runs below were made with
+the same decks and commands outside sign-off, before the LSB short was retimed and the top plates
+got their clamps, on the 8-core machine with the sign-off running beside them, five clock-edge
+segments and one deck from power-up. The last was made with ``make integration CORNER=ss_cold``
+on commit 8af9f4c, whose decks no longer set the top plates with .ic.
 
 .. list-table::
    :header-rows: 1
@@ -495,12 +498,18 @@ the sign-off running beside them, five clock-edge segments and one deck from pow
      - same (254, 410)
      - 0.021 mV
      - 319 s against 486 s
+   * - ss_cold, 8af9f4c
+     - same (255, 410)
+     - 0.072 mV
+     - 356 s against 586 s
 
-At ss_cold the reference's comparator input at the 19th strobe, bit 1 of the second conversion,
-was -19 uV, and the chosen settings gave +10 uV, so that decision and the code's last bit
-flipped. Every strobe up to it agreed within 0.045 mV. The chosen settings therefore do not
-meet the acceptance rule (same codes, every strobe within 0.1 mV) on this deck at ss_cold, and
-the case is listed in ``signoff/pending``.
+In the earlier ss_cold run the reference's comparator input at the 19th strobe, bit 1 of the
+second conversion, was -19 uV, and the chosen settings gave +10 uV, so that decision and the
+code's last bit flipped. Every strobe up to it agreed within 0.045 mV. On the present deck the
+same comparison met the acceptance rule, so the case is no longer listed in ``signoff/pending``.
+A decision this close to the comparator's threshold can flip again on another deck; the rule is
+held by rerunning this target, not by a row of the sign-off. tt and ff_hot were not rerun on the
+present deck.
 
 Runs not made yet
 -----------------
