@@ -5,9 +5,9 @@ SIM := signoff sim $(CONFIG)
 
 .PHONY: all synth netlists test convert timed sample comparator comparator_noise cdac cdac_mismatch \
 	cdac_share powerdown bootstrap_dc comparator_offset shared_level shared_level_slow integration \
-	ltop clock_insertion ramp zero_crossing bad_inputs crossings signoff clean
+	ltop clock_insertion ramp zero_crossing bad_inputs crossings layout kit_rules layout_png signoff clean
 
-all: synth netlists
+all: synth netlists layout
 
 # LOGIC
 synth: build/sar/crimsar_sar.spice
@@ -27,27 +27,52 @@ build/netlists/crimsar_cdac.spice: scripts/cdac_netlist.py
 	mkdir -p build/netlists
 	$(PYTHON) scripts/cdac_netlist.py --cdac $@ --driver build/netlists/crimsar_dac_driver.spice
 
+# LAYOUT
+# The drawn arrays. Magic's own DRC must be clean, or the script exits non-zero.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+layout: build/layout/crimsar_cdac.gds
+
+build/layout/crimsar_cdac.gds: layout/crimsar_cdac.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) $< </dev/null >build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	test -s $@ || { cat build/layout/magic.log; exit 1; }
+	! grep "^Error" build/layout/magic.log
+	grep "magic drc" build/layout/magic.log
+
+kit_rules: layout
+	$(KLAYOUT_PYTHON) scripts/kit_rules.py build/layout/crimsar_cdac.gds
+
+layout_png: layout
+	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/crimsar_cdac.gds doc/crimsar_cdac.png
+
 # TESTS
 test:
 	$(PYTHON) -m pytest -q tests
 
 # BENCHES, ONE CORNER AT A TIME
 # signoff sim prints the figures, and the codes follow from the run folder.
-convert: synth
+convert: synth layout
 	$(SIM) convert --corner $(CORNER); status=$$?; \
 	cat build/signoff/crimsar.sim.convert/spec/convert/$(CORNER)/codes.txt; exit $$status
 
 # Two conversions instead of eight, for the simulator's speed on the whole converter. Two codes
 # are too few for the fitted error, so convert ends non-zero after printing its codes and power,
 # and the target reports the wall time all the same.
-timed: synth
+timed: synth layout
 	-/usr/bin/time -f "wall %e s" env CRIMSAR_CONVERSIONS=2 $(SIM) convert --corner tt
 
-sample comparator comparator_noise cdac cdac_share powerdown bootstrap_dc: synth
+sample comparator comparator_noise cdac_share powerdown bootstrap_dc: synth layout
 	$(SIM) $@ --corner $(CORNER)
 
-cdac_mismatch: synth
-	$(SIM) cdac --corner tt --samples 10
+# The arrays alone, extracted
+cdac: layout
+	signoff sim signoff/cdac.toml cdac --corner $(CORNER)
+
+cdac_mismatch: layout
+	signoff sim signoff/cdac.toml cdac --corner tt --samples 10
 
 # One mismatch sample a seed, seeds 1 to 10.
 comparator_offset: synth
@@ -57,16 +82,16 @@ comparator_offset: synth
 # Too long for CI. Each prints its figures, which are copied into doc/records.rst.
 RECORDS := records/crimsar_records.toml
 
-shared_level: synth
+shared_level: synth layout
 	signoff sim $(RECORDS) shared_level_fast --corner tt
 
-shared_level_slow: synth
+shared_level_slow: synth layout
 	signoff sim $(RECORDS) shared_level_slow --corner ff_hot
 
 # Two conversions are too few for the fitted error, so both runs end non-zero after writing
 # their codes and strobes, which the check then compares.
 INTEGRATION_RUNS := build/signoff/crimsar_records.sim
-integration: synth
+integration: synth layout
 	-signoff sim $(RECORDS) convert_two_reference --corner $(CORNER)
 	-signoff sim $(RECORDS) convert_two --corner $(CORNER)
 	$(PYTHON) scripts/integration_check.py $(INTEGRATION_RUNS).convert_two_reference/spec/convert_two_reference/$(CORNER) \
@@ -76,19 +101,19 @@ integration: synth
 JOBS ?= 2
 RECORD_SIM = signoff sim $(RECORDS) -j $(JOBS) --out build/signoff/records.$@
 
-ltop: synth
+ltop: synth layout
 	$(RECORD_SIM) ltop --corner ff_hot
 
-clock_insertion: synth
+clock_insertion: synth layout
 	$(RECORD_SIM) clock_insertion --corner ff_hot
 
-ramp: synth
+ramp: synth layout
 	$(RECORD_SIM) ramp_top ramp_bottom --corner tt,ss_cold,ff_hot
 
-zero_crossing: synth
+zero_crossing: synth layout
 	$(RECORD_SIM) zero_crossing --corner tt,ss_cold,ff_hot
 
-bad_inputs: synth
+bad_inputs: synth layout
 	$(RECORD_SIM) limits_and_abort range_change --corner tt,ff_hot
 
 # Each block's shortest bench at the crossings of the specification's ranges. A failing
@@ -97,14 +122,15 @@ CROSSINGS := records/crimsar_crossings.toml
 CROSSING_BENCHES := sample cdac cdac_share comparator comparator_noise powerdown two_codes
 CROSSING_SIM = signoff sim $(CROSSINGS) $(CROSSING_BENCHES) -j $(JOBS)
 
-crossings: synth
+crossings: synth layout
 	-$(CROSSING_SIM) --corner ss_cold --at vdd=1.32 --out build/signoff/crossings.slow_cold_high_supply
 	-$(CROSSING_SIM) --corner ff_hot --at vdd=1.08 --out build/signoff/crossings.fast_hot_low_supply
 	-$(CROSSING_SIM) --corner ss_cold_bcs,ff_hot_wcs --out build/signoff/crossings.passives
 	-$(CROSSING_SIM) --corner tt --at temp=-40,85 --out build/signoff/crossings.typical_temperatures
 
 # WHOLE SIGN-OFF
-signoff: synth
+signoff: synth layout
+	signoff run signoff/cdac.toml
 	signoff run $(CONFIG)
 	cat signoff/pending
 

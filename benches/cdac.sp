@@ -181,7 +181,8 @@ XDAC topp topn ltopp ltopn ph_b9 pl9 nh_b9 nl9 sh9 ph_b8 pl8 nh_b8 nl8 sh8 ph_b7
 * singular, so they start from the input common mode.
 .ic v(topp)=0.55 v(topn)=0.55
 
-.option klu
+* Sparse, not KLU. On the extracted arrays KLU reuses its pivots across the first share and
+* the step shrinks until the run stops, while Sparse takes about a minute a corner.
 .save v(topp) v(topn)
 .tran {tstep} {tfirst+10.5*tcycle}
 

@@ -60,9 +60,10 @@ a row depends on them.
      - serious
      - Cp budgeted at 75 fF from sized devices, test sines at -1 dBFS, full scale reported as an
        untrimmed gain error.
-     - ``cdac`` bench (``make cdac CORNER=ff_hot``), the arrays held by the sampling switches and
-       loaded by the comparator: a reach of 0.950 V differential (1.90 Vpp) at ff_hot and 0.946 V
-       at ss_cold, schematic. The ends of the full-scale ramp (``make ramp``, doc/records.rst)
+     - ``cdac`` bench, the arrays held by the sampling switches and loaded by the comparator: a
+       reach of 0.950 V differential (1.90 Vpp) at ff_hot and 0.946 V at ss_cold on the
+       schematic, and 0.952 V at tt and ss_cold and 0.953 V at ff_hot on the extracted arrays
+       (``make cdac CORNER=...``, signoff/cdac.toml). The ends of the full-scale ramp (``make ramp``, doc/records.rst)
        put the clip points at +-0.958 V at tt and +-0.956 V at ss_cold and ff_hot, against a
        -1 dBFS peak of 0.891 V.
    * - 6
@@ -187,5 +188,6 @@ a row depends on them.
        that does not exist, and REFP to REFN recovery was given as 1 ns although both 50 Ohm
        sources are in its path (1.9 ns).
      - minor
-     - Both comments corrected.
+     - Both comments corrected. The coupling capacitor has since been sized from the extracted
+       arrays (layout note).
      - Reading.

@@ -7,25 +7,25 @@ from pathlib import Path
 
 GROUPS = range(9, -1, -1)
 UNIT = "w=5u l=5u"
-COUPLING = "w=5u l=5.335u"
+COUPLING = "w=4.83u l=4.83u"
 DIFFUSION = 0.34  # source and drain extension beside the gate, um
 
 
 def group_table():
     """Units, top node and switch widths (um) of each group, MSB first."""
     table = {
-        9: (16, "TOP", 3.0, 1.0, 2.0, 6),
-        8: (8, "TOP", 1.5, 0.5, 1.0, 4),
-        7: (4, "TOP", 0.8, 0.3, 0.5, 3),
-        6: (2, "TOP", 0.5, 0.3, 0.5, 2),
-        5: (1, "TOP", 0.5, 0.3, 0.5, 2),
-        4: (8, "LTOP", 1.5, 0.5, 1.0, 4),
-        3: (4, "LTOP", 0.8, 0.3, 0.5, 3),
-        2: (2, "LTOP", 0.5, 0.3, 0.5, 2),
-        1: (1, "LTOP", 0.5, 0.3, 0.5, 2),
-        0: (1, "LTOP", 0.5, 0.3, 0.5, 2),
+        9: (16, "TOP", 3.0, 1.0, 2.0),
+        8: (8, "TOP", 1.5, 0.5, 1.0),
+        7: (4, "TOP", 0.8, 0.3, 0.5),
+        6: (2, "TOP", 0.5, 0.3, 0.5),
+        5: (1, "TOP", 0.5, 0.3, 0.5),
+        4: (8, "LTOP", 1.5, 0.5, 1.0),
+        3: (4, "LTOP", 0.8, 0.3, 0.5),
+        2: (2, "LTOP", 0.5, 0.3, 0.5),
+        1: (1, "LTOP", 0.5, 0.3, 0.5),
+        0: (1, "LTOP", 0.5, 0.3, 0.5),
     }
-    keys = ("units", "top", "pmos", "nmos", "share", "line_ff")
+    keys = ("units", "top", "pmos", "nmos", "share")
     return {group: dict(zip(keys, row)) for group, row in table.items()}
 
 
@@ -85,7 +85,7 @@ def array_lines(side, groups):
             if unit == 0:
                 line += " ; unit, about 38.5 fF"
             lines.append(line)
-    lines.append(f"XCC{side} TOP{side} LTOP{side} cap_cmim {COUPLING} ; nominal 16/15 unit, no layout yet")
+    lines.append(f"XCC{side} LTOP{side} TOP{side} cap_cmim {COUPLING} ; sized on the extracted LSB top node")
     return lines
 
 
@@ -136,16 +136,6 @@ def cdac():
     lines.append(mos("XMLSHP", "LTOPP", "LSH_B", "LTOPN", "VDD", "pmos", 1.0, 0.13,
                      "helps only near the rails"))
 
-    lines += ["", "* WIRE LOADS"]
-    for side in "PN":
-        lines.append(f"XCWTOP{side} TOP{side} VSS cparasitic c=30f ; top-plate routing")
-        lines.append(f"XCWLTOP{side} LTOP{side} VSS cparasitic c=8f ; LSB top-plate routing")
-    for group, row in groups.items():
-        for side in "pn":
-            lines.append(f"XCW{side.upper()}{group} b{side}{group} VSS cparasitic c={row['line_ff']}f"
-                         f" ; {row['units']}-unit bottom-plate line")
-    lines.append("XCWREFP REFP VSS cparasitic c=20f ; reference line along the switches")
-    lines.append("XCWREFN REFN VSS cparasitic c=20f")
     lines.append(".ends crimsar_cdac")
     return lines
 

@@ -46,6 +46,9 @@ XCREF6 REFP REFN cap_cmim w=40u l=40u
 XCREF7 REFP REFN cap_cmim w=40u l=40u
 
 * WIRE LOADS
+* The arrays are extracted. These are the routes between the blocks, which are not drawn.
+XCWTOPP TOPP VSS cparasitic c=10f ; array pin to the switch and the comparator
+XCWTOPN TOPN VSS cparasitic c=10f
 XCWREFP REFP VSS cparasitic c=60f ; reference line along the array
 XCWREFN REFN VSS cparasitic c=60f
 XCWSAMPLE SAMPLE VSS cparasitic c=15f ; to both switches and the comparator

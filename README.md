@@ -79,16 +79,32 @@ Block figures that no row holds, from the schematic:
 
 The offset bench bisects a DC differential input at 0.55 V of common mode, one strobe a step, down to 5 uV. With a seed, signoff loads the kit's mismatch sections (mos_tt_mismatch and the like), whose MOS and resistor parameters are drawn with agauss and gauss. In a plain ngspice deck with those sections, two equal devices got different delvto under each seed, other values under another seed, and the same values after alterparam and reset. Without a seed the bench gives 0.002 mV at tt and at ss_cold, within the bisection's resolution.
 
-The cdac bench measures the group weights of both arrays with the sampling switches holding and the comparator loading the top plates. Each weight is taken from a move that leaves about 1 LSB on the top plates, where the comparator decides, and scripts/cdac_dnl.py turns the weights into the transition levels of merged-capacitor switching and the worst |DNL| over codes 1 to 1022. The weights are written to weights.txt in the run folder for the model.
+The cdac bench measures the group weights of both arrays with the sampling switches holding and the comparator loading the top plates. Each weight is taken from a move that leaves about 1 LSB on the top plates, where the comparator decides, and scripts/cdac_dnl.py turns the weights into the transition levels of merged-capacitor switching and the worst |DNL| over codes 1 to 1022. The weights are written to weights.txt in the run folder for the model. The figures below are on the extracted arrays, from `signoff run signoff/cdac.toml` (row cdac_dnl, at most 0.8 LSB), with the switches, comparator and drivers as schematic.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| worst \|DNL\|, no mismatch | 0.282 LSB | 0.277 LSB | 0.296 LSB |
-| reach, where the codes clip (differential) | 0.947 V | 0.946 V | 0.950 V |
-| group 5 (1 unit) | 15.04 LSB | 15.02 LSB | 15.04 LSB |
-| group 4 (8 LSB units) | 7.380 LSB | 7.376 LSB | 7.375 LSB |
+| worst \|DNL\|, no mismatch | 0.311 LSB | 0.437 LSB | 0.504 LSB |
+| reach, where the codes clip (differential) | 0.952 V | 0.952 V | 0.953 V |
+| group 5 (1 unit) | 15.10 LSB | 15.12 LSB | 15.05 LSB |
+| group 4 (8 LSB units) | 7.558 LSB | 7.492 LSB | 7.626 LSB |
 
-Without mismatch the worst code sits at a transition of bit 5 or above. There the step is 1 + 15e LSB, where e = 1.9 % is the shortfall of the LSB section's weights against group 5's, because the 16/15-unit coupling capacitor leaves out the parasitic on each LSB top node (about 12 fF by that shortfall). With the kit's capacitor and transistor mismatch at tt (`make cdac_mismatch`, seeds 1 to 10) the worst |DNL| ranged from 0.305 to 0.558 LSB with a median of 0.351 LSB, against the specification's 0.8 LSB for the model.
+The coupling capacitor was sized on the extracted LSB top node, which carries 7.5 fF to its own TOP node besides 15 fF to VSS (layout note). The LSB section then sits within 0.1 % of its weight at tt, 0.9 % light at ss_cold and 1.3 % heavy at ff_hot, where the MIM and the wiring capacitance move apart, and that sets the worst code. With the kit's capacitor and transistor mismatch at tt (`make cdac_mismatch`, seeds 1 to 10, extracted arrays) the worst |DNL| ranged from 0.252 to 0.563 LSB with a median of 0.317 LSB, against the specification's 0.8 LSB for the model. On the schematic arrays, before the layout, the same seeds gave 0.305 to 0.558 LSB.
+
+## Drawn arrays
+
+The arrays and their switches are the only drawn block (layout note, doc/crimsar_cdac.png). `make layout` runs layout/crimsar_cdac.tcl in Magic, which stops on any error of Magic's own DRC, and `signoff run signoff/cdac.toml` judges the GDS: zero errors in the kit's KLayout deck (density rules aside, as for any block short of a finished tile), an LVS match of 151 devices and 63 ports, and capacitance-only extraction, whose netlist every bench that holds crimsar_cdac simulates.
+
+| Figure | Value | Source |
+|---|---|---|
+| area | 197.2 um x 101.1 um, 20272 um2 | signoff, crimsar_cdac.area_um2 |
+| extracted wiring capacitance, whole block | 953 fF | signoff, crimsar_cdac.wiring_fF |
+| TOPP wiring, to VSS | 24.6 fF | extracted netlist |
+| TOPP wiring, to its own bottom plates | 31.6 fF (about 1 fF a unit) | extracted netlist |
+| LTOPP wiring, to VSS, TOPP and LTOPN | 14.7 fF, 7.5 fF, 3.3 fF | extracted netlist |
+| farthest N+ point from a substrate tie (LU.b, 20 um) | 3.2 um | scripts/kit_rules.py |
+| smallest space beside a wide line | 0.33 um on Metal5 (0.24 um) | scripts/kit_rules.py |
+
+scripts/kit_rules.py measures two of the kit's rules on the GDS itself, LU.b and the spaces beside wide lines on Metal1 to Metal5 and TopMetal2, and `.ci/run` prints its result. Its tests build small layouts from tests/cases/kit_rules that break each rule by a little and pass it by a little.
 
 ## Planted faults
 
@@ -98,6 +114,7 @@ The sign-off plants each fault below in a copy of the project and reruns the row
 |---|---|---|---|
 | bias_diode_width | the bias mirror diode drawn at w=40u in place of w=4u | comparator_noise | yes, 1683, 1647 and 1415 uV at tt, ss_cold and ff_hot (`signoff sim` on a patched copy) |
 | boost_bottom_body | XMBOT, the boost capacitor's bottom-plate NMOS, with its body on VSS instead of the isolated well | switch_sfdr | no, 88.65, 69.23 and 85.05 dB; listed as a miss in `signoff/pending` |
+| unit_wrong_plate | one unit of group 9 in each array given group 8 in the layout's group map, so its bottom plate lands on the group 8 line beside it | lvs (signoff/cdac.toml) | yes, by the LVS match |
 
 ## Simulator time
 
@@ -127,19 +144,22 @@ python3 -m pip install pytest numpy && make test
 |---|---|
 | synth | Yosys synthesis of rtl/crimsar_sar.sv and its transistor-level SPICE netlist |
 | netlists | the array and driver netlists from scripts/cdac_netlist.py, compared with the committed ones by sign-off |
+| layout | the arrays' GDS from layout/crimsar_cdac.tcl in Magic |
+| kit_rules | LU.b and the wide-line spaces measured on that GDS by scripts/kit_rules.py |
+| layout_png | doc/crimsar_cdac.png from the GDS, with the kit's layer colours |
 | test | pytest on the measurement scripts |
 | convert, sample, comparator, comparator_noise, cdac, cdac_share, powerdown, bootstrap_dc | one bench at CORNER (default tt) |
-| cdac_mismatch | the cdac bench at tt with 10 fixed mismatch seeds |
+| cdac_mismatch | the cdac bench on the extracted arrays at tt with 10 fixed mismatch seeds |
 | comparator_offset | the comparator's input-referred offset at CORNER over seeds 1 to 10 |
 | timed | two conversions at tt, with the wall time |
 | integration | two conversions at CORNER with the chosen integration settings and with the Gear reference, compared by scripts/integration_check.py |
 | shared_level, shared_level_slow | the shared bottom-plate level over many conversions, recorded in doc/records.rst |
 | ltop, clock_insertion, ramp, zero_crossing, bad_inputs | the recorded sequences of scripts/records.py on the whole converter (slow-range codes with every LSB bit on one side, late flip-flop clocks, the ends of the ramp, +-0.3 LSB, inputs beyond reach with power-down and range changes), recorded in doc/records.rst |
 | crossings | each block's shortest bench at the crossings of the specification's supply, temperature and process ranges, recorded in doc/records.rst |
-| signoff | the whole sign-off |
+| signoff | the whole sign-off of both configurations |
 
 ## Documents
 
 - doc/design_review.rst, the faults found in the plan, their fixes and what covers them
 - doc/records.rst, runs too long for CI and their results
-- doc/notes/, one note a block or design failure
+- doc/notes/, one note a block or design failure, the drawn arrays among them

@@ -88,3 +88,5 @@ Time step too small in the isolated well. The first shared-level run stopped at 
 Operating point at ss_cold. The convert decks at ss_cold stopped in the operating point, with the isolbox's deep n-well diode named. PD holds the sampling switches open at time zero, so the top plates float. The decks first gave TOPP and TOPN a start at 0.55 V with .ic. PD-gated clamps now hold both top plates at VSS in power-down (power-down note), which gives them a DC path, so the operating point of the powerdown deck converges at every corner and the whole-converter decks no longer carry the .ic.
 
 Quiescent draws. The slow idle window follows three clock cycles that take the logic into the wake state, so the sampling switches hold the comparator inputs at the input common mode, as in a slow conversion.
+
+KLU on the extracted arrays. With the arrays extracted, the cdac bench under KLU failed its operating point at tt, and with a deck that found one, the step shrank at the first share (64 ns, 40 iterations a point) until the run stopped on a driver node. The same deck with the schematic arrays, whose devices and capacitors are identical but listed in another order, ran in 8 s, and with Sparse the extracted deck ran in 63 s with every level as expected. KLU with pivrel=0.1 in place of 1e-3 took it past the share, so the cause is KLU reusing pivots that the share makes poor, not the circuit. The cdac bench (three corners in the sign-off) now runs on Sparse. The convert and sample decks keep KLU.
