@@ -42,10 +42,10 @@ CDOUT1 dout1 0 20f
 CDOUT0 dout0 0 20f
 CDONE done 0 20f
 
-* The first microsecond lets the power-down state settle; the average is taken over the next
-* sixteen clock cycles, so every clock edge's charge is counted.
-.tran 0.1n 2u 0 5n
-.meas tran supply_ua avg par('-i(vvdd)*1e6') from=1u to=2u
-.meas tran reference_ua avg par('-i(vrefp)*1e6') from=1u to=2u
+* The first half microsecond lets the power-down state settle; the average is taken over the
+* next eight clock cycles, so every clock edge's charge is counted.
+.tran 0.1n 1u 0 5n
+.meas tran supply_ua avg par('-i(vvdd)*1e6') from=0.5u to=1u
+.meas tran reference_ua avg par('-i(vrefp)*1e6') from=0.5u to=1u
 .meas tran leakage_ua param='supply_ua + reference_ua'
 .end

@@ -16,6 +16,10 @@ The runs were made on commit 4d517e2 and its successors up to the one that adds 
 logic that retimes the LSB short, on the 8-core machine with other runs beside them, so their CPU
 times are inflated by sharing the cores.
 
+Every record here was run on the schematic arrays, with their estimated wire loads, before the
+arrays were drawn. Since then the make targets simulate the extracted arrays, and none of these
+records has been rerun on them, except the array weights with mismatch.
+
 Slow-range codes with every LSB bit on one side
 -----------------------------------------------
 
@@ -225,7 +229,7 @@ res_typ_mismatch at tt), in which every cap_cmim draws its own factor of 1 % ove
 of its area in um2 (0.2 % for a unit) and every MOS and resistor its own parameters. The runs below
 use seeds 1 to 10 at tt.
 
-``make cdac_mismatch`` (``signoff sim signoff/crimsar.toml cdac --corner tt --samples 10``) measures
+On the schematic arrays, ``signoff sim signoff/crimsar.toml cdac --corner tt --samples 10`` measured
 the group weights of both arrays, held by the sampling switches and loaded by the comparator, and
 the worst |DNL| over codes 1 to 1022 that they give under merged-capacitor switching.
 
@@ -283,6 +287,59 @@ the LSB top nodes that the 16/15 coupling capacitor leaves out. Without mismatch
 0.282 LSB at tt, 0.277 LSB at ss_cold and 0.296 LSB at ff_hot, all at transitions of bit 5 and
 above, where the LSB section's weights fall 1.9 % short of group 5's. The estimate holds as a
 slightly pessimistic bound. Each run took about 55 s of CPU time.
+
+On the extracted arrays, with the coupling capacitor sized from the extraction (layout note), the
+same command on signoff/cdac.toml (``make cdac_mismatch``) gave the table below. The median is
+0.317 LSB and the worst seed 0.563 LSB. Without mismatch this bench gives 0.311, 0.437 and
+0.504 LSB at tt, ss_cold and ff_hot. Each run took about 65 s of CPU time, on Sparse.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Worst |DNL|
+     - At code
+     - Reach
+   * - 1
+     - 0.2545 LSB
+     - 255
+     - 0.9514 V
+   * - 2
+     - 0.2872 LSB
+     - 255
+     - 0.9509 V
+   * - 3
+     - 0.5630 LSB
+     - 511
+     - 0.9517 V
+   * - 4
+     - 0.3063 LSB
+     - 255
+     - 0.9518 V
+   * - 5
+     - 0.3909 LSB
+     - 255
+     - 0.9514 V
+   * - 6
+     - 0.4547 LSB
+     - 511
+     - 0.9522 V
+   * - 7
+     - 0.3153 LSB
+     - 255
+     - 0.9504 V
+   * - 8
+     - 0.4390 LSB
+     - 511
+     - 0.9520 V
+   * - 9
+     - 0.3189 LSB
+     - 255
+     - 0.9505 V
+   * - 10
+     - 0.2521 LSB
+     - 255
+     - 0.9517 V
 
 ``make comparator_offset CORNER=tt`` and ``CORNER=ss_cold`` bisect the DC differential input at
 which the comparator's decision changes, in the fast range at 0.55 V of common mode, down to 5 uV.

@@ -39,6 +39,7 @@ A MIM's top plate is the TopMetal1 pad over it, and every top plate is a top-pla
 - Every unit carries TopMetal1 stubs on all four sides, joined into straps where the neighbour is on the same node, so each unit has the same top-plate metal.
 - The bottom plate reaches 1.3 um below the MIM to hold its Via4 0.9 um clear of it (MIM.i). The Metal4 tracks run under the plates, so the plates shield them from the top plates. In the row gaps, where the TopMetal1 straps cross the tracks, a Metal5 strip on VSS lies between them.
 - LTOPP leaves the LSB block on TopMetal2 from a strap between two group 4 units and runs to the spine, over TopMetal1 of the TOP node, and then down the spine over a Metal5 sheet on VSS. That sheet also covers the bus where the N rows cross under the spine.
+- REFP and REFN run only in the bank, on Metal1 rails. No top-plate node comes near them except LTOPP and LTOPN where they come down to their own switches, which gives LTOPP 0.5 fF to REFP.
 - The coupling capacitor's top plate is LTOP and its bottom plate is TOP, through a TopVia1 on an extension of its plate to the left.
 - The bank holds, for each group, the REFP PMOS and REFN NMOS of each side and the share NMOS beside the P group's switches, and in the spine the five LTOP switches. NMOS sources are within 3.2 um of the VSS tap row, the farthest N+ point from a tie in the block.
 
