@@ -3,13 +3,14 @@
 
 # SIZES
 set unit 5.0                ;# cap_cmim unit, 5 um x 5 um
-set coupling 4.83           ;# square coupling capacitor side, from the extracted LSB top node
+set coupling 4.845          ;# square coupling capacitor side, from the extracted LSB top node
 set pitch_x 9.0             ;# wide column gaps hold the coupling capacitor's top-plate via
 set pitch_y 8.6
 set plate_side 0.6          ;# Metal5 around the MIM
 set plate_low 1.3           ;# Metal5 below the MIM, room for the Via4 (MIM.i)
 set stub_x 1.18             ;# TopMetal1 stubs leave 1.64 um between unlike nets
-set stub_y 0.98
+set stub_up 0.61            ;# each vertical stub covers its own plate's margin, as a strap does
+set stub_down 1.35
 set strap 1.64
 set origin_x 3.0
 set origin_y 35.0
@@ -91,7 +92,8 @@ proc via_stack {x y from to} {
 # UNIT GEOMETRY
 proc unit_x {column} {global origin_x pitch_x; expr {$origin_x + $column * $pitch_x}}
 proc unit_y {row} {global origin_y pitch_y; expr {$origin_y + $row * $pitch_y}}
-proc track_x {column slot} {expr {[unit_x $column] + 0.5 + 1.0 * $slot}}
+# Track slots keep clear of the TopMetal1 straps, which cross the row gaps over x + 1.68 to 3.32
+proc track_x {column slot} {expr {[unit_x $column] + [lindex {0.4 1.05 3.95 4.6} $slot]}}
 
 proc capacitor {x y width} {
     global plate_side plate_low
@@ -117,7 +119,7 @@ proc position_group {column row} {
 
 # ARRAY
 proc array_side {} {
-    global unit coupling pitch_x pitch_y plate_side plate_low stub_x stub_y strap bus_points side
+    global unit coupling pitch_x pitch_y plate_side plate_low stub_x stub_up stub_down strap bus_points side
 
     # units, dummies and the coupling capacitor
     for {set row 0} {$row < 8} {incr row} {
@@ -126,8 +128,9 @@ proc array_side {} {
             set y [unit_y $row]
             if {[position_group $column $row] eq "C"} {
                 capacitor $x $y $coupling
-                # bottom plate reaches left under a TopVia1 to the TOP strap
-                rect m5 [expr {$x - 2.7}] [expr {$y - $plate_low}] $x [expr {$y + $coupling + $plate_side}]
+                # A short tab of the bottom plate reaches left under a TopVia1 to the TOP strap. A
+                # full-height reach would face the group 8 plate beside it and add to its weight.
+                rect m5 [expr {$x - 2.7}] [expr {$y + 2.0}] $x [expr {$y + 3.0}]
                 rect via5 [expr {$x - 2.58}] [expr {$y + 2.19}] [expr {$x - 1.96}] [expr {$y + 2.81}]
                 rect m6 [expr {$x - $pitch_x + $unit}] [expr {$y + 2.5 - $strap / 2}] \
                     [expr {$x - $strap}] [expr {$y + 2.5 + $strap / 2}]
@@ -163,14 +166,14 @@ proc array_side {} {
                 if {$here eq $above} {
                     rect m6 $low [expr {$y + $unit}] $high [expr {$y + $pitch_y}]
                 } else {
-                    if {!$coupling_here} {rect m6 $low [expr {$y + $unit}] $high [expr {$y + $unit + $stub_y}]}
-                    rect m6 $low [expr {$y + $pitch_y - $stub_y}] $high [expr {$y + $pitch_y}]
+                    if {!$coupling_here} {rect m6 $low [expr {$y + $unit}] $high [expr {$y + $unit + $stub_up}]}
+                    rect m6 $low [expr {$y + $pitch_y - $stub_down}] $high [expr {$y + $pitch_y}]
                 }
             }
         }
     }
 
-    # Metal5 ring, row shields and the dummies' top plates to VSS
+    # Metal5 ring, row shields 0.3 um from the plates, and the dummies' top plates to VSS
     set left [expr {[unit_x 0] - $plate_side}]
     set right [expr {[unit_x 9] + $unit + $plate_side}]
     set bottom [expr {[unit_y 0] - $plate_low}]
@@ -181,7 +184,7 @@ proc array_side {} {
     rect m5 $left $top $right [expr {$top + 2.0}]
     for {set row 0} {$row < 7} {incr row} {
         set middle [expr {[unit_y $row] + $unit + $plate_side + ($pitch_y - $unit - $plate_side - $plate_low) / 2}]
-        rect m5 $left [expr {$middle - 0.3}] $right [expr {$middle + 0.3}]
+        rect m5 $left [expr {$middle - 0.55}] $right [expr {$middle + 0.55}]
     }
     for {set row 0} {$row < 8} {incr row} {
         set y [expr {[unit_y $row] + 2.5}]
@@ -444,7 +447,7 @@ drc catchup
 set errors [drc list count total]
 puts "magic drc: $errors errors"
 if {$errors > 0} {
-    foreach {why boxes} [drc listall why] {puts "$why: [lrange $boxes 0 2]"}
+    foreach {why boxes} [drc listall why] {puts "$why: $boxes"}
     exit 1
 }
 cd $out_dir

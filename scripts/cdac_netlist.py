@@ -7,7 +7,7 @@ from pathlib import Path
 
 GROUPS = range(9, -1, -1)
 UNIT = "w=5u l=5u"
-COUPLING = "w=4.83u l=4.83u"
+COUPLING = "w=4.845u l=4.845u"
 DIFFUSION = 0.34  # source and drain extension beside the gate, um
 
 

@@ -28,26 +28,29 @@ crimsar is a 10-bit differential SAR ADC hard macro on IHP SG13G2 for a low-powe
 
 ## Results
 
-Every figure below comes from the schematic (kit models, junction areas and estimated wire loads), with the logic as stdcell transistors wherever the whole converter runs. No layout is drawn yet and the real-number model is not built, so no figure comes from an extracted layout or from the model. Each was printed by `signoff run signoff/crimsar.toml` in a clean-clone run of `.ci/run` at commit bf1e130 on the eight-core development machine (1189 s of sign-off wall time and 77.8 CPU-minutes, SIGNOFF OPEN).
+Every figure below comes from the schematic (kit models, junction areas and estimated wire loads) with the capacitor arrays and their switches extracted from their layout, and with the logic as stdcell transistors wherever the whole converter runs. signoff labels these rows "schematic", since every other block is. The real-number model is not built, so no figure comes from the model. Each was printed by `.ci/run` in a clean-clone run at commit 9d618b1 on the eight-core development machine (1276 s of sign-off wall time and 77.8 CPU-minutes for both configurations; SIGNOFF OPEN for the converter and SIGNOFF PASS for the arrays).
 
 | Row | Limit | Figure | Bench, corner |
 |---|---|---|---|
-| convert_error_tt, convert_error | 1.5 LSB, 3 LSB max | 0.163 LSB | convert, tt |
-| convert_error | 3 LSB max | 0.162 LSB | convert, ss_cold |
-| convert_error | 3 LSB max | 0.214 LSB | convert, ff_hot |
-| power_fast | 150 uW max | 22.59 uW | convert, tt |
-| power_slow | 15 uW max | 4.45 uW | convert, tt |
-| switch_sfdr | 68 dB min | 89.76 dB | sample, tt |
-| switch_sfdr | 68 dB min | 69.21 dB | sample, ss_cold |
-| switch_sfdr | 68 dB min | 85.20 dB | sample, ff_hot |
+| convert_error_tt, convert_error | 1.5 LSB, 3 LSB max | 0.681 LSB | convert, tt |
+| convert_error | 3 LSB max | 0.111 LSB | convert, ss_cold |
+| convert_error | 3 LSB max | 0.838 LSB | convert, ff_hot |
+| power_fast | 150 uW max | 23.04 uW | convert, tt |
+| power_slow | 15 uW max | 4.50 uW | convert, tt |
+| switch_sfdr | 68 dB min | 91.48 dB | sample, tt |
+| switch_sfdr | 68 dB min | 73.53 dB | sample, ss_cold |
+| switch_sfdr | 68 dB min | 88.89 dB | sample, ff_hot |
 | comparator_time_fast | 25 ns max | 1.465 ns | comparator, ss_cold |
 | comparator_time_slow | 500 ns max | 1.803 ns | comparator, ss_cold |
 | comparator_noise | 500 uV max | 190.67 uV | comparator_noise, tt |
 | comparator_noise | 500 uV max | 129.64 uV | comparator_noise, ss_cold |
 | comparator_noise | 500 uV max | 282.75 uV | comparator_noise, ff_hot |
-| powerdown_leakage (stretch) | 1 uA max | 0.652 uA | powerdown, tt at 85 C |
-| powerdown_leakage (stretch) | 1 uA max | 0.296 uA | powerdown, ss_cold at 85 C |
-| powerdown_leakage (stretch) | 1 uA max | 2.314 uA, not met | powerdown, ff_hot at 85 C |
+| powerdown_leakage (stretch) | 1 uA max | 0.653 uA | powerdown, tt at 85 C |
+| powerdown_leakage (stretch) | 1 uA max | 0.297 uA | powerdown, ss_cold at 85 C |
+| powerdown_leakage (stretch) | 1 uA max | 2.317 uA, not met | powerdown, ff_hot at 85 C |
+| cdac_dnl | 0.8 LSB max | 0.311, 0.437, 0.504 LSB | cdac (signoff/cdac.toml), tt, ss_cold, ff_hot, extracted arrays alone |
+
+With the arrays extracted the convert error rose from 0.163, 0.162 and 0.214 LSB on the schematic arrays to 0.681, 0.111 and 0.838 LSB. At ff_hot the residuals of the eight codes from the fit are odd in the input, largest (0.84 LSB) at +-0.19 V and of the other sign near full scale. Their cause was not traced. The cdac bench's DNL on the same arrays is 0.50 LSB at ff_hot. The sample bench's SFDR at ss_cold rose from 69.21 to 73.53 dB with the extraction, also not traced.
 
 The sample bench now holds the comparator and the DAC drivers, and the top plates have power-down clamps. The sample bench holds the comparator's preamp short until the held sample is read, because the preamp's swing after the hold belongs to the comparator's decisions and not to the switch (bootstrapped switch note). The power-down note has the clamps, where the leakage goes, and the three attempts on the stretch row.
 
@@ -55,15 +58,15 @@ The convert bench also prints the aperture delay that its fit finds, and the sam
 
 | Corner | convert, fitted | sample, held samples | convert gain |
 |---|---|---|---|
-| tt | -1.31 ns | -0.94 ns | 1.042 code per LSB |
-| ss_cold | -1.95 ns | -2.05 ns | 1.042 code per LSB |
-| ff_hot | -0.54 ns | -0.71 ns | 1.044 code per LSB |
+| tt | -1.24 ns | -0.97 ns | 1.046 code per LSB |
+| ss_cold | -2.53 ns | -2.07 ns | 1.044 code per LSB |
+| ff_hot | -1.09 ns | -0.74 ns | 1.051 code per LSB |
 
-The comparator noise is a .noise estimate of the preamplifier at 0.55 V of input common mode, not a transient noise figure of the clocked comparator. The convert bench converts a -1 dBFS sine at 3/8 of the sample rate, so eight conversions take it at eight phases 45 degrees apart. It runs them in one deck from power-up, with the clock running from PD release as a microcontroller starts the macro. Each code's ideal is the input at the converter's own sampling instant, SAMPLE's falling crossing plus an aperture delay that is fitted together with the offset and gain, as in the three-parameter sine fit of the IEEE Standard for Terminology and Test Methods for Analog-to-Digital Converters. The error is the worst distance of the eight codes from that fit. The fitted gain, about 1.04 code per LSB at every corner, is the untrimmed gain error expected from the top-plate parasitic, which every DAC step divides by while the input is held unattenuated. The sample bench prints its own aperture delay from its held samples, beside the one that convert fits.
+The comparator noise is a .noise estimate of the preamplifier at 0.55 V of input common mode, not a transient noise figure of the clocked comparator. The convert bench converts a -1 dBFS sine at 3/8 of the sample rate, so eight conversions take it at eight phases 45 degrees apart. It runs them in one deck from power-up, with the clock running from PD release as a microcontroller starts the macro. Each code's ideal is the input at the converter's own sampling instant, SAMPLE's falling crossing plus an aperture delay that is fitted together with the offset and gain, as in the three-parameter sine fit of the IEEE Standard for Terminology and Test Methods for Analog-to-Digital Converters. The error is the worst distance of the eight codes from that fit. The fitted gain, 1.044 to 1.051 code per LSB, is the untrimmed gain error expected from the top-plate parasitic, which every DAC step divides by while the input is held unattenuated. The sample bench prints its own aperture delay from its held samples, beside the one that convert fits.
 
 Rows not met, not measured or not built are on `signoff/pending` with the reason, among them every row of the model, the logic bench and the flow.
 
-Block figures that no row holds, from the schematic:
+Block figures that no row holds. The convert figures are from the same run; the cdac_share figures are from the schematic arrays, before the layout, and were not rerun.
 
 | Figure | tt | ss_cold | Bench |
 |---|---|---|---|
@@ -72,8 +75,8 @@ Block figures that no row holds, from the schematic:
 | driver delay | 1.10 ns | 1.49 ns | cdac_share |
 | break-before-make gap | 0.76 ns | 0.95 ns | cdac_share |
 | fast quiescent draw, clock stopped after the last conversion | 13.42 uW | | convert |
-| energy per conversion above it | 9.17 pJ | | convert |
-| slow quiescent draw, clock stopped in the wake state | 3.87 uW | | convert |
+| energy per conversion above it | 9.62 pJ | | convert |
+| slow quiescent draw, clock stopped in the wake state | 3.90 uW | | convert |
 | comparator input-referred offset, fast range, seeds 1 to 10, mean and standard deviation | -2.23 mV, 2.60 mV | -1.68 mV, 2.19 mV | comparator_offset |
 | largest offset of those ten | -5.05 mV | -4.21 mV | comparator_offset |
 
@@ -113,16 +116,16 @@ The sign-off plants each fault below in a copy of the project and reruns the row
 | Fault | Slip | Row | Caught |
 |---|---|---|---|
 | bias_diode_width | the bias mirror diode drawn at w=40u in place of w=4u | comparator_noise | yes, 1683, 1647 and 1415 uV at tt, ss_cold and ff_hot (`signoff sim` on a patched copy) |
-| boost_bottom_body | XMBOT, the boost capacitor's bottom-plate NMOS, with its body on VSS instead of the isolated well | switch_sfdr | no, 88.65, 69.23 and 85.05 dB; listed as a miss in `signoff/pending` |
+| boost_bottom_body | XMBOT, the boost capacitor's bottom-plate NMOS, with its body on VSS instead of the isolated well | switch_sfdr | no, 90.63, 73.58 and 88.99 dB; listed as a miss in `signoff/pending` |
 | unit_wrong_plate | one unit of group 9 in each array given group 8 in the layout's group map, so its bottom plate lands on the group 8 line beside it | lvs (signoff/cdac.toml) | yes, by the LVS match |
 
 ## Simulator time
 
-The whole converter is about 2100 MOS (1458 of them in the synthesized logic and 476 in the DAC drivers) and 108 cap_cmim, all PSP 103 instances whose evaluation takes 90 % of a run. The convert decks use KLU, the trapezoidal rule at reltol 2e-4, and clock edges written as runs of breakpoints. Against Gear at reltol 1e-4 on the two-conversion deck of the first timeline (four edge segments) these settings gave the same codes and every comparator input within 0.1 mV at each corner, in 60 % of the CPU time. On the deck of one run from power-up (`make integration`, doc/records.rst) they did so at tt and ff_hot, while at ss_cold one decision flipped where the reference's comparator input was 19 uV. On the present deck, rerun at ss_cold only, the codes agreed and every strobe was within 0.072 mV. The simulation-time note in doc/notes has the measured account, the ff_hot stall and its cause (a NaN from the PSP model at a Newton iterate, from which ngspice cannot recover), and the settings that were tried and rejected. In the sign-off run on two cores, the convert bench took 1017 s of simulator CPU time at tt, 1016 s at ss_cold and 904 s at ff_hot, one deck of about 19000 time points each with no stalled run, so the bench allows 34 minutes a corner. In the clean-clone run at bf1e130 on eight cores it took 982 s at tt, 1009 s at ss_cold and 977 s at ff_hot, again with no stalled run.
+The whole converter is about 2100 MOS (1458 of them in the synthesized logic and 476 in the DAC drivers) and 108 cap_cmim, all PSP 103 instances whose evaluation takes 90 % of a run. The convert decks use KLU, the trapezoidal rule at reltol 2e-4, and clock edges written as runs of breakpoints. Against Gear at reltol 1e-4 on the two-conversion deck of the first timeline (four edge segments) these settings gave the same codes and every comparator input within 0.1 mV at each corner, in 60 % of the CPU time. On the deck of one run from power-up (`make integration`, doc/records.rst) they did so at tt and ff_hot, while at ss_cold one decision flipped where the reference's comparator input was 19 uV. On the present deck, rerun at ss_cold only, the codes agreed and every strobe was within 0.072 mV. The simulation-time note in doc/notes has the measured account, the ff_hot stall and its cause (a NaN from the PSP model at a Newton iterate, from which ngspice cannot recover), and the settings that were tried and rejected. In the sign-off run on two cores, the convert bench took 1017 s of simulator CPU time at tt, 1016 s at ss_cold and 904 s at ff_hot, one deck of about 19000 time points each with no stalled run, so the bench allows 34 minutes a corner. On the extracted arrays, in the clean-clone run at 9d618b1 on eight cores, it took 977 s at tt, 1015 s at ss_cold and 966 s at ff_hot, again with no stalled run. The extracted cdac bench runs on Sparse, because KLU lost its way at the first share on that netlist (simulation-time note), and takes about a minute a corner.
 
 ## Getting started
 
-The EDA tools and the IHP SG13G2 kit must be installed (ngspice 45, Yosys with read_slang, and the kit under PDK_ROOT), as must `signoff`, the sign-off command that this project needs. The converter is judged only by `signoff run signoff/crimsar.toml`, and only a last line of SIGNOFF PASS is signed off. While anything stays on `signoff/pending`, the verdict is SIGNOFF OPEN.
+The EDA tools and the IHP SG13G2 kit must be installed (ngspice 45, Yosys with read_slang, Magic, a Python with the klayout module in PYTHON_EXE, and the kit under PDK_ROOT), as must `signoff`, the sign-off command that this project needs. The converter is judged only by `signoff run signoff/crimsar.toml` and the drawn arrays by `signoff run signoff/cdac.toml`, and only a last line of SIGNOFF PASS is signed off. While anything stays on `signoff/pending`, the verdict of the converter is SIGNOFF OPEN.
 
 Synthesize the logic and run the converter at typical, which prints its codes, error and power:
 
@@ -136,7 +139,7 @@ Run the tests of the measurement scripts:
 python3 -m pip install pytest numpy && make test
 ```
 
-`.ci/run` installs what it needs, builds the logic and the generated netlists, runs the tests and then the whole sign-off, prints the sign-off's CPU time against its budget of 90 minutes (over it, the run fails), and prints `signoff/pending`.
+`.ci/run` installs what it needs, builds the logic, the generated netlists and the layout, runs the tests and the kit-rule script, then the whole sign-off of every configuration in signoff/, prints their CPU time together against its budget of 90 minutes (over it, the run fails), and prints `signoff/pending`.
 
 ## Make targets
 
