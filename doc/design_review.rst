@@ -36,7 +36,7 @@ a row depends on them.
      - ``sample`` bench at every corner (switch_sfdr row), and ``bootstrap_dc`` at tt and ss_cold
        printing VG - VIN at 0.05, 0.55 and 1.05 V with the real array, drivers and comparator. The
        planted fault with XMBOT's body on VSS is not caught by the switch_sfdr row (88.65, 69.23
-       and 85.05 dB on the schematic arrays, 90.63, 73.58 and 88.99 dB on the extracted ones) and
+       and 85.05 dB on the schematic arrays, 91.55, 74.82 and 89.76 dB on the extracted ones) and
        stays in the sign-off as a listed miss (bootstrapped switch note).
    * - 3
      - The clock edge that captures a decision also starts the latch reset, leaving 0 +- 100 ps
@@ -63,7 +63,7 @@ a row depends on them.
        untrimmed gain error.
      - ``cdac`` bench, the arrays held by the sampling switches and loaded by the comparator: a
        reach of 0.950 V differential (1.90 Vpp) at ff_hot and 0.946 V at ss_cold on the
-       schematic, and 0.952 V at tt and ss_cold and 0.953 V at ff_hot on the extracted arrays
+       schematic, and 0.949 V at tt and 0.950 V at ss_cold and ff_hot on the extracted arrays
        (``make cdac CORNER=...``, signoff/cdac.toml). The ends of the full-scale ramp (``make ramp``, doc/records.rst)
        put the clip points at +-0.958 V at tt and +-0.956 V at ss_cold and ff_hot, against a
        -1 dBFS peak of 0.891 V.

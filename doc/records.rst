@@ -288,10 +288,11 @@ the LSB top nodes that the 16/15 coupling capacitor leaves out. Without mismatch
 above, where the LSB section's weights fall 1.9 % short of group 5's. The estimate holds as a
 slightly pessimistic bound. Each run took about 55 s of CPU time.
 
-On the extracted arrays, with the coupling capacitor sized from the extraction (layout note), the
-same command on signoff/cdac.toml (``make cdac_mismatch``) gave the table below. The median is
-0.317 LSB and the worst seed 0.563 LSB. Without mismatch this bench gives 0.311, 0.437 and
-0.504 LSB at tt, ss_cold and ff_hot. Each run took about 65 s of CPU time, on Sparse.
+On the extracted arrays, as drawn at the third step of the layout note, the same command on
+signoff/cdac.toml (``make cdac_mismatch``) gave the table below. The median is 0.130 LSB and the
+worst seed 0.298 LSB. Without mismatch this bench gives 0.133, 0.268 and 0.294 LSB at tt, ss_cold
+and ff_hot. Each run took about 65 s of CPU time, on Sparse. At the layout's second step the same
+seeds had given 0.252 to 0.563 LSB, with a median of 0.317 LSB.
 
 .. list-table::
    :header-rows: 1
@@ -301,45 +302,45 @@ same command on signoff/cdac.toml (``make cdac_mismatch``) gave the table below.
      - At code
      - Reach
    * - 1
-     - 0.2545 LSB
-     - 255
-     - 0.9514 V
+     - 0.1307 LSB
+     - 511
+     - 0.9491 V
    * - 2
-     - 0.2872 LSB
-     - 255
-     - 0.9509 V
+     - 0.0729 LSB
+     - 127
+     - 0.9487 V
    * - 3
-     - 0.5630 LSB
-     - 511
-     - 0.9517 V
+     - 0.1134 LSB
+     - 128
+     - 0.9494 V
    * - 4
-     - 0.3063 LSB
-     - 255
-     - 0.9518 V
+     - 0.2127 LSB
+     - 511
+     - 0.9496 V
    * - 5
-     - 0.3909 LSB
-     - 255
-     - 0.9514 V
+     - 0.2085 LSB
+     - 511
+     - 0.9491 V
    * - 6
-     - 0.4547 LSB
-     - 511
-     - 0.9522 V
+     - 0.2976 LSB
+     - 255
+     - 0.9500 V
    * - 7
-     - 0.3153 LSB
-     - 255
-     - 0.9504 V
-   * - 8
-     - 0.4390 LSB
+     - 0.1301 LSB
      - 511
-     - 0.9520 V
+     - 0.9482 V
+   * - 8
+     - 0.2598 LSB
+     - 255
+     - 0.9498 V
    * - 9
-     - 0.3189 LSB
+     - 0.1009 LSB
      - 255
-     - 0.9505 V
+     - 0.9482 V
    * - 10
-     - 0.2521 LSB
+     - 0.1252 LSB
      - 255
-     - 0.9517 V
+     - 0.9494 V
 
 ``make comparator_offset CORNER=tt`` and ``CORNER=ss_cold`` bisect the DC differential input at
 which the comparator's decision changes, in the fast range at 0.55 V of common mode, down to 5 uV.

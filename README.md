@@ -28,18 +28,18 @@ crimsar is a 10-bit differential SAR ADC hard macro on IHP SG13G2 for a low-powe
 
 ## Results
 
-Every figure below comes from the schematic (kit models, junction areas and estimated wire loads) with the capacitor arrays and their switches extracted from their layout, and with the logic as stdcell transistors wherever the whole converter runs. signoff labels these rows "schematic", since every other block is. The real-number model is not built, so no figure comes from the model. Each was printed by `.ci/run` in a clean-clone run at commit 9d618b1 on the eight-core development machine (1276 s of sign-off wall time and 77.8 CPU-minutes for both configurations; SIGNOFF OPEN for the converter and SIGNOFF PASS for the arrays).
+Every figure below comes from the schematic (kit models, junction areas and estimated wire loads) with the capacitor arrays and their switches extracted from their layout, and with the logic as stdcell transistors wherever the whole converter runs. signoff labels these rows "schematic", since every other block is. The real-number model is not built, so no figure comes from the model. Each was printed by `.ci/run` in a clean-clone run at commit 20bc5d2 on the eight-core development machine (1307 s of sign-off wall time and 79.8 CPU-minutes for both configurations; SIGNOFF OPEN for the converter and SIGNOFF PASS for the arrays).
 
 | Row | Limit | Figure | Bench, corner |
 |---|---|---|---|
-| convert_error_tt, convert_error | 1.5 LSB, 3 LSB max | 0.681 LSB | convert, tt |
-| convert_error | 3 LSB max | 0.111 LSB | convert, ss_cold |
-| convert_error | 3 LSB max | 0.838 LSB | convert, ff_hot |
-| power_fast | 150 uW max | 23.04 uW | convert, tt |
-| power_slow | 15 uW max | 4.50 uW | convert, tt |
-| switch_sfdr | 68 dB min | 91.48 dB | sample, tt |
-| switch_sfdr | 68 dB min | 73.53 dB | sample, ss_cold |
-| switch_sfdr | 68 dB min | 88.89 dB | sample, ff_hot |
+| convert_error_tt, convert_error | 1.5 LSB, 3 LSB max | 0.338 LSB | convert, tt |
+| convert_error | 3 LSB max | 0.096 LSB | convert, ss_cold |
+| convert_error | 3 LSB max | 0.484 LSB | convert, ff_hot |
+| power_fast | 150 uW max | 23.34 uW | convert, tt |
+| power_slow | 15 uW max | 4.52 uW | convert, tt |
+| switch_sfdr | 68 dB min | 91.98 dB | sample, tt |
+| switch_sfdr | 68 dB min | 74.78 dB | sample, ss_cold |
+| switch_sfdr | 68 dB min | 89.80 dB | sample, ff_hot |
 | comparator_time_fast | 25 ns max | 1.465 ns | comparator, ss_cold |
 | comparator_time_slow | 500 ns max | 1.803 ns | comparator, ss_cold |
 | comparator_noise | 500 uV max | 190.67 uV | comparator_noise, tt |
@@ -48,9 +48,9 @@ Every figure below comes from the schematic (kit models, junction areas and esti
 | powerdown_leakage (stretch) | 1 uA max | 0.653 uA | powerdown, tt at 85 C |
 | powerdown_leakage (stretch) | 1 uA max | 0.297 uA | powerdown, ss_cold at 85 C |
 | powerdown_leakage (stretch) | 1 uA max | 2.317 uA, not met | powerdown, ff_hot at 85 C |
-| cdac_dnl | 0.8 LSB max | 0.311, 0.437, 0.504 LSB | cdac (signoff/cdac.toml), tt, ss_cold, ff_hot, extracted arrays alone |
+| cdac_dnl | 0.8 LSB max | 0.133, 0.268, 0.294 LSB | cdac (signoff/cdac.toml), tt, ss_cold, ff_hot, extracted arrays alone |
 
-With the arrays extracted the convert error rose from 0.163, 0.162 and 0.214 LSB on the schematic arrays to 0.681, 0.111 and 0.838 LSB. At ff_hot the residuals of the eight codes from the fit are odd in the input, largest (0.84 LSB) at +-0.19 V and of the other sign near full scale. Their cause was not traced. The cdac bench's DNL on the same arrays is 0.50 LSB at ff_hot. The sample bench's SFDR at ss_cold rose from 69.21 to 73.53 dB with the extraction, also not traced.
+With the arrays extracted the convert error is 0.338, 0.096 and 0.484 LSB, against 0.163, 0.162 and 0.214 LSB on the schematic arrays. The residuals of the eight codes from the fit are odd in the input and largest near +-0.2 V (0.34 LSB at tt, 0.48 LSB at ff_hot), where the INL from the extracted weights peaks (0.26 and 0.38 LSB near codes 392 and 630). A first layout gave 0.681 and 0.838 LSB at tt and ff_hot with twice that INL; the layout note has the unit parasitics behind it and the changes. The sample bench's SFDR at ss_cold rose from 69.21 dB on the schematic arrays to 74.78 dB; that was not traced.
 
 The sample bench now holds the comparator and the DAC drivers, and the top plates have power-down clamps. The sample bench holds the comparator's preamp short until the held sample is read, because the preamp's swing after the hold belongs to the comparator's decisions and not to the switch (bootstrapped switch note). The power-down note has the clamps, where the leakage goes, and the three attempts on the stretch row.
 
@@ -58,11 +58,11 @@ The convert bench also prints the aperture delay that its fit finds, and the sam
 
 | Corner | convert, fitted | sample, held samples | convert gain |
 |---|---|---|---|
-| tt | -1.24 ns | -0.97 ns | 1.046 code per LSB |
-| ss_cold | -2.53 ns | -2.07 ns | 1.044 code per LSB |
-| ff_hot | -1.09 ns | -0.74 ns | 1.051 code per LSB |
+| tt | -1.20 ns | -0.97 ns | 1.049 code per LSB |
+| ss_cold | -2.30 ns | -2.07 ns | 1.047 code per LSB |
+| ff_hot | -1.24 ns | -0.74 ns | 1.053 code per LSB |
 
-The comparator noise is a .noise estimate of the preamplifier at 0.55 V of input common mode, not a transient noise figure of the clocked comparator. The convert bench converts a -1 dBFS sine at 3/8 of the sample rate, so eight conversions take it at eight phases 45 degrees apart. It runs them in one deck from power-up, with the clock running from PD release as a microcontroller starts the macro. Each code's ideal is the input at the converter's own sampling instant, SAMPLE's falling crossing plus an aperture delay that is fitted together with the offset and gain, as in the three-parameter sine fit of the IEEE Standard for Terminology and Test Methods for Analog-to-Digital Converters. The error is the worst distance of the eight codes from that fit. The fitted gain, 1.044 to 1.051 code per LSB, is the untrimmed gain error expected from the top-plate parasitic, which every DAC step divides by while the input is held unattenuated. The sample bench prints its own aperture delay from its held samples, beside the one that convert fits.
+The comparator noise is a .noise estimate of the preamplifier at 0.55 V of input common mode, not a transient noise figure of the clocked comparator. The convert bench converts a -1 dBFS sine at 3/8 of the sample rate, so eight conversions take it at eight phases 45 degrees apart. It runs them in one deck from power-up, with the clock running from PD release as a microcontroller starts the macro. Each code's ideal is the input at the converter's own sampling instant, SAMPLE's falling crossing plus an aperture delay that is fitted together with the offset and gain, as in the three-parameter sine fit of the IEEE Standard for Terminology and Test Methods for Analog-to-Digital Converters. The error is the worst distance of the eight codes from that fit. The fitted gain, 1.047 to 1.053 code per LSB, is the untrimmed gain error expected from the top-plate parasitic, which every DAC step divides by while the input is held unattenuated. The sample bench prints its own aperture delay from its held samples, beside the one that convert fits.
 
 Rows not met, not measured or not built are on `signoff/pending` with the reason, among them every row of the model, the logic bench and the flow.
 
@@ -75,7 +75,7 @@ Block figures that no row holds. The convert figures are from the same run; the 
 | driver delay | 1.10 ns | 1.49 ns | cdac_share |
 | break-before-make gap | 0.76 ns | 0.95 ns | cdac_share |
 | fast quiescent draw, clock stopped after the last conversion | 13.42 uW | | convert |
-| energy per conversion above it | 9.62 pJ | | convert |
+| energy per conversion above it | 9.92 pJ | | convert |
 | slow quiescent draw, clock stopped in the wake state | 3.90 uW | | convert |
 | comparator input-referred offset, fast range, seeds 1 to 10, mean and standard deviation | -2.23 mV, 2.60 mV | -1.68 mV, 2.19 mV | comparator_offset |
 | largest offset of those ten | -5.05 mV | -4.21 mV | comparator_offset |
@@ -86,12 +86,13 @@ The cdac bench measures the group weights of both arrays with the sampling switc
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| worst \|DNL\|, no mismatch | 0.311 LSB | 0.437 LSB | 0.504 LSB |
-| reach, where the codes clip (differential) | 0.952 V | 0.952 V | 0.953 V |
-| group 5 (1 unit) | 15.10 LSB | 15.12 LSB | 15.05 LSB |
-| group 4 (8 LSB units) | 7.558 LSB | 7.492 LSB | 7.626 LSB |
+| worst \|DNL\|, no mismatch | 0.133 LSB | 0.268 LSB | 0.294 LSB |
+| worst INL from the same weights, after a fitted line | 0.26 LSB | 0.35 LSB | 0.38 LSB |
+| reach, where the codes clip (differential) | 0.949 V | 0.950 V | 0.950 V |
+| group 5 (1 unit) | 15.08 LSB | 15.10 LSB | 15.03 LSB |
+| group 4 (8 LSB units) | 7.531 LSB | 7.470 LSB | 7.592 LSB |
 
-The coupling capacitor was sized on the extracted LSB top node, which carries 7.5 fF to its own TOP node besides 15 fF to VSS (layout note). The LSB section then sits within 0.1 % of its weight at tt, 0.9 % light at ss_cold and 1.3 % heavy at ff_hot, where the MIM and the wiring capacitance move apart, and that sets the worst code. With the kit's capacitor and transistor mismatch at tt (`make cdac_mismatch`, seeds 1 to 10, extracted arrays) the worst |DNL| ranged from 0.252 to 0.563 LSB with a median of 0.317 LSB, against the specification's 0.8 LSB for the model. On the schematic arrays, before the layout, the same seeds gave 0.305 to 0.558 LSB.
+The coupling capacitor was sized on the extracted LSB top node, which carries 7.4 fF to its own TOP node besides 16 fF to VSS, and the units' parasitics were evened out in a third pass of the layout (layout note). The LSB section then sits within 0.1 % of its weight at tt, 1.1 % light at ss_cold and 1.0 % heavy at ff_hot, where the MIM and the wiring capacitance move apart. With the kit's capacitor and transistor mismatch at tt (`make cdac_mismatch`, seeds 1 to 10, extracted arrays) the worst |DNL| ranged from 0.073 to 0.298 LSB with a median of 0.130 LSB, against the specification's 0.8 LSB for the model. On the schematic arrays, before the layout, the same seeds gave 0.305 to 0.558 LSB.
 
 ## Drawn arrays
 
@@ -100,12 +101,12 @@ The arrays and their switches are the only drawn block (layout note, doc/crimsar
 | Figure | Value | Source |
 |---|---|---|
 | area | 197.2 um x 101.1 um, 20272 um2 | signoff, crimsar_cdac.area_um2 |
-| extracted wiring capacitance, whole block | 953 fF | signoff, crimsar_cdac.wiring_fF |
-| TOPP wiring, to VSS | 24.6 fF | extracted netlist |
-| TOPP wiring, to its own bottom plates | 31.6 fF (about 1 fF a unit) | extracted netlist |
-| LTOPP wiring, to VSS, TOPP and LTOPN | 14.7 fF, 7.5 fF, 3.3 fF | extracted netlist |
+| extracted wiring capacitance, whole block | 1094 fF | signoff, crimsar_cdac.wiring_fF |
+| TOPP wiring, to VSS | 27.6 fF | extracted netlist |
+| TOPP wiring, to its own bottom plates | 30.9 fF (0.94 to 1.05 fF a unit) | extracted netlist |
+| LTOPP wiring, to VSS, TOPP and LTOPN | 16.3 fF, 7.4 fF, 3.3 fF | extracted netlist |
 | farthest N+ point from a substrate tie (LU.b, 20 um) | 3.2 um | scripts/kit_rules.py |
-| smallest space beside a wide line | 0.33 um on Metal5 (0.24 um) | scripts/kit_rules.py |
+| smallest space beside a wide line | 0.30 um on Metal5 (0.24 um) | scripts/kit_rules.py |
 
 scripts/kit_rules.py measures two of the kit's rules on the GDS itself, LU.b and the spaces beside wide lines on Metal1 to Metal5 and TopMetal2, and `.ci/run` prints its result. Its tests build small layouts from tests/cases/kit_rules that break each rule by a little and pass it by a little.
 
@@ -116,12 +117,12 @@ The sign-off plants each fault below in a copy of the project and reruns the row
 | Fault | Slip | Row | Caught |
 |---|---|---|---|
 | bias_diode_width | the bias mirror diode drawn at w=40u in place of w=4u | comparator_noise | yes, 1683, 1647 and 1415 uV at tt, ss_cold and ff_hot (`signoff sim` on a patched copy) |
-| boost_bottom_body | XMBOT, the boost capacitor's bottom-plate NMOS, with its body on VSS instead of the isolated well | switch_sfdr | no, 90.63, 73.58 and 88.99 dB; listed as a miss in `signoff/pending` |
+| boost_bottom_body | XMBOT, the boost capacitor's bottom-plate NMOS, with its body on VSS instead of the isolated well | switch_sfdr | no, 91.55, 74.82 and 89.76 dB; listed as a miss in `signoff/pending` |
 | unit_wrong_plate | one unit of group 9 in each array given group 8 in the layout's group map, so its bottom plate lands on the group 8 line beside it | lvs (signoff/cdac.toml) | yes, by the LVS match |
 
 ## Simulator time
 
-The whole converter is about 2100 MOS (1458 of them in the synthesized logic and 476 in the DAC drivers) and 108 cap_cmim, all PSP 103 instances whose evaluation takes 90 % of a run. The convert decks use KLU, the trapezoidal rule at reltol 2e-4, and clock edges written as runs of breakpoints. Against Gear at reltol 1e-4 on the two-conversion deck of the first timeline (four edge segments) these settings gave the same codes and every comparator input within 0.1 mV at each corner, in 60 % of the CPU time. On the deck of one run from power-up (`make integration`, doc/records.rst) they did so at tt and ff_hot, while at ss_cold one decision flipped where the reference's comparator input was 19 uV. On the present deck, rerun at ss_cold only, the codes agreed and every strobe was within 0.072 mV. The simulation-time note in doc/notes has the measured account, the ff_hot stall and its cause (a NaN from the PSP model at a Newton iterate, from which ngspice cannot recover), and the settings that were tried and rejected. In the sign-off run on two cores, the convert bench took 1017 s of simulator CPU time at tt, 1016 s at ss_cold and 904 s at ff_hot, one deck of about 19000 time points each with no stalled run, so the bench allows 34 minutes a corner. On the extracted arrays, in the clean-clone run at 9d618b1 on eight cores, it took 977 s at tt, 1015 s at ss_cold and 966 s at ff_hot, again with no stalled run. The extracted cdac bench runs on Sparse, because KLU lost its way at the first share on that netlist (simulation-time note), and takes about a minute a corner.
+The whole converter is about 2100 MOS (1458 of them in the synthesized logic and 476 in the DAC drivers) and 108 cap_cmim, all PSP 103 instances whose evaluation takes 90 % of a run. The convert decks use KLU, the trapezoidal rule at reltol 2e-4, and clock edges written as runs of breakpoints. Against Gear at reltol 1e-4 on the two-conversion deck of the first timeline (four edge segments) these settings gave the same codes and every comparator input within 0.1 mV at each corner, in 60 % of the CPU time. On the deck of one run from power-up (`make integration`, doc/records.rst) they did so at tt and ff_hot, while at ss_cold one decision flipped where the reference's comparator input was 19 uV. On the present deck, rerun at ss_cold only, the codes agreed and every strobe was within 0.072 mV. The simulation-time note in doc/notes has the measured account, the ff_hot stall and its cause (a NaN from the PSP model at a Newton iterate, from which ngspice cannot recover), and the settings that were tried and rejected. In the sign-off run on two cores, the convert bench took 1017 s of simulator CPU time at tt, 1016 s at ss_cold and 904 s at ff_hot, one deck of about 19000 time points each with no stalled run, so the bench allows 34 minutes a corner. On the extracted arrays, in the clean-clone run at 20bc5d2 on eight cores, it took 1019 s at tt, 1034 s at ss_cold and 991 s at ff_hot, again with no stalled run. The extracted cdac bench runs on Sparse, because KLU lost its way at the first share on that netlist (simulation-time note), and takes about a minute a corner.
 
 ## Getting started
 

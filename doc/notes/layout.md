@@ -61,7 +61,7 @@ Step 2 met the row, but the whole converter's error rose from 0.16 to 0.68 LSB a
 - The vertical stubs (0.98 um) covered less of a plate's 1.3 um lower margin than a strap does, so a unit with a like unit below it carried more.
 - The coupling capacitor's TOP plate reached left over its full height, 0.7 um from the plate of the group 8 unit beside it.
 
-Step 3 moved the track slots out from under the straps, widened the row shields to 1.1 um, set the stub lengths to cover each margin, cut the coupling capacitor's reach to a 1 um tab, and resized the coupling capacitor to center the LSB section between ss_cold and ff_hot. The spread of the units' top-to-bottom parasitic fell to 0.94 to 1.05 fF, the MSB groups now agree within 0.2 % a unit, against 0.4 % before, and the INL from the weights fell by about half. At ss_cold the LSB section is 1.1 % light and at ff_hot 1.0 % heavy, because the MIM and the wiring capacitance move apart between the cap corners.
+Step 3 moved the track slots out from under the straps, widened the row shields to 1.1 um, set the stub lengths to cover each margin, cut the coupling capacitor's reach to a 1 um tab, and resized the coupling capacitor to center the LSB section between ss_cold and ff_hot. The spread of the units' top-to-bottom parasitic fell to 0.94 to 1.05 fF, the MSB groups now agree within 0.2 % a unit, against 0.4 % before, and the INL from the weights fell by about half. In the clean-clone run at 20bc5d2 the whole converter's error was 0.338, 0.096 and 0.484 LSB at tt, ss_cold and ff_hot. At ss_cold the LSB section is 1.1 % light and at ff_hot 1.0 % heavy, because the MIM and the wiring capacitance move apart between the cap corners.
 
 ## Extracted top-plate parasitics
 
