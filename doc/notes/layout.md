@@ -36,11 +36,11 @@ A MIM's top plate is the TopMetal1 pad over it, and every top plate is a top-pla
 | Metal2 | vertical lanes in the bank: plate lines up to the bus, gates down to the pins |
 | Metal1 | REFP, REFN, VDD and VSS rails |
 
-- Every unit carries TopMetal1 stubs on all four sides, joined into straps where the neighbour is on the same node, so each unit has the same top-plate metal.
+- Every unit carries TopMetal1 stubs on all four sides, joined into straps where the neighbour is on the same node, so the top-plate metal over each unit's own plate is the same for every unit. The coupling capacitor and the reach to its TopVia1 are the exception.
 - The bottom plate reaches 1.3 um below the MIM to hold its Via4 0.9 um clear of it (MIM.i). The Metal4 tracks run under the plates, so the plates shield them from the top plates. In the row gaps, where the TopMetal1 straps cross the tracks, a Metal5 strip on VSS 1.1 um wide lies between them, 0.3 um from the plates on either side.
 - The tracks take four slots per column, 0.4, 1.05, 3.95 and 4.6 um from the unit's edge, clear of the vertical TopMetal1 straps at 1.68 to 3.32 um. The vertical stubs are 0.61 um above a unit and 1.35 um below it, so each covers its own plate's margin as a strap would.
 - LTOPP leaves the LSB block on TopMetal2 from a strap between two group 4 units and runs to the spine, over TopMetal1 of the TOP node, and then down the spine over a Metal5 sheet on VSS. That sheet also covers the bus where the N rows cross under the spine.
-- REFP and REFN run only in the bank, on Metal1 rails. No top-plate node comes near them except LTOPP and LTOPN where they come down to their own switches, which gives LTOPP 0.5 fF to REFP.
+- REFP and REFN run only in the bank, on Metal1 rails. TOPP and TOPN have no extracted capacitance to them. LTOPP and LTOPN come down to their own switches there, which gives each 0.6 fF or less to either reference.
 - The coupling capacitor's top plate is LTOP and its bottom plate is TOP, through a TopVia1 on a 1 um tab of its plate to the left.
 - The bank holds, for each group, the REFP PMOS and REFN NMOS of each side and the share NMOS beside the P group's switches, and in the spine the five LTOP switches. NMOS sources are within 3.2 um of the VSS tap row, the farthest N+ point from a tie in the block.
 
