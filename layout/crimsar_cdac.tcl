@@ -56,17 +56,19 @@ proc mirror_x {x1 x2} {
     if {$side eq "N"} {return [list [expr {2 * $spine - $x2}] [expr {2 * $spine - $x1}]]}
     return [list $x1 $x2]
 }
-proc rect {layer x1 y1 x2 y2} {
+proc place_box {x1 y1 x2 y2} {
     lassign [mirror_x $x1 $x2] a b
     box [format %.3f $a] [format %.3f $y1] [format %.3f $b] [format %.3f $y2]
+}
+proc rect {layer x1 y1 x2 y2} {
+    place_box $x1 $y1 $x2 $y2
     paint $layer
 }
 proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 proc pin {name layer x1 y1 x2 y2} {
-    lassign [mirror_x $x1 $x2] a b
-    box [format %.3f $a] [format %.3f $y1] [format %.3f $b] [format %.3f $y2]
+    place_box $x1 $y1 $x2 $y2
     label $name c $layer
     port make
 }
@@ -104,17 +106,18 @@ proc capacitor {x y width} {
     rect m6 $x $y [expr {$x + $width}] [expr {$y + $width}]
 }
 
-proc position_net {column row} {
-    global group_map lsb_groups
-    if {$column == 0 || $column == 9 || $row == 0 || $row == 7} {return VSS}
-    set group [lindex $group_map [expr {$row - 1}] [expr {$column - 1}]]
-    if {$group eq "C" || $group in $lsb_groups} {return LTOP}
-    return TOP
-}
+# Group 9 to 0, C for the coupling capacitor, or empty for a dummy
 proc position_group {column row} {
     global group_map
     if {$column == 0 || $column == 9 || $row == 0 || $row == 7} {return ""}
     return [lindex $group_map [expr {$row - 1}] [expr {$column - 1}]]
+}
+proc position_net {column row} {
+    global lsb_groups
+    set group [position_group $column $row]
+    if {$group eq ""} {return VSS}
+    if {$group eq "C" || $group in $lsb_groups} {return LTOP}
+    return TOP
 }
 
 # ARRAY
