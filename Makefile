@@ -5,7 +5,7 @@ SIM := signoff sim $(CONFIG)
 
 .PHONY: all synth netlists test convert timed sample comparator comparator_noise cdac cdac_mismatch \
 	cdac_share powerdown bootstrap_dc comparator_offset shared_level shared_level_slow integration \
-	ltop clock_insertion ramp zero_crossing bad_inputs crossings layout kit_rules layout_png signoff clean
+	ltop clock_insertion ramp zero_crossing bad_inputs pd_entry crossings layout kit_rules layout_png signoff clean
 
 all: synth netlists layout
 
@@ -115,6 +115,10 @@ zero_crossing: synth layout
 
 bad_inputs: synth layout
 	$(RECORD_SIM) limits_and_abort range_change --corner tt,ff_hot
+
+# PD asserted in state 8, in state 15 and in the wake, with VINP at 0.05 V
+pd_entry: synth layout
+	$(RECORD_SIM) pd_state8 pd_state15 pd_wake --corner ff_hot,ss_cold
 
 # Each block's shortest bench at the crossings of the specification's ranges. A failing
 # crossing does not stop the others.

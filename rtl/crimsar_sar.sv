@@ -53,14 +53,16 @@ module crimsar_sar (
 
   logic state_15;
   logic state_14;
-  logic states_0_to_2;
-  logic track_window;                      // states 15 and 0 to 3
+  logic park_window;                       // states 15 and 0
+  logic states_1_to_2;
+  logic track_window;                      // states 0 to 3
   logic bit_window;                        // states 4 to 13
 
   assign state_15      = johnson[7] & ~johnson[6];
   assign state_14      = johnson[6] & ~johnson[5];
-  assign states_0_to_2 = ~johnson[2] & ~johnson[7];
-  assign track_window  = ~johnson[3] & ~johnson[6];
+  assign park_window   = ~johnson[6] & ~johnson[0];
+  assign states_1_to_2 = johnson[0] & ~johnson[2];
+  assign track_window  = ~johnson[3] & ~johnson[7];
   assign bit_window    = johnson[3] | johnson[5];
 
   always_ff @(posedge gated_clock or negedge run) begin
@@ -70,9 +72,11 @@ module crimsar_sar (
 
   logic converting;
   logic waking;
+  logic park;                              // plates held in the park pattern
 
   assign converting = run & awake;
   assign waking     = run & ~awake;
+  assign park       = ~converting | park_window;
 
   // DECISIONS
   // Decision g is taken at the rising edge that ends state 13-g. Its flip-flop
@@ -116,33 +120,42 @@ module crimsar_sar (
 
   // BOTTOM PLATES
   // A P plate goes to REFP on PUP and otherwise to REFN, likewise an N plate on NUP.
-  // While PD is high every plate sits at REFN.
+  // In power-down, the wake and states 15 and 0 every pair is driven to the park pattern:
+  // group 9 with its P plate at REFN, groups 8 to 0 with their P plates at REFP. Each pair
+  // is complementary, so the share in state 1 gives the middle level, and the pattern moves
+  // each top plate by about 1 mV from where the shared plates leave it. PD can therefore
+  // arrive in any state without pushing a top plate past a rail, and the share never moves
+  // a tracking top plate. The sampling switches are off in state 15 while the last code
+  // gives way to the park pattern.
+  localparam logic [9:0] PARK_P = 10'b01_1111_1111;
+
   always_comb begin
     for (int g = 1; g < 10; g++) begin
-      SHARE[g] = converting & ~group_set[g];
-      PUP[g]   = waking | (converting & group_set[g] & ~decision[g]);
-      NUP[g]   = converting & group_set[g] & decision[g];
+      SHARE[g] = converting & ~park_window & ~group_set[g];
+      PUP[g]   = park ? PARK_P[g] : group_set[g] & ~decision[g];
+      NUP[g]   = park ? ~PARK_P[g] : group_set[g] & decision[g];
     end
-    SHARE[0] = converting & ~state_15;
-    PUP[0]   = waking | (converting & state_15);
+    SHARE[0] = converting & ~park_window;
+    PUP[0]   = park;
     NUP[0]   = 1'b0;
   end
 
   // LSB TOP NODES
-  // The short opens at the falling edge inside state 3, half a cycle before the
-  // sampling switches open. The retimed copy is high from the falling edge inside
-  // state 2 to the one inside state 3, so it overlaps the window's end.
+  // LTOPP is held at REFP and LTOPN at REFN with the park pattern. The short opens at the
+  // falling edge inside state 3, half a cycle before the sampling switches open. The
+  // retimed copy is high from the falling edge inside state 1 to the one inside state 3,
+  // so it overlaps the window's end.
   logic short_extension;
 
   always_ff @(negedge gated_clock or negedge run) begin
     if (!run) short_extension <= 1'b0;
-    else      short_extension <= states_0_to_2;
+    else      short_extension <= states_1_to_2;
   end
 
-  assign LSHORT = converting & (states_0_to_2 | short_extension);
-  assign LPUP   = waking | (converting & state_15);
-  assign LPDN   = ~run;
-  assign LNDN   = ~run | waking | state_15;
+  assign LSHORT = converting & (states_1_to_2 | short_extension);
+  assign LPUP   = park;
+  assign LPDN   = 1'b0;
+  assign LNDN   = park;
 
   // RESULT
   // DOUT latches are open while DONE is high, when every decision is final.

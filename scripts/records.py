@@ -20,7 +20,26 @@ INPUT_EDGE = 10e-9
 SAVED = ([f"v(dout{bit})" for bit in convert.BITS]
          + ["v(done)", "v(xadc.sample)", "v(xadc.strobe)", "v(xadc.topp)", "v(xadc.topn)",
             "v(xadc.ltopp)", "v(xadc.ltopn)"])
+
+# THIN-OXIDE DEVICES ON THE TOP PLATES AND THE PREAMP OUTPUTS
+# Terminals (drain, gate, source, body) of every lv MOS with a terminal on TOPP, TOPN or a
+# preamp output. "vdd" and "0" are the supply rails.
+PREAMP = "xadc.xcomp.xpreamp"
+LATCH = "xadc.xcomp.xlatch"
+THIN_OXIDE = {
+    "preamp XMINP": ("xadc.xcomp.outn", "xadc.topp", f"{PREAMP}.tail", "0"),
+    "preamp XMINN": ("xadc.xcomp.outp", "xadc.topn", f"{PREAMP}.tail", "0"),
+    "preamp XMSHORTN": ("xadc.xcomp.outp", "xadc.sample", "xadc.xcomp.outn", "0"),
+    "preamp XMSHORTP": ("xadc.xcomp.outp", f"{PREAMP}.sample_b", "xadc.xcomp.outn", "vdd"),
+    "latch XMINP": (f"{LATCH}.xa", "xadc.xcomp.outp", f"{LATCH}.ltail", "0"),
+    "latch XMINN": (f"{LATCH}.xb", "xadc.xcomp.outn", f"{LATCH}.ltail", "0"),
+}
+STRESS_NODES = sorted({node for terminals in THIN_OXIDE.values() for node in terminals} - {"0", "vdd"})
+PD_SAVED = SAVED + [f"v({node})" for node in STRESS_NODES if f"v({node})" not in SAVED]
+STRESS_MARGIN = 1.1               # thin-oxide devices stay within VDD + 10 %
+TOP_FLOOR = -0.1                  # V, lowest top-plate level allowed at PD entry
 TOP_CODE = 1023
+DONE_STATE = 14
 
 
 def code_centre(code, gain=1.0, offset=511.5):
@@ -38,10 +57,16 @@ def ideal_code(value):
 class Run:
     """PD released, then the synchronizer, the wake and one conversion of each input (V,
     differential). With abort_state, PD is asserted a quarter cycle into that state of the
-    last conversion, which never finishes."""
+    last conversion, which finishes only if DONE came before (state 15). With abort_wake, PD is
+    asserted a quarter cycle into that cycle of the wake, and the one input is held through it."""
     inputs: list
     slow: bool = False
     abort_state: int = None
+    abort_wake: int = None
+
+    @property
+    def aborted(self):
+        return self.abort_state is not None or self.abort_wake is not None
 
 
 @dataclass
@@ -60,6 +85,7 @@ class Sequence:
     inputs: list = field(default_factory=list)        # (time, differential V)
     conversions: list = field(default_factory=list)   # (start, input, period, finishes)
     powered_down: list = field(default_factory=list)  # (from, to)
+    pd_entries: list = field(default_factory=list)    # PD rising edges after a run
     stop: float = 0.0
 
 
@@ -93,31 +119,39 @@ def sequence(steps, vdd, segments=convert.EDGE_SEGMENTS[0]):
 
         if step.slow != slow:
             raise ConvertError("RANGE may change only while PD is high")
+        if step.abort_wake is not None and (len(step.inputs) != 1 or step.abort_state is not None):
+            raise ConvertError("a run aborted in the wake holds one input and converts nothing")
         result.pd += [(edge, vdd), (edge + 1e-9, 0.0)]
         result.powered_down.append((pd_since, edge))
         first = edge + (convert.SYNC_CYCLES + convert.WAKE_CYCLES) * period
-        for number, value in enumerate(step.inputs):
-            start = first + number * convert.CONVERSION_CYCLES * period
-            # Each input moves in the state before tracking, once the previous code is final.
-            change = start - 1.75 * period if result.inputs else 0.0
-            result.inputs.append((change, value))
-            finishes = step.abort_state is None or number < len(step.inputs) - 1
-            result.conversions.append((start, value, period, finishes))
-        if step.abort_state is None:
+        if step.abort_wake is not None:
+            result.inputs.append((edge - 1.75 * period if result.inputs else 0.0, step.inputs[0]))
+        else:
+            for number, value in enumerate(step.inputs):
+                start = first + number * convert.CONVERSION_CYCLES * period
+                # Each input moves in the state before tracking, once the previous code is final.
+                change = start - 1.75 * period if result.inputs else 0.0
+                result.inputs.append((change, value))
+                finishes = (step.abort_state is None or step.abort_state >= DONE_STATE + 1
+                            or number < len(step.inputs) - 1)
+                result.conversions.append((start, value, period, finishes))
+        if step.abort_wake is not None:
+            cycles = convert.SYNC_CYCLES + step.abort_wake + 1
+        elif step.abort_state is None:
             cycles = convert.SYNC_CYCLES + convert.WAKE_CYCLES + convert.CONVERSION_CYCLES * len(step.inputs) + 1
-            pd_at = edge + cycles * period
         else:
             cycles = (convert.SYNC_CYCLES + convert.WAKE_CYCLES
                       + convert.CONVERSION_CYCLES * (len(step.inputs) - 1) + step.abort_state + 1)
-            pd_at = edge + (cycles - 0.75) * period
+        pd_at = edge + (cycles - 0.75) * period if step.aborted else edge + cycles * period
         result.clock = convert.clock_points(edge, cycles, period, vdd, points=result.clock, segments=segments)
         edge += cycles * period
         if last_step:
-            if step.abort_state is not None:
+            if step.aborted:
                 raise ConvertError("a sequence ends with a finished run")
             result.stop = edge + 10e-9
             break
         result.pd += [(pd_at, 0.0), (pd_at + 1e-9, vdd)]
+        result.pd_entries.append(pd_at)
         pd_since = pd_at
     else:
         raise ConvertError("a sequence ends with a run")
@@ -139,10 +173,10 @@ def input_sources(points):
 
 
 def deck(header, netlist, top, vdd, steps, table, title, segments=convert.EDGE_SEGMENTS[0],
-         max_step=convert.MAX_STEP):
+         max_step=convert.MAX_STEP, saved=SAVED):
     plan = sequence(steps, vdd, segments)
     return convert.deck_text(header, netlist, top, vdd, table, title, plan.clock, plan.pd,
-                             plan.range_points, 0.0, 0.0, plan.stop, SAVED, max_step=max_step,
+                             plan.range_points, 0.0, 0.0, plan.stop, saved, max_step=max_step,
                              sources=input_sources(plan.inputs)), plan
 
 
@@ -177,6 +211,59 @@ def results(table, plan, vdd, delay=5e-9):
     return rows, asleep, (float(ltop.min()), float(ltop.max()))
 
 
+def stress(table, vdd, span):
+    """(largest voltage across any two terminals of a thin-oxide device, device, time) inside
+    span, a boolean mask of the table's rows."""
+    time = table["time"][span]
+    if time.size == 0:
+        raise ConvertError("no time point inside the window")
+
+    def level(node):
+        if node == "0":
+            return np.zeros_like(time)
+        if node == "vdd":
+            return np.full_like(time, vdd)
+        return table[f"v({node})"][span]
+
+    worst = (0.0, None, None)
+    for device, terminals in THIN_OXIDE.items():
+        levels = [level(node) for node in terminals]
+        for first in range(len(levels)):
+            for second in range(first + 1, len(levels)):
+                across = np.abs(levels[first] - levels[second])
+                index = int(np.argmax(across))
+                if across[index] > worst[0]:
+                    worst = (float(across[index]), device, float(time[index]))
+    return worst
+
+
+def lowest_top(table, span):
+    """(lowest TOPP or TOPN level, its time) inside span."""
+    time = table["time"][span]
+    if time.size == 0:
+        raise ConvertError("no time point inside the window")
+    both = np.minimum(table["v(xadc.topp)"][span], table["v(xadc.topn)"][span])
+    index = int(np.argmin(both))
+    return float(both[index]), float(time[index])
+
+
+def pd_entries(table, plan, vdd):
+    """For each PD entry: its time, the lowest top plate and the largest thin-oxide stress from
+    PD's rising edge to the end of the wake that follows its release."""
+    time = table["time"]
+    starts = sorted(start for start, *_ in plan.conversions)
+    figures = []
+    for entry in plan.pd_entries:
+        later = [start for start in starts if start > entry]
+        if not later:
+            raise ConvertError(f"no conversion follows the PD entry at {entry:.4g} s")
+        span = (time >= entry) & (time <= later[0])
+        figures.append((entry, lowest_top(table, span), stress(table, vdd, span)))
+    if not figures:
+        raise ConvertError("the sequence has no PD entry")
+    return figures
+
+
 def clip_points(rows):
     """Inputs, in V, at which a straight line through the unclipped codes reaches the top code
     and leaves code zero. A least-squares line through floored codes runs half a code below the
@@ -206,6 +293,11 @@ SCENARIOS = {
     "ramp_bottom": ([Run(list(np.linspace(-0.86, -1.0, 8)))], convert.MAX_STEP),
     # Inputs at the pins' limits, then PD in the middle of a conversion
     "limits_and_abort": (FAST_ABORT, convert.MAX_STEP),
+    # PD asserted with VINP at 0.05 V in state 8, in state 15 and in the wake (the design review,
+    # finding 20), then a conversion after the wake
+    "pd_state8": ([Run([-1.0, -1.0], abort_state=8), PowerDown(8), Run([-1.0])], convert.MAX_STEP),
+    "pd_state15": ([Run([-1.0, -1.0], abort_state=15), PowerDown(8), Run([-1.0])], convert.MAX_STEP),
+    "pd_wake": ([Run([-1.0], abort_wake=8), PowerDown(8), Run([-1.0])], convert.MAX_STEP),
     # The whole converter's shortest run, for the crossings of the specification's ranges
     "two_codes": ([Run([0.5, -0.25])], convert.MAX_STEP),
     # RANGE changed while PD is high
@@ -317,16 +409,20 @@ def main(argv=None):
             return 0
 
         steps, max_step = SCENARIOS[arguments.scenario]
+        saved = PD_SAVED if arguments.scenario.startswith("pd_") else SAVED
         table_path = folder / "records.txt"
         title = f"crimsar whole converter, recorded run {arguments.scenario}"
         texts, plan = [], None
         for segments in convert.EDGE_SEGMENTS:
-            text, plan = deck(header, netlist, top, vdd, steps, table_path, title, segments, max_step)
+            text, plan = deck(header, netlist, top, vdd, steps, table_path, title, segments, max_step, saved)
             texts.append(text)
         convert.simulate(folder, texts)
-        table = convert.read_table(table_path, SAVED)
+        table = convert.read_table(table_path, saved)
         rows, asleep, (ltop_low, ltop_high) = results(table, plan, vdd)
         strobes = bit9_inputs(table, plan, vdd)
+        entries = pd_entries(table, plan, vdd) if saved is PD_SAVED else []
+        everywhere = np.ones_like(table["time"], dtype=bool)
+        whole = (lowest_top(table, everywhere), stress(table, vdd, everywhere)) if entries else None
     except (ConvertError, KeyError, OSError) as error:
         print(f"records failed: {error}", file=sys.stderr)
         return 1
@@ -338,6 +434,16 @@ def main(argv=None):
     print(f"code_in_power_down_max = {max(asleep)}")
     print(f"ltop_min_v = {ltop_low:.4f}")
     print(f"ltop_max_v = {ltop_high:.4f}")
+    for entry, (low, low_at), (across, device, across_at) in entries:
+        print(f"PD at {entry * 1e6:9.4f} us  lowest top plate {low:8.4f} V at {low_at * 1e6:9.4f} us"
+              f"  largest thin-oxide stress {across:6.4f} V ({device}) at {across_at * 1e6:9.4f} us")
+    if entries:
+        (low, low_at), (across, device, across_at) = whole
+        print(f"top_min_pd_v = {min(low for _, (low, _), _ in entries):.4f}")
+        print(f"stress_max_pd_v = {max(across for _, _, (across, _, _) in entries):.4f}")
+        print(f"top_min_v = {low:.4f}")
+        print(f"stress_max_v = {across:.4f}")
+        print(f"stress_limit_v = {STRESS_MARGIN * vdd:.4f}")
     print_cpu()
     if arguments.scenario.startswith("ramp"):
         try:

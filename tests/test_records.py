@@ -129,3 +129,87 @@ def test_ideal_codes_saturate():
     assert records.ideal_code(0.3 * LSB) == 512 and records.ideal_code(-0.3 * LSB) == 511
     assert records.code_centre(30) == pytest.approx(-481.5 * LSB)
     assert records.code_centre(30, gain=1.05) == pytest.approx(-481.5 / 1.05 * LSB)
+
+
+# POWER-DOWN ENTRY
+def test_abort_in_the_wake_lands_a_quarter_cycle_into_its_cycle():
+    plan = records.sequence([Run([-1.0], abort_wake=8), PowerDown(8), Run([-1.0])], VDD)
+    expected = convert.PD_RELEASE + (convert.SYNC_CYCLES + 8.25) * records.FAST_PERIOD
+    assert plan.pd_entries == [pytest.approx(expected, abs=2e-9)]
+    assert len(plan.conversions) == 1
+    with pytest.raises(ConvertError):
+        records.sequence([Run([0.1, 0.2], abort_wake=3), PowerDown(8), Run([0.3])], VDD)
+
+
+def test_abort_after_done_keeps_the_code():
+    plan = records.sequence([Run([0.1, 0.2], abort_state=15), PowerDown(8), Run([0.3])], VDD)
+    assert [finishes for *_, finishes in plan.conversions] == [True, True, True]
+    plan = records.sequence([Run([0.1, 0.2], abort_state=14), PowerDown(8), Run([0.3])], VDD)
+    assert [finishes for *_, finishes in plan.conversions] == [True, False, True]
+
+
+def stress_table(time, **levels):
+    table = {"time": time}
+    for node in records.STRESS_NODES + ["xadc.topp", "xadc.topn"]:
+        table[f"v({node})"] = np.full_like(time, 0.5)
+    for name, value in levels.items():
+        table[f"v({name.replace('__', '.')})"] = value
+    return table
+
+
+def test_stress_finds_the_largest_pair_of_terminals():
+    time = np.linspace(0, 1e-6, 101)
+    bump = np.where(np.abs(time - 0.4e-6) < 1e-9, -0.6, 0.5)
+    table = stress_table(time, xadc__topp=bump, xadc__xcomp__outn=np.full_like(time, 1.2))
+    across, device, at = records.stress(table, VDD, np.ones_like(time, dtype=bool))
+    assert across == pytest.approx(1.8)
+    assert device == "preamp XMINP"
+    assert at == pytest.approx(0.4e-6)
+
+
+def test_stress_picks_the_worse_of_two_devices_in_either_order():
+    time = np.linspace(0, 1e-6, 101)
+    for first, second in ((0.9, 1.1), (1.1, 0.9)):
+        table = stress_table(time, xadc__xcomp__xlatch__xa=np.full_like(time, first),
+                             xadc__xcomp__xlatch__xb=np.full_like(time, second),
+                             xadc__xcomp__outp=np.zeros_like(time), xadc__xcomp__outn=np.zeros_like(time),
+                             xadc__xcomp__xpreamp__tail=np.zeros_like(time), xadc__topp=np.zeros_like(time),
+                             xadc__topn=np.zeros_like(time), xadc__xcomp__xlatch__ltail=np.zeros_like(time),
+                             xadc__sample=np.zeros_like(time), xadc__xcomp__xpreamp__sample_b=np.zeros_like(time))
+        across, device, _ = records.stress(table, VDD, np.ones_like(time, dtype=bool))
+        assert across == pytest.approx(VDD)
+        table["v(xadc.xcomp.xlatch.xa)"] = np.full_like(time, first + 0.3)
+        table["v(xadc.xcomp.xlatch.xb)"] = np.full_like(time, second + 0.3)
+        across, device, _ = records.stress(table, VDD, np.ones_like(time, dtype=bool))
+        assert across == pytest.approx(1.4)
+        assert device == ("latch XMINN" if second > first else "latch XMINP")
+
+
+def test_lowest_top_takes_either_side_and_only_the_window():
+    time = np.linspace(0, 1e-6, 101)
+    topp = np.where(np.abs(time - 0.2e-6) < 1e-9, -0.3, 0.5)
+    topn = np.where(np.abs(time - 0.7e-6) < 1e-9, -0.2, 0.5)
+    table = {"time": time, "v(xadc.topp)": topp, "v(xadc.topn)": topn}
+    assert records.lowest_top(table, time >= 0) == (pytest.approx(-0.3), pytest.approx(0.2e-6))
+    assert records.lowest_top(table, time > 0.5e-6) == (pytest.approx(-0.2), pytest.approx(0.7e-6))
+    with pytest.raises(ConvertError):
+        records.lowest_top(table, time > 2e-6)
+
+
+def test_pd_entries_cover_the_power_down_and_the_wake_after_it():
+    plan = records.sequence([Run([-1.0, -1.0], abort_state=8), PowerDown(8), Run([-1.0])], VDD)
+    time = np.arange(0, plan.stop, 1e-9)
+    entry, restart = plan.pd_entries[0], plan.conversions[-1][0]
+    table = stress_table(time)
+    table["v(xadc.topp)"] = np.where(np.abs(time - (restart - 5e-9)) < 0.5e-9, -0.25, 0.5)
+    table["v(xadc.topn)"] = np.where(np.abs(time - (entry - 5e-9)) < 0.5e-9, -0.5, 0.5)
+    [(at, (low, low_at), _)] = records.pd_entries(table, plan, VDD)
+    assert at == pytest.approx(entry)
+    assert low == pytest.approx(-0.25) and low_at == pytest.approx(restart - 5e-9, abs=1e-9)
+
+
+def test_pd_entries_need_an_entry():
+    plan = records.sequence([Run([0.1])], VDD)
+    time = np.arange(0, plan.stop, 1e-9)
+    with pytest.raises(ConvertError):
+        records.pd_entries(stress_table(time), plan, VDD)
