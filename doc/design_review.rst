@@ -2,9 +2,9 @@ Design review
 =============
 
 The plan was reviewed against the requirements before design work started, by working concrete
-cases through it at the worst corners, and reviewed a second time later for the conversion
-sequence. Each row below is a case that held, with the fix taken and the test or run that covers
-it. Runs marked "not run yet" have not been made; they are listed in ``signoff/pending`` where
+cases through it at the worst corners. It was reviewed a second time later for the conversion
+sequence, and a third time after the corners, mismatch and drawn-core work (rows 20 to 22). Each
+row below is a case that held, with the fix taken and the test or run that covers it. Runs marked "not run yet" have not been made; they are listed in ``signoff/pending`` where
 a row depends on them.
 
 .. list-table::
@@ -192,3 +192,17 @@ a row depends on them.
      - Both comments corrected. The coupling capacitor has since been sized from the extracted
        arrays (layout note).
      - Reading.
+   * - 20
+     - PD reset ``run`` at once, so every bottom plate fell to REFN while the sampling switches were
+       open or opening, and a floating top plate fell with it. With VINP at 0.05 V at ff_hot, PD in
+       state 8, state 15 and the wake took TOPP to -0.416, -0.708 and -0.711 V and put up to 1.80 V
+       across the preamp's input pair.
+     - serious
+     - Every pair is driven to one complementary park pattern, whose shift of the top plates from
+       the shared levels is about 1 mV, in power-down, the wake and states 15 and 0. The sampling
+       switches are off in state 15 and the pairs share in state 1 (power-down entry note). This
+       changes the conversion sequence and has had no review apart from the runs named here.
+     - ``make pd_entry`` (records, power-down entry): PD in state 8, state 15 and the wake at ff_hot
+       and ss_cold, lowest top plate -0.0017 V and -0.0007 V, largest thin-oxide voltage 1.341 V and
+       1.094 V against 1.452 V and 1.188 V, schematic. ``powerdown`` and ``convert`` at every corner
+       in CI.

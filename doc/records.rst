@@ -141,6 +141,103 @@ tt and ff_hot.
 
 
 
+Power-down entry
+----------------
+
+``make pd_entry`` runs three sequences at ff_hot and ss_cold with VINP at 0.05 V and VINN at
+1.05 V (-1.0 V differential, beyond the reach, so every code is 0). ``pd_state8`` converts once,
+starts a second conversion and asserts PD a quarter cycle into its state 8. ``pd_state15`` does the
+same in state 15, after DONE, while the sampling switches of the older logic were already tracking.
+``pd_wake`` asserts PD a quarter cycle into the eighth cycle of the wake. Each then holds PD for
+eight clock cycles with the clock running, releases it and converts once more after the wake. The
+run prints, from PD's rising edge to the start of the conversion after the wake, the lowest level
+of TOPP or TOPN and the largest voltage across any two terminals of a thin-oxide device with a
+terminal on the top plates or the preamp outputs (the preamp's input pair and output short, the
+latch's input pair). The limits are -0.1 V and the corner's VDD plus 10 %. It also prints both
+figures over the whole run, conversions included.
+
+Before the fix, on commit 7da8c1d's logic, at ff_hot only
+(``signoff sim records/crimsar_records.toml pd_state8 pd_state15 pd_wake --corner ff_hot``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sequence
+     - Lowest top plate after PD
+     - Largest thin-oxide voltage after PD
+   * - pd_state8
+     - -0.416 V
+     - 1.672 V (preamp XMINP)
+   * - pd_state15
+     - -0.708 V
+     - 1.792 V (preamp XMINP)
+   * - pd_wake
+     - -0.711 V
+     - 1.804 V (preamp XMINP)
+
+In the same runs the conversions alone took TOPP to -0.164 V at the start of tracking, where the
+code-0 plates shared while the switch held the top plate at 0.05 V, and TOPN to 1.314 V.
+
+With the park pattern (commit cea1400, ``make pd_entry``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sequence, corner
+     - Lowest top plate after PD
+     - Largest thin-oxide voltage after PD
+     - Limit
+     - Lowest top plate, whole run
+     - Largest thin-oxide voltage, whole run
+   * - pd_state8, ff_hot
+     - -0.0017 V
+     - 1.341 V
+     - 1.452 V
+     - -0.067 V
+     - 1.403 V
+   * - pd_state15, ff_hot
+     - -0.0017 V
+     - 1.341 V
+     - 1.452 V
+     - -0.067 V
+     - 1.403 V
+   * - pd_wake, ff_hot
+     - -0.0017 V
+     - 1.341 V
+     - 1.452 V
+     - -0.067 V
+     - 1.403 V
+   * - pd_state8, ss_cold
+     - -0.0007 V
+     - 1.094 V
+     - 1.188 V
+     - -0.047 V
+     - 1.177 V
+   * - pd_state15, ss_cold
+     - -0.0007 V
+     - 1.094 V
+     - 1.188 V
+     - -0.047 V
+     - 1.177 V
+   * - pd_wake, ss_cold
+     - -0.0007 V
+     - 1.094 V
+     - 1.188 V
+     - -0.047 V
+     - 1.176 V
+
+Every PD entry stays inside the rails. The lowest level after PD and the largest voltage after PD
+both come two cycles after PD's release, when SAMPLE rises for the wake: the switch's turn-on
+charge takes a top plate a millivolt or two below VSS, and SAMPLE overshoots VDD by about 20 mV on
+the output short's gate at ff_hot. Inside power-down the preamp outputs sit at VDD over top plates
+clamped to VSS, so the input pair sees VDD from drain to gate. Over the whole run the lowest top plate is now the
+share in state 1 with the switch on: the LTOP short and the small groups' share switches act about
+a nanosecond before group 9's, so TOPP dips 0.12 V below its input at ff_hot (0.10 V at ss_cold)
+before it returns. TOPN rises by as much, to 1.18 V at ff_hot and 1.18 V at ss_cold, where VDD is
+1.08 V. The codes after the wake were 0, as before the entry, and no code was read while PD was
+high. Simulator time 598 to 681 s for the state 8 and state 15 runs and 364 to 376 s for the wake
+runs, with up to twelve simulations sharing the eight cores.
+
 Two conversions around zero
 ---------------------------
 

@@ -20,3 +20,5 @@ The convert bench prints `short_after_opening_v`, the highest LSHORT level from 
 | falling-edge flip-flop | `signoff sim signoff/crimsar.toml convert --corner ff_hot` | 8 | below 0.1 mV |
 
 On transistors the earlier glitch did not reach the LSHORT net at ff_hot: the pulse was shorter than the gates that form LSHORT could pass. It was still a fault of the logic, since nothing bounded its width, and the flow's timing would not have seen it. With the new logic the convert bench at ff_hot gave an error of 0.214 LSB after the fitted offset, gain and aperture delay, the same figure as the last sign-off run before the change.
+
+Since the power-down entry fix, the short starts with the share in state 1, so the decoded window is states 1 and 2 and the flip-flop copies it from the falling edge inside state 1. The opening edge is unchanged.

@@ -1,6 +1,6 @@
 # Power-down
 
-With PD high the clock is gated, the logic is held in reset, the bias branches are cut, the sampling switches are open, every bottom plate sits at REFN, LTOP is pulled to VSS by the logic, and both top plates are clamped to VSS. Every figure below is a schematic figure with the logic as stdcell transistors, from the powerdown bench (PD high, clock running, current into VDD and REFP averaged from 1 us to 2 us) unless the text says otherwise. The bench now averages from 0.5 us to 1 us, eight clock cycles, to halve its run time; at tt and ff_hot that read 0.653 and 2.317 uA against 0.652 and 2.314 uA over the longer window, both runs on the extracted arrays.
+With PD high the clock is gated, the logic is held in reset, the bias branches are cut, the sampling switches are open, every bottom-plate pair and LTOP are held in the park pattern (the P plates of groups 8 to 0 and LTOPP at REFP, every other plate and LTOPN at REFN), and both top plates are clamped to VSS. The power-down entry note explains the pattern, which replaced every plate at REFN. The figures below up to the attempts were taken with every plate at REFN, before that change. Every figure below is a schematic figure with the logic as stdcell transistors, from the powerdown bench (PD high, clock running, current into VDD and REFP averaged from 1 us to 2 us) unless the text says otherwise. The bench now averages from 0.5 us to 1 us, eight clock cycles, to halve its run time; at tt and ff_hot that read 0.653 and 2.317 uA against 0.652 and 2.314 uA over the longer window, both runs on the extracted arrays.
 
 ## Top-level devices
 
