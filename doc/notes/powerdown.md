@@ -31,6 +31,18 @@ After the clamps, the powerdown bench ran at every corner:
 
 Before the clamps the same bench gave 0.773 uA at tt and 85 C, and the sign-off before this change had 2.64 uA at ff_hot. We did not split the fall by block.
 
+## With the park pattern
+
+With every pair held in the park pattern, the same bench (`signoff sim signoff/crimsar.toml powerdown --corner tt,ss_cold,ff_hot`, commit cea1400, extracted arrays, 85 C) gave:
+
+| Corner | Into VDD | Into REFP | leakage_ua |
+|---|---|---|---|
+| tt | 0.663 uA | 0.024 uA | 0.687 |
+| ss_cold | 0.297 uA | 0.004 uA | 0.302 |
+| ff_hot | 2.423 uA | 0.106 uA | 2.528 |
+
+The REFP current is new. Nine P plates and LTOPP now sit at REFP, so their off REFN switches hold 1 V and leak from REFP to REFN. At ff_hot that is 0.106 uA, and the draw into VDD rose by about 0.1 uA as well, which we did not split by block. The stretch row was already missed at ff_hot and is missed by more (2.53 uA against 1 uA). Any complementary pattern has one plate of every pair at REFP, so this cost comes with the fix. The tables below were taken with every plate at REFN.
+
 ## Where the current goes
 
 We gave every block, and every stdcell type in the logic and the drivers, its own VDD ammeter in a copy of the ff_hot powerdown deck with the clamps (KLU, same stimulus, run outside sign-off). The clock gate's three cells (the CLK inverter, the gating latch and the AND gate) are counted apart from the rest of the logic.
