@@ -2,22 +2,25 @@ crimsar cdac: group weights of both arrays, held by the sampling switches and lo
 
 * TIMING
 * One fast-range cycle of refresh (state 15) and four of tracking with every pair shared,
-* with a mid-scale input, then the hold (state 4). Eleven moves follow, each for half a
+* with a mid-scale input, then the hold (state 4). Ten moves follow, each for half a
 * cycle with every pair shared again in the other half:
 *   moves 0 to 8 group b = 9 - move up and groups b-1 to 1 down
 *   move 9       the dummy (group 0) alone up
-*   move 10      every group, dummy included, P plates to REFP and N plates to REFN
 * Moves 0 to 8 leave about 1 LSB on the top plates, the step between the two codes that
 * bit b separates, so every weight is taken where the comparator decides. Steps of whole
 * groups from mid-scale would swing the top plates by up to 0.5 V and fold the top-plate
 * parasitic's voltage dependence, which the transition levels never see, into the weights.
-* Move 10 comes last because the preamplifier takes longer than half a cycle to recover
-* from it, which would move the next base level.
+* The same refresh, tracking and hold then take an input of -vend, near the bottom of the
+* range, and the last move puts every group, dummy included, up (P plates to REFP and N plates
+* to REFN). That is code 0's last decision with the dummy added, so its residue gives the
+* input at which the codes clip, with the sampling pedestal and the top-plate parasitic's
+* charge over the whole swing, which the mid-scale steps do not see.
 .param tcycle=62.5n edge=1n tstep=0.25n
 .param tshare={tcycle} tlshort={4.5*tcycle} thold={5*tcycle} tfirst={6*tcycle}
-.param tmove={tcycle/2-edge}
-.param vrefp=1.0 vrefn=0
-.csparam tcycle={tcycle} tstep={tstep} tfirst={tfirst} vrefp={vrefp} vrefn={vrefn}
+.param tsecond={tfirst+10*tcycle} tmove={tcycle/2-edge}
+.param vrefp=1.0 vrefn=0 vend=0.95
+.csparam tcycle={tcycle} tstep={tstep} tfirst={tfirst} tsecond={tsecond} vrefp={vrefp} vrefn={vrefn}
+.csparam vend={vend}
 
 * SUPPLIES AND REFERENCES
 VDD vdd 0 {vdd}
@@ -27,8 +30,8 @@ VREFN refn_src 0 {vrefn}
 RREFN refn_src refn 50
 
 * INPUT
-VINP inp_src 0 0.55
-VINN inn_src 0 0.55
+VINP inp_src 0 pwl(0 0.55 {tsecond} 0.55 {tsecond+edge} {0.55-vend/2})
+VINN inn_src 0 pwl(0 0.55 {tsecond} 0.55 {tsecond+edge} {0.55+vend/2})
 RINP inp_src inp 50
 RINN inn_src inn 50
 
@@ -43,7 +46,8 @@ RPD pd_src pd 1k
 
 * SAMPLING SWITCHES
 * SAMPLE starts low so that the operating point finds the boost capacitor charged.
-VSAMPLE sample_src 0 pwl(0 0 {tcycle/2} 0 {tcycle/2+edge} {vdd} {thold} {vdd} {thold+edge} 0)
+VSAMPLE sample_src 0 pwl(0 0 {tcycle/2} 0 {tcycle/2+edge} {vdd} {thold} {vdd} {thold+edge} 0
++ {tsecond+tcycle/2} 0 {tsecond+tcycle/2+edge} {vdd} {tsecond+thold} {vdd} {tsecond+thold+edge} 0)
 RSAMPLE sample_src sample 50
 XCLSAMPLE sample 0 cparasitic c=20f
 XBOOTP inp topp sample vdd 0 crimsar_bootstrap
@@ -51,21 +55,30 @@ XBOOTN inn topn sample vdd 0 crimsar_bootstrap
 
 * COMPARATOR
 * STROBE stays low, so the latch rests in reset and its kickback stays out of the steps.
+* The comparator's own SAMPLE stays high, so the preamp outputs stay shorted and balanced at
+* every read, as they are at a transition. With the preamp active, the input pair's Miller
+* capacitance would load each 1 LSB step by the preamp's gain and read the weights 0.8 % light.
 VSTROBE strobe_src 0 0
 RSTROBE strobe_src strobe 50
 XCLSTROBE strobe 0 cparasitic c=20f
-XCOMP topp topn strobe sample range vbn dec vdd 0 crimsar_comparator
+VBALANCE balance_src 0 {vdd}
+RBALANCE balance_src balance 50
+XCLBALANCE balance 0 cparasitic c=20f
+XCOMP topp topn strobe balance range vbn dec vdd 0 crimsar_comparator
 XBIAS ibias range pd vbn vdd 0 crimsar_bias
 XCLDEC dec 0 cparasitic c=20f
 
 * GROUP CONTROLS
 * The previous code is 0x000, so state 15 drives every P plate and LTOPP to REFP and
-* every N plate and LTOPN to REFN. Each SHARE line is the track step, the step down for
-* move 10 and its own train of low pulses in series, one pulse for each move that the group
-* takes part in. Each PUP line is the refresh pulse in series with its two moves up.
+* every N plate and LTOPN to REFN. Each SHARE line is the track step, the second refresh
+* and the last move as steps down, and its own train of low pulses in series, one pulse for
+* each move that the group takes part in. Each PUP line is the two refresh pulses in series
+* with its move up and the last move.
 VTRACK track_src 0 pwl(0 0 {tshare} 0 {tshare+edge} {vdd})
-VALL all_src track_src pwl(0 0 {tfirst+10*tcycle} 0 {tfirst+10*tcycle+edge} {-vdd})
-VREFRESH refresh_src 0 pwl(0 {vdd} {tshare} {vdd} {tshare+edge} 0)
+VALL all_src track_src pwl(0 0 {tsecond} 0 {tsecond+edge} {-vdd} {tsecond+tshare} {-vdd}
++ {tsecond+tshare+edge} 0 {tsecond+tfirst} 0 {tsecond+tfirst+edge} {-vdd})
+VREFRESH refresh_src 0 pwl(0 {vdd} {tshare} {vdd} {tshare+edge} 0 {tsecond} 0 {tsecond+edge} {vdd}
++ {tsecond+tshare} {vdd} {tsecond+tshare+edge} 0)
 VLOW low_src 0 0
 VSHARE9 share9_src all_src pulse(0 {-vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 1)
 VSHARE8 share8_src all_src pulse(0 {-vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 2)
@@ -77,16 +90,16 @@ VSHARE3 share3_src all_src pulse(0 {-vdd} {tfirst} {edge} {edge} {tmove} {tcycle
 VSHARE2 share2_src all_src pulse(0 {-vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 8)
 VSHARE1 share1_src all_src pulse(0 {-vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 9)
 VSHARE0 share0_src all_src pulse(0 {-vdd} {tfirst+9*tcycle} {edge} {edge} {tmove} {tcycle} 1)
-VPUP9 pup9_src refresh_src pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {10*tcycle} 2)
-VPUP8 pup8_src refresh_src pulse(0 {vdd} {tfirst+1*tcycle} {edge} {edge} {tmove} {9*tcycle} 2)
-VPUP7 pup7_src refresh_src pulse(0 {vdd} {tfirst+2*tcycle} {edge} {edge} {tmove} {8*tcycle} 2)
-VPUP6 pup6_src refresh_src pulse(0 {vdd} {tfirst+3*tcycle} {edge} {edge} {tmove} {7*tcycle} 2)
-VPUP5 pup5_src refresh_src pulse(0 {vdd} {tfirst+4*tcycle} {edge} {edge} {tmove} {6*tcycle} 2)
-VPUP4 pup4_src refresh_src pulse(0 {vdd} {tfirst+5*tcycle} {edge} {edge} {tmove} {5*tcycle} 2)
-VPUP3 pup3_src refresh_src pulse(0 {vdd} {tfirst+6*tcycle} {edge} {edge} {tmove} {4*tcycle} 2)
-VPUP2 pup2_src refresh_src pulse(0 {vdd} {tfirst+7*tcycle} {edge} {edge} {tmove} {3*tcycle} 2)
-VPUP1 pup1_src refresh_src pulse(0 {vdd} {tfirst+8*tcycle} {edge} {edge} {tmove} {2*tcycle} 2)
-VPUP0 pup0_src refresh_src pulse(0 {vdd} {tfirst+9*tcycle} {edge} {edge} {tmove} {tcycle} 2)
+VPUP9 pup9_src refresh_src pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tsecond} 2)
+VPUP8 pup8_src refresh_src pulse(0 {vdd} {tfirst+1*tcycle} {edge} {edge} {tmove} {tsecond-1*tcycle} 2)
+VPUP7 pup7_src refresh_src pulse(0 {vdd} {tfirst+2*tcycle} {edge} {edge} {tmove} {tsecond-2*tcycle} 2)
+VPUP6 pup6_src refresh_src pulse(0 {vdd} {tfirst+3*tcycle} {edge} {edge} {tmove} {tsecond-3*tcycle} 2)
+VPUP5 pup5_src refresh_src pulse(0 {vdd} {tfirst+4*tcycle} {edge} {edge} {tmove} {tsecond-4*tcycle} 2)
+VPUP4 pup4_src refresh_src pulse(0 {vdd} {tfirst+5*tcycle} {edge} {edge} {tmove} {tsecond-5*tcycle} 2)
+VPUP3 pup3_src refresh_src pulse(0 {vdd} {tfirst+6*tcycle} {edge} {edge} {tmove} {tsecond-6*tcycle} 2)
+VPUP2 pup2_src refresh_src pulse(0 {vdd} {tfirst+7*tcycle} {edge} {edge} {tmove} {tsecond-7*tcycle} 2)
+VPUP1 pup1_src refresh_src pulse(0 {vdd} {tfirst+8*tcycle} {edge} {edge} {tmove} {tsecond-8*tcycle} 2)
+VPUP0 pup0_src refresh_src pulse(0 {vdd} {tfirst+9*tcycle} {edge} {edge} {tmove} {tsecond-9*tcycle} 2)
 VNUP8 nup8_src 0 pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 1)
 VNUP7 nup7_src 0 pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 2)
 VNUP6 nup6_src 0 pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 3)
@@ -95,7 +108,8 @@ VNUP4 nup4_src 0 pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 5)
 VNUP3 nup3_src 0 pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 6)
 VNUP2 nup2_src 0 pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 7)
 VNUP1 nup1_src 0 pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 8)
-VLSHORT lshort_src 0 pwl(0 0 {tshare} 0 {tshare+edge} {vdd} {tlshort} {vdd} {tlshort+edge} 0)
+VLSHORT lshort_src 0 pwl(0 0 {tshare} 0 {tshare+edge} {vdd} {tlshort} {vdd} {tlshort+edge} 0
++ {tsecond+tshare} 0 {tsecond+tshare+edge} {vdd} {tsecond+tlshort} {vdd} {tsecond+tlshort+edge} 0)
 RSHARE9 share9_src share9 50
 RPUP9 pup9_src pup9 50
 RNUP9 low_src nup9 50
@@ -177,21 +191,30 @@ XDAC topp topn ltopp ltopn ph_b9 pl9 nh_b9 nl9 sh9 ph_b8 pl8 nh_b8 nl8 sh8 ph_b7
 + ph_b2 pl2 nh_b2 nl2 sh2 ph_b1 pl1 nh_b1 nl1 sh1 ph_b0 pl0 nh_b0 nl0 sh0 lph_b lpl lnl lsh lsh_b
 + refp refn vdd 0 crimsar_cdac
 
+* TOP-PLATE ROUTE
+* The converter's route from the array pins to the switches and the comparator.
+XCWTOPP topp 0 cparasitic c=10f
+XCWTOPN topn 0 cparasitic c=10f
+
 * The top plates float while SAMPLE is low at the start, which leaves the operating point
 * singular, so they start from the input common mode.
 .ic v(topp)=0.55 v(topn)=0.55
 
 * Sparse, not KLU. On the extracted arrays KLU reuses its pivots across the first share and
-* the step shrinks until the run stops, while Sparse takes about a minute a corner.
+* the step shrinks until the run stops, while Sparse takes about one and a half minutes a corner.
 .save v(topp) v(topn)
-.tran {tstep} {tfirst+10.5*tcycle}
+.tran {tstep} {tsecond+tfirst+tcycle/2}
 
 * WEIGHTS
 * Each level is read just before an edge: the base before each move and the moved level
-* at the end of its half cycle. weights.txt holds the weights of groups 9 to 0 in LSB of
-* the 2 V full scale. Group b's weight is move 9 - b's step plus the weights of groups b-1 to 1,
-* and the dummy's is its own step. reach_v is the step of move 10. settle_lsb is the most
-* that a level of moves 0 to 9 moved in the 5 ns before it was read.
+* at the end of its half cycle. Group b's step is move 9 - b's step plus the steps of groups
+* b-1 to 1, and the dummy's is its own step. The last move's residue less the dummy's step
+* is code 0's last decision, so the codes clip at reach_v, vend plus that difference. Its
+* slope against the input is within 1 % of one on a difference of a few mV, so it is taken
+* as one. The steps of groups 9 to 1 add up to held_gain times reach_v, because the charge
+* that a large input leaves is less than the mid-scale steps see. weights.txt holds each
+* step over held_gain, in LSB of the 2 V full scale, so the transition levels clip at
+* reach_v. settle_lsb is the most that a level read moved in the 5 ns before the read.
 .control
 run
 linearize v(topp) v(topn)
@@ -201,18 +224,19 @@ let step = vector(11)
 let settle = 0
 let m = 0
 while m < 11
-  let base = differential[floor((tfirst + m*tcycle - 0.25n)/tstep + 0.5)]
-  let base_early = differential[floor((tfirst + m*tcycle - 5n)/tstep + 0.5)]
-  let moved = differential[floor((tfirst + (m + 0.5)*tcycle - 0.25n)/tstep + 0.5)]
-  let moved_early = differential[floor((tfirst + (m + 0.5)*tcycle - 5n)/tstep + 0.5)]
-  let step[m] = moved - base
-  if m < 10
-    let settle = max(settle, max(abs(moved - moved_early), abs(base - base_early))/lsb)
+  let start = tfirst + m*tcycle
+  if m = 10
+    let start = tsecond + tfirst
   end
+  let base = differential[floor((start - 0.25n)/tstep + 0.5)]
+  let base_early = differential[floor((start - 5n)/tstep + 0.5)]
+  let moved = differential[floor((start + 0.5*tcycle - 0.25n)/tstep + 0.5)]
+  let moved_early = differential[floor((start + 0.5*tcycle - 5n)/tstep + 0.5)]
+  let step[m] = moved - base
+  let settle = max(settle, max(abs(moved - moved_early), abs(base - base_early))/lsb)
   let m = m + 1
 end
-let reach_v = step[10]
-let settle_lsb = settle
+let residue = differential[floor((tsecond + tfirst + 0.5*tcycle - 0.25n)/tstep + 0.5)]
 let own = vector(10)
 let own[0] = step[9]/lsb
 let total = 0
@@ -222,14 +246,17 @@ while b < 10
   let total = total + own[b]
   let b = b + 1
 end
-print reach_v settle_lsb
+let reach_v = vend + residue - own[0]*lsb
+let held_gain = total*lsb/reach_v
+let settle_lsb = settle
+print reach_v held_gain settle_lsb
 set stepplot = $curplot
 setplot new
 let group = 9 - vector(10)
 let weight = vector(10)
 let k = 0
 while k < 10
-  let weight[k] = {$stepplot}.own[9 - k]
+  let weight[k] = {$stepplot}.own[9 - k]/{$stepplot}.held_gain
   let k = k + 1
 end
 setscale group

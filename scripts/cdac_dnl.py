@@ -71,9 +71,9 @@ def dnl(weights):
 
 
 def reach(weights):
-    """Differential input in V at which the codes clip, from every group's step added, since
-    top-plate sampling holds the input unattenuated."""
-    return sum(weights.values()) * LSB_V
+    """Differential input in V at which the codes clip, T(1023). The dummy never moves, so it
+    adds nothing."""
+    return sum(weights[group] for group in GROUPS if group) * LSB_V
 
 
 def main(argv=None):
@@ -92,7 +92,7 @@ def main(argv=None):
     print(f"dnl_lsb = {abs(value):.4f}")
     print(f"dnl_signed_lsb = {value:.4f}")
     print(f"dnl_code = {code}")
-    print(f"reach_sum_v = {reach(weights):.4f}")
+    print(f"clip_v = {reach(weights):.4f}")
     return 0
 
 

@@ -36,7 +36,7 @@ def test_ideal_groups_give_straight_transitions():
     assert cdac_dnl.transitions(IDEAL) == [code - 512 for code in range(1, 1024)]
     code, value = cdac_dnl.dnl(IDEAL)
     assert value == pytest.approx(0.0, abs=1e-12)
-    assert cdac_dnl.reach(IDEAL) == pytest.approx(1.0)
+    assert cdac_dnl.reach(IDEAL) == pytest.approx(511 * 2 / 1024)
 
 
 def test_committed_ideal_case():
@@ -44,7 +44,7 @@ def test_committed_ideal_case():
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert float(figures["dnl_lsb"]) == pytest.approx(0.0, abs=1e-4)
-    assert float(figures["reach_sum_v"]) == pytest.approx(1.0, abs=1e-4)
+    assert float(figures["clip_v"]) == pytest.approx(0.9980, abs=1e-4)
     assert float(figures["weight9"]) == 256.0 and float(figures["weight0"]) == 1.0
 
 
@@ -73,7 +73,8 @@ def test_attenuated_lsb_section():
 
 def test_dummy_moves_no_transition():
     assert cdac_dnl.transitions(changed(w0=0.7)) == cdac_dnl.transitions(IDEAL)
-    assert cdac_dnl.reach(changed(w0=0.7)) == pytest.approx(512.7 * 2 / 1024)
+    assert cdac_dnl.reach(changed(w0=0.7)) == cdac_dnl.reach(IDEAL)
+    assert cdac_dnl.reach(changed(w1=0.7)) == pytest.approx(511.7 * 2 / 1024)
 
 
 # WORST OF BOTH SIGNS
