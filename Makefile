@@ -5,7 +5,8 @@ SIM := signoff sim $(CONFIG)
 
 .PHONY: all synth netlists test convert timed sample comparator comparator_noise cdac cdac_mismatch \
 	cdac_share powerdown bootstrap_dc comparator_offset shared_level shared_level_slow integration \
-	ltop clock_insertion ramp zero_crossing bad_inputs crossings layout kit_rules layout_png signoff clean
+	weight_codes ltop clock_insertion ramp zero_crossing bad_inputs crossings layout kit_rules layout_png signoff \
+	clean
 
 all: synth netlists layout
 
@@ -73,6 +74,13 @@ cdac: layout
 
 cdac_mismatch: layout
 	signoff sim signoff/cdac.toml cdac --corner tt --samples 10
+
+# The codes that the weights of a cdac run give for the inputs of a convert run, both at CORNER
+WEIGHTS ?= build/signoff/cdac.sim.cdac/spec/cdac/$(CORNER)/weights.txt
+CODES ?= build/signoff/crimsar.sim.convert/spec/convert/$(CORNER)/codes.txt
+
+weight_codes:
+	$(PYTHON) scripts/weight_codes.py $(WEIGHTS) $(CODES)
 
 # One mismatch sample a seed, seeds 1 to 10.
 comparator_offset: synth
