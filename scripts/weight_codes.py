@@ -6,14 +6,15 @@ import math
 import re
 import sys
 
-from cdac_dnl import BITS, CODES, LSB_V, read_weights, worst
+from cdac_dnl import BITS, CODES, LSB_V, read_weights, transitions, worst
 
 LINE = re.compile(r"deck\s+(?P<deck>\d+)\s+(?P<time>\S+)\s+us\s+(?P<delay>\S+)\s+ns\s+(?P<input>\S+)\s+mV"
                   r"\s+code\s+(?P<code>\d+)\s+ideal\s+(?P<ideal>\S+)")
 
 
 def read_codes(path):
-    """[(deck, input in V at the fitted instant, code)] from the codes.txt that the convert bench writes."""
+    """[(time in s, input in V at the fitted instant, code)], one a conversion in the order of the
+    codes.txt that the convert bench writes."""
     try:
         with open(path, encoding="ascii") as handle:
             lines = [line for line in handle.read().splitlines() if line.strip()]
@@ -28,14 +29,13 @@ def read_codes(path):
         if match is None:
             raise ValueError(f"{path}:{number}: not a conversion line: {line.strip()!r}")
         try:
-            value, *others = (float(match[name]) for name in ("input", "time", "delay", "ideal"))
+            value, time, *others = (float(match[name]) for name in ("input", "time", "delay", "ideal"))
         except ValueError:
             raise ValueError(f"{path}:{number}: a field is no number: {line.strip()!r}") from None
         code = int(match["code"])
-        if not all(math.isfinite(field) for field in (value, *others)) or code >= CODES:
+        if not all(math.isfinite(field) for field in (value, time, *others)) or code >= CODES:
             raise ValueError(f"{path}:{number}: input {match['input']} mV or code {code} out of range")
-        value *= 1e-3
-        rows.append((int(match["deck"]), value, code))
+        rows.append((time * 1e-6, value * 1e-3, code))
     return rows
 
 
@@ -58,10 +58,19 @@ def sar_code(weights, value):
     return code
 
 
+def exact_code(weights, value, code):
+    """Code plus the input's place between that code's two transition levels, or None at the ends."""
+    if not 0 < code < CODES - 1:
+        return None
+    levels = transitions(weights)
+    lower, upper = levels[code - 1], levels[code]
+    return code + (value / LSB_V - lower) / (upper - lower)
+
+
 def compare(weights, rows):
-    """[(deck, input, code from the weights, code of the transistors, difference)]."""
-    return [(deck, value, sar_code(weights, value), code, sar_code(weights, value) - code)
-            for deck, value, code in rows]
+    """[(time, input, code from the weights, code of the transistors, difference)]."""
+    return [(time, value, sar_code(weights, value), code, sar_code(weights, value) - code)
+            for time, value, code in rows]
 
 
 def main(argv=None):
@@ -70,17 +79,20 @@ def main(argv=None):
     parser.add_argument("codes", help="codes.txt of a convert run")
     arguments = parser.parse_args(argv)
     try:
-        table = compare(read_weights(arguments.weights), read_codes(arguments.codes))
+        weights = read_weights(arguments.weights)
+        table = compare(weights, read_codes(arguments.codes))
     except ValueError as error:
         print(f"weight_codes: {error}", file=sys.stderr)
         return 1
 
-    print("deck     input mV  weights  transistors  difference")
-    for deck, value, predicted, code, difference in table:
-        print(f"{deck:4d} {value * 1e3:12.2f} {predicted:8d} {code:12d} {difference:+11d}")
+    print("conversion  time us  input mV  weights  exact  transistors  difference")
+    for index, (time, value, predicted, code, difference) in enumerate(table):
+        exact = exact_code(weights, value, predicted)
+        place = f"{exact:7.2f}" if exact is not None else "      -"
+        print(f"{index:10d} {time * 1e6:8.4f} {value * 1e3:9.2f} {predicted:8d} {place} {code:12d} {difference:+11d}")
     index, difference = worst([row[-1] for row in table])
     print(f"worst_difference_code = {difference:+d}")
-    print(f"worst_deck = {table[index][0]}")
+    print(f"worst_conversion = {index}")
     return 0
 
 

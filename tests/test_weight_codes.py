@@ -23,8 +23,8 @@ def volts(lsb):
     return lsb * LSB
 
 
-def line(deck, millivolts, code):
-    return (f"deck {deck}  {1.325 + deck:9.4f} us  -1.20 ns  {millivolts:9.2f} mV  code {code:4d}"
+def line(index, millivolts, code):
+    return (f"deck 0  {1.325 + index:9.4f} us  -1.20 ns  {millivolts:9.2f} mV  code {code:4d}"
             f"  ideal {millivolts * 1e-3 / LSB + 512:8.2f}\n")
 
 
@@ -48,6 +48,18 @@ def test_codes_follow_the_transition_levels():
         assert weight_codes.sar_code(MEASURED, volts(lsb)) == sum(level <= lsb for level in levels)
 
 
+def test_exact_code_places_the_input_between_its_levels():
+    assert weight_codes.exact_code(IDEAL, volts(100.25), 612) == pytest.approx(612.25)
+    assert weight_codes.exact_code(IDEAL, volts(-300.75), 211) == pytest.approx(211.25)
+    # Group 1 at 1.5 LSB puts T(513) at +0.5 LSB and T(514) at +2 LSB, so +1.25 LSB sits half way
+    # up code 513.
+    wide = {**IDEAL, 1: 1.5}
+    assert weight_codes.sar_code(wide, volts(1.25)) == 513
+    assert weight_codes.exact_code(wide, volts(1.25), 513) == pytest.approx(513.5)
+    assert weight_codes.exact_code(IDEAL, volts(600.0), 1023) is None
+    assert weight_codes.exact_code(IDEAL, volts(-600.0), 0) is None
+
+
 def test_halved_group_9_is_caught():
     # The halved MSB leaves -27.5 LSB after bit 9, so bit 8 drops and bits 7, 6, 5 and 2 follow.
     halved = {**IDEAL, 9: 128.0}
@@ -65,14 +77,15 @@ def test_committed_ideal_case():
     assert done.returncode == 0, done.stderr
     assert figures(done)["worst_difference_code"] == "+0"
     rows = [row.split() for row in done.stdout.splitlines()[1:] if " = " not in row]
-    assert len(rows) == 8 and all(row[-1] == "+0" and row[2] == row[3] for row in rows)
+    assert len(rows) == 8 and all(row[-1] == "+0" and row[3] == row[5] for row in rows)
+    assert [row[4] for row in rows] == ["943.72", "691.21", "357.61", "66.36", "450.39", "774.53", "517.13", "183.87"]
 
 
 def test_gain_error_shows_in_the_codes():
     # Every weight 1 % light moves each transition in by 1 %, so an input of x LSB reads as x/0.99.
     light = {group: weight * 0.99 for group, weight in IDEAL.items()}
     rows = weight_codes.read_codes(CASES / "weight_codes_ideal.txt")
-    for deck, value, predicted, code, difference in weight_codes.compare(light, rows):
+    for time, value, predicted, code, difference in weight_codes.compare(light, rows):
         assert predicted == math.floor(value / LSB / 0.99 + 512)
         assert difference == predicted - code
     assert [row[-1] for row in weight_codes.compare(light, rows)] == [5, 2, -1, -5, -1, 3, 0, -3]
@@ -85,24 +98,24 @@ def test_swapped_sign_in_codes_file(tmp_path):
     done = run(CASES / "cdac_weights_ideal.txt", codes)
     assert done.returncode == 0, done.stderr
     assert figures(done)["worst_difference_code"] == "+307"
-    assert figures(done)["worst_deck"] == "1"
+    assert figures(done)["worst_conversion"] == "1"
 
 
 # WORST OF BOTH SIGNS
 # The ideal codes of +262.4 mV and -262.4 mV are 646 and 377.
-@pytest.mark.parametrize("first, second, difference, deck", [
+@pytest.mark.parametrize("first, second, difference, conversion", [
     (644, 380, "-3", "1"),   # +2, -3
     (649, 375, "-3", "0"),   # -3, +2
     (643, 379, "+3", "0"),   # +3, -2
     (648, 374, "+3", "1"),   # -2, +3
 ])
-def test_worst_difference_in_both_orders(tmp_path, first, second, difference, deck):
+def test_worst_difference_in_both_orders(tmp_path, first, second, difference, conversion):
     codes = tmp_path / "codes.txt"
     codes.write_text(line(0, 262.4, first) + line(1, -262.4, second))
     done = run(CASES / "cdac_weights_ideal.txt", codes)
     assert done.returncode == 0, done.stderr
     assert figures(done)["worst_difference_code"] == difference
-    assert figures(done)["worst_deck"] == deck
+    assert figures(done)["worst_conversion"] == conversion
 
 
 # BAD INPUT
@@ -139,6 +152,6 @@ def test_malformed_codes_are_refused(tmp_path, text):
 
 def test_codes_file_is_read():
     rows = weight_codes.read_codes(CASES / "weight_codes_ideal.txt")
-    assert rows[0] == (0, pytest.approx(0.84321), 943)
-    assert rows[3] == (3, pytest.approx(-0.87040), 66)
+    assert rows[0] == (pytest.approx(1.325e-6), pytest.approx(0.84321), 943)
+    assert rows[3] == (pytest.approx(4.325e-6), pytest.approx(-0.87040), 66)
     assert len(rows) == 8
