@@ -18,7 +18,8 @@ times are inflated by sharing the cores.
 
 Every record here was run on the schematic arrays, with their estimated wire loads, before the
 arrays were drawn. Since then the make targets simulate the extracted arrays, and none of these
-records has been rerun on them, except the array weights with mismatch.
+records has been rerun on them, except the array weights with mismatch and the ends of the
+full-scale ramp.
 
 Slow-range codes with every LSB bit on one side
 -----------------------------------------------
@@ -183,8 +184,13 @@ Ends of the full-scale ramp
 (``ramp_top``) and the same below zero (``ramp_bottom``) at every corner, and draws a straight line
 through the codes that are not clipped to find where it reaches code 1023 and leaves code 0
 (design review, finding 5). The whole ramp is not converted, because each conversion costs about
-two minutes of simulator time. The ``cdac`` bench's step of every group, with the arrays held by
-the sampling switches and loaded by the comparator, gives the reach from the other side.
+two minutes of simulator time. The ``cdac`` bench's reach, read from code 0's last decision on a
+sample of -0.95 V, gives the same end from the other side (next section).
+
+The runs below are on the extracted arrays, from ``make ramp JOBS=2`` on commit 7da8c1d, whose
+converter the commits up to this text leave unchanged. The reach is from
+``signoff sim signoff/cdac.toml cdac`` on commit 06d49e5. The bench has no offset, so its reach is
+set against half the span between the two clips, which takes the converter's offset out.
 
 .. list-table::
    :header-rows: 1
@@ -194,32 +200,170 @@ the sampling switches and loaded by the comparator, gives the reach from the oth
      - Codes, -0.86 to -1.00 V
      - Clip, top
      - Clip, bottom
+     - Half the span
      - Reach from the cdac bench
    * - tt
-     - 970 981 992 1002 1013 1023 1023 1023
-     - 53 42 31 21 10 0 0 0
-     - +0.9578 V
-     - -0.9578 V
-     - 0.9474 V
+     - 973 984 995 1006 1016 1023 1023 1023
+     - 50 39 28 17 7 0 0 0
+     - +0.9513 V
+     - -0.9513 V
+     - 0.9513 V
+     - 0.9515 V
    * - ss_cold
-     - 970 981 992 1003 1014 1023 1023 1023
-     - 53 42 31 20 9 0 0 0
-     - +0.9555 V
-     - -0.9555 V
-     - 0.9462 V
+     - 972 983 994 1005 1016 1023 1023 1023
+     - 51 40 29 18 7 0 0 0
+     - +0.9518 V
+     - -0.9518 V
+     - 0.9518 V
+     - 0.9518 V
    * - ff_hot
-     - 971 982 992 1003 1014 1023 1023 1023
-     - 52 41 31 20 9 0 0 0
-     - +0.9563 V
-     - -0.9563 V
-     - 0.9503 V
+     - 975 986 997 1008 1018 1023 1023 1023
+     - 48 37 26 15 5 0 0 0
+     - +0.9476 V
+     - -0.9476 V
+     - 0.9476 V
+     - 0.9482 V
 
-The codes clip at about +-0.956 V, 1.91 Vpp, at every corner, above the -1 dBFS test peak of
-0.891 V that the convert bench and the model use, so neither sees a clipped code. The cdac bench's
-figure, from one move of every group at once, sits 6 to 10 mV lower, and the difference was not
-traced. The review's
-estimate of 1.83 to 1.87 Vpp at ff_hot was pessimistic. Simulator time was 935 to 1497 s a deck,
+The reach lies 0.2, 0.0 and 0.6 mV outside half the span at tt, ss_cold and ff_hot, within the
+1 LSB (2 mV) that the design review asks of it. The two clips mirror each other to the printed
+0.1 mV at every corner, so either one alone gives the same result.
+
+The codes clip at about +-0.95 V, 1.90 Vpp, at every corner, above the -1 dBFS test peak of
+0.891 V that the convert bench and the model use, so neither sees a clipped code. The review's
+estimate of 1.83 to 1.87 Vpp at ff_hot was pessimistic. Simulator time was 1090 to 1438 s a deck,
 with the machine shared.
+
+On the schematic arrays, before the layout, the same runs clipped at +-0.9578 V, +-0.9555 V and
++-0.9563 V at tt, ss_cold and ff_hot. The bench then gave 0.9474, 0.9462 and 0.9503 V from one move
+of every group at mid-scale. The next section traces the same gap on the extracted arrays.
+
+Array weights and the converter's gain
+--------------------------------------
+
+The design review (finding 21) found that the ``cdac`` bench's weights did not predict the
+converter's gain. On the extracted arrays they implied 1.060, 1.059 and 1.063 code per LSB at tt,
+ss_cold and ff_hot against the 1.049, 1.047 and 1.053 that the convert bench fits, and a SAR
+computed from them missed convert's eight codes by up to 5.
+
+Each cause was measured at tt on a copy of the deck that signoff wrote for commit 7da8c1d, run by
+hand with ngspice in a scratch folder, with one change at a time (extracted arrays, switches,
+comparator and drivers as schematic). The sum of the weights is what ``cdac_dnl.py`` then printed
+as reach_sum_v, and the move of every group is the bench's old reach_v.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change to the deck
+     - Sum of the ten weights
+     - One move of every group from mid-scale
+   * - none
+     - 0.9432 V
+     - 0.9494 V
+   * - the converter's 10 fF route on each top plate
+     - 0.9361 V
+     - 0.9424 V
+   * - preamp outputs shorted at every read
+     - 0.9509 V
+     - 0.9571 V
+   * - both
+     - 0.9438 V
+     - 0.9499 V
+
+- The route takes 0.75 % off every weight, as 10 fF against about 1.3 pF on each top plate should.
+- With the preamp active, a 1 LSB step drives its outputs apart and the input pair's Miller
+  capacitance loads the step. With the outputs held balanced, as at a transition, the weights
+  are 0.82 % heavier.
+- The two causes that the review named cancel to within 0.6 mV. The rest of the gap is on the
+  input side, which steps taken about mid-scale cannot see.
+- Sampling pedestal. With both changes, a held input of +0.2 V and -0.2 V reads +0.19935 V and
+  -0.19930 V across the top plates, a gain of 0.9966.
+- The top-plate parasitic away from mid-scale. With both changes and an input of -0.95 V (held at
+  -0.9467 V), a move of every group up left +3.35 mV, so the held charge of that input is worth
+  0.9934 of its held voltage in mid-scale steps. Steps read about the held -0.95 V were 0.60 %
+  heavier than about mid-scale, so the top-plate parasitic is smaller there. Which device carries
+  the difference was not traced.
+- ``cdac_dnl.py`` counted the dummy in the reach. The dummy never moves, so the codes clip at the
+  sum of groups 9 to 1, 0.94 LSB (1.8 mV) inside the sum of all ten.
+
+The bench now carries the route, holds the comparator's SAMPLE high so that the preamp outputs stay
+shorted at every read, and after the ten mid-scale moves samples -0.95 V with the same refresh,
+tracking and hold. Every group, dummy included, then moves up, which is code 0's last decision with
+the dummy added. The reach (reach_v) is 0.95 V plus that residue less the dummy's step, and
+held_gain is the sum of the steps of groups 9 to 1 over the reach. ``weights.txt`` holds each step
+over held_gain, so the weights' transition levels clip at the reach, and ``cdac_dnl.py`` prints
+that level as clip_v. DNL takes ratios only, so the scale leaves it as it was. The runs below are
+``signoff sim signoff/cdac.toml cdac --corner CORNER`` on commit 06d49e5, with the machine shared.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - reach_v
+     - held_gain
+     - Gain from the weights
+     - Gain fitted by convert
+     - Worst \|DNL\|
+     - settle_lsb
+     - CPU time
+   * - tt
+     - 0.95153 V
+     - 0.98993
+     - 1.0489 code per LSB
+     - 1.0486 code per LSB
+     - 0.1328 LSB
+     - 0.0002 LSB
+     - 81 s
+   * - ss_cold
+     - 0.95175 V
+     - 0.99345
+     - 1.0486 code per LSB
+     - 1.0469 code per LSB
+     - 0.2679 LSB
+     - 0.035 LSB
+     - 98 s
+   * - ff_hot
+     - 0.94819 V
+     - 0.98875
+     - 1.0526 code per LSB
+     - 1.0534 code per LSB
+     - 0.2936 LSB
+     - 0.003 LSB
+     - 82 s
+
+The gain from the weights is 1022 LSB, the ideal span from T(1) to T(1023), over twice the reach.
+The old bench took 78 s at tt on a quieter machine.
+
+``make weight_codes`` (``scripts/weight_codes.py``) runs a SAR on the weights of a cdac run for the
+inputs of a convert run at their fitted instants, and prints each code beside the transistors'.
+The convert runs at tt and ff_hot are from a sign-off run of commit 7da8c1d. That run's convert at
+ss_cold ran out of its 34 minutes on the shared machine, so ss_cold is
+``signoff sim signoff/crimsar.toml convert --corner ss_cold`` on commit 97248ce, whose converter is
+the same (1317 s of simulator CPU time, error 0.096 LSB, gain 1.0469 code per LSB).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Differences of the eight codes, weights less transistors
+     - Worst
+   * - tt
+     - 0 0 0 0 0 0 0 0
+     - 0
+   * - ss_cold
+     - 0 0 0 -1 0 0 0 +1
+     - 1 code
+   * - ff_hot
+     - 0 0 0 0 0 0 0 0
+     - 0
+
+Every code is within the 1 LSB that the design review asks for. At tt and ff_hot every input lies
+at least 0.17 and 0.11 of a code from the nearest transition level of the weights, so the
+agreement has margin. At ss_cold the weights put the two largest inputs, -870.49 mV and
++870.49 mV, at 44.75 and 979.25, a quarter of a code short of the levels past which the transistors
+put them (codes 45 and 978). There convert fits 1.0469 code per LSB, 0.16 % less than the weights'
+1.0486, while the reach agrees with the ramp's clip to the printed 0.1 mV. One set of weights
+cannot meet both, and the difference was not traced further. With the weights of commit 7da8c1d's
+bench the same script gives -3 -1 +5 -5 +3 +1 -5 +5 at tt, the design review's figures.
 
 Array weights and comparator offset with mismatch
 -------------------------------------------------

@@ -82,15 +82,15 @@ Block figures that no row holds. The convert figures are from the same run; the 
 
 The offset bench bisects a DC differential input at 0.55 V of common mode, one strobe a step, down to 5 uV. With a seed, signoff loads the kit's mismatch sections (mos_tt_mismatch and the like), whose MOS and resistor parameters are drawn with agauss and gauss. In a plain ngspice deck with those sections, two equal devices got different delvto under each seed, other values under another seed, and the same values after alterparam and reset. Without a seed the bench gives 0.002 mV at tt and at ss_cold, within the bisection's resolution.
 
-The cdac bench measures the group weights of both arrays with the sampling switches holding and the comparator loading the top plates. Each weight is taken from a move that leaves about 1 LSB on the top plates, where the comparator decides, and scripts/cdac_dnl.py turns the weights into the transition levels of merged-capacitor switching and the worst |DNL| over codes 1 to 1022. The weights are written to weights.txt in the run folder for the model. The figures below are on the extracted arrays, from `signoff run signoff/cdac.toml` (row cdac_dnl, at most 0.8 LSB), with the switches, comparator and drivers as schematic.
+The cdac bench measures the group weights of both arrays with the sampling switches holding and the comparator loading the top plates. Each weight is taken from a move that leaves about 1 LSB on the top plates, where the comparator decides, and scripts/cdac_dnl.py turns the weights into the transition levels of merged-capacitor switching and the worst |DNL| over codes 1 to 1022. The top plates carry the converter's 10 fF route, and the preamp outputs stay shorted so that every read finds them balanced, as at a transition. A second sample of -0.95 V then takes code 0's last decision, whose residue gives the reach, and the weights are scaled so that their transition levels clip there, because the held charge of a large input is 0.7 to 1.1 % less than the mid-scale steps see (Recorded runs, "Array weights and the converter's gain"). The weights are written to weights.txt in the run folder for the model. The figures below are on the extracted arrays, from `signoff sim signoff/cdac.toml cdac` at each corner on commit 06d49e5 (row cdac_dnl, at most 0.8 LSB), with the switches, comparator and drivers as schematic.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | worst \|DNL\|, no mismatch | 0.133 LSB | 0.268 LSB | 0.294 LSB |
 | worst INL from the same weights, after a fitted line | 0.26 LSB | 0.35 LSB | 0.38 LSB |
-| reach, where the codes clip (differential) | 0.949 V | 0.950 V | 0.950 V |
-| group 5 (1 unit) | 15.08 LSB | 15.10 LSB | 15.03 LSB |
-| group 4 (8 LSB units) | 7.531 LSB | 7.470 LSB | 7.592 LSB |
+| reach, the transition out of code 0 (differential) | 0.952 V | 0.952 V | 0.948 V |
+| group 5 (1 unit) | 15.24 LSB | 15.25 LSB | 15.18 LSB |
+| group 4 (8 LSB units) | 7.612 LSB | 7.543 LSB | 7.666 LSB |
 
 The coupling capacitor was sized on the extracted LSB top node, which carries 7.4 fF to its own TOP node besides 16 fF to VSS, and the units' parasitics were evened out in a third pass of the layout (layout note). The LSB section then sits within 0.1 % of its weight at tt, 1.1 % light at ss_cold and 1.0 % heavy at ff_hot, where the MIM and the wiring capacitance move apart. With the kit's capacitor and transistor mismatch at tt (`make cdac_mismatch`, seeds 1 to 10, extracted arrays) the worst |DNL| ranged from 0.073 to 0.298 LSB with a median of 0.130 LSB, against the specification's 0.8 LSB for the model. On the schematic arrays, before the layout, the same seeds gave 0.305 to 0.558 LSB.
 
