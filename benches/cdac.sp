@@ -69,11 +69,12 @@ XBIAS ibias range pd vbn vdd 0 crimsar_bias
 XCLDEC dec 0 cparasitic c=20f
 
 * GROUP CONTROLS
-* The previous code is 0x000, so state 15 drives every P plate and LTOPP to REFP and
-* every N plate and LTOPN to REFN. Each SHARE line is the track step, the second refresh
-* and the last move as steps down, and its own train of low pulses in series, one pulse for
-* each move that the group takes part in. Each PUP line is the two refresh pulses in series
-* with its move up and the last move.
+* State 15 drives the park pattern: group 9's P plate to REFN and its N plate to REFP, every
+* other P plate and LTOPP to REFP, every other N plate and LTOPN to REFN. Each SHARE line is
+* the track step, the second refresh and the last move as steps down, and its own train of
+* low pulses in series, one pulse for each move that the group takes part in. Each PUP line
+* but group 9's is the two refresh pulses in series with its move up and the last move, and
+* group 9's refresh pulses drive its NUP line instead.
 VTRACK track_src 0 pwl(0 0 {tshare} 0 {tshare+edge} {vdd})
 VALL all_src track_src pwl(0 0 {tsecond} 0 {tsecond+edge} {-vdd} {tsecond+tshare} {-vdd}
 + {tsecond+tshare+edge} 0 {tsecond+tfirst} 0 {tsecond+tfirst+edge} {-vdd})
@@ -90,7 +91,7 @@ VSHARE3 share3_src all_src pulse(0 {-vdd} {tfirst} {edge} {edge} {tmove} {tcycle
 VSHARE2 share2_src all_src pulse(0 {-vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 8)
 VSHARE1 share1_src all_src pulse(0 {-vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 9)
 VSHARE0 share0_src all_src pulse(0 {-vdd} {tfirst+9*tcycle} {edge} {edge} {tmove} {tcycle} 1)
-VPUP9 pup9_src refresh_src pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tsecond} 2)
+VPUP9 pup9_src 0 pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tsecond} 2)
 VPUP8 pup8_src refresh_src pulse(0 {vdd} {tfirst+1*tcycle} {edge} {edge} {tmove} {tsecond-1*tcycle} 2)
 VPUP7 pup7_src refresh_src pulse(0 {vdd} {tfirst+2*tcycle} {edge} {edge} {tmove} {tsecond-2*tcycle} 2)
 VPUP6 pup6_src refresh_src pulse(0 {vdd} {tfirst+3*tcycle} {edge} {edge} {tmove} {tsecond-3*tcycle} 2)
@@ -112,7 +113,7 @@ VLSHORT lshort_src 0 pwl(0 0 {tshare} 0 {tshare+edge} {vdd} {tlshort} {vdd} {tls
 + {tsecond+tshare} 0 {tsecond+tshare+edge} {vdd} {tsecond+tlshort} {vdd} {tsecond+tlshort+edge} 0)
 RSHARE9 share9_src share9 50
 RPUP9 pup9_src pup9 50
-RNUP9 low_src nup9 50
+RNUP9 refresh_src nup9 50
 RSHARE8 share8_src share8 50
 RPUP8 pup8_src pup8 50
 RNUP8 nup8_src nup8 50
