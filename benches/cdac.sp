@@ -236,5 +236,6 @@ setscale group
 set wr_singlescale
 set wr_vecnames
 wrdata weights.txt weight
+rusage all
 .endc
 .end

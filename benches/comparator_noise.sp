@@ -39,5 +39,6 @@ print preamp_gain
 noise v(xcomparator.outp,xcomparator.outn) vinp dec 20 1k 10g
 let noise_uv = onoise_total * 1e6 / $gain_value
 print noise_uv
+rusage all
 .endc
 .end

@@ -54,6 +54,7 @@ let bounds = 0
 alterparam differential = -40m
 reset
 tran 0.1n $&tstop
+rusage all
 let decided = v(dec)[length(v(dec)) - 1]
 set result = $curplot
 setplot $search
@@ -65,6 +66,7 @@ end
 alterparam differential = 40m
 reset
 tran 0.1n $&tstop
+rusage all
 let decided = v(dec)[length(v(dec)) - 1]
 set result = $curplot
 setplot $search
@@ -80,6 +82,7 @@ if bounds = 2
     alterparam differential = $&middle
     reset
     tran 0.1n $&tstop
+    rusage all
     let decided = v(dec)[length(v(dec)) - 1]
     set result = $curplot
     setplot $search

@@ -221,5 +221,6 @@ set wr_singlescale
 wrdata samples.txt sample
 set wr_vecnames
 wrdata instants.txt instant input frequency
+rusage all
 .endc
 .end
