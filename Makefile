@@ -49,8 +49,17 @@ layout_png: layout
 	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/crimsar_cdac.gds doc/crimsar_cdac.png
 
 # TESTS
-test:
-	$(PYTHON) -m pytest -q tests
+# Debian's python3 is externally managed, so the tests get a venv of their own from PyPI. A venv
+# left half made by a failed install is made again from scratch.
+VENV := build/venv
+
+$(VENV)/bin/pytest:
+	rm -rf $(VENV)
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --no-cache-dir pytest numpy
+
+test: $(VENV)/bin/pytest
+	$(VENV)/bin/python -m pytest -q tests
 
 # BENCHES, ONE CORNER AT A TIME
 # signoff sim prints the figures, and the codes follow from the run folder.

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+import simulator_work
+
 LSB = 2.0 / 1024                  # V, differential
 COMMON_MODE = 0.55                # V
 AMPLITUDE = 10 ** (-1 / 20)       # -1 dBFS, differential peak in V
@@ -477,6 +479,25 @@ def statistics(text):
     return found
 
 
+def run_logs(last):
+    """Logs of every run of one deck, from its first run to its last. A stalled run and its
+    rerun both count as simulator work."""
+    attempt = 0 if last.stem == "convert_ngspice" else int(last.stem.rpartition("retry")[2])
+    return [last.with_name("convert_ngspice.log")] + [last.with_name(f"convert_ngspice_retry{number}.log")
+                                                      for number in range(1, attempt + 1)]
+
+
+def run_work(log):
+    """Total iterations and circuit equations of the one transient in an ngspice log."""
+    try:
+        found = simulator_work.pairs(log.read_text(), str(log))
+    except simulator_work.WorkError as error:
+        raise ConvertError(str(error)) from None
+    if len(found) != 1:
+        raise ConvertError(f"{log} holds {len(found)} reports of total iterations and circuit equations, not one")
+    return found[0]
+
+
 def workers_available():
     return max(1, len(os.sched_getaffinity(0)))
 
@@ -531,6 +552,7 @@ def main(argv=None):
         for log in logs:
             for name, value in statistics(log.read_text()).items():
                 totals[name] += value
+        work = [(log, *run_work(log)) for last in logs for log in run_logs(last)]
     except (ConvertError, KeyError, OSError) as error:
         print(f"convert failed: {error}", file=sys.stderr)
         return 1
@@ -566,6 +588,11 @@ def main(argv=None):
         print(f"energy_pj = {energy * 1e12:.3f}")
         print(f"power_slow_uw = {slow * 1e6:.3f}")
     if logs:
+        # Simulator work, one ngspice run at a time
+        for log, iterations, equations in work:
+            print(f"ngspice run {log.relative_to(folder)}")
+            print(f"Total iterations = {iterations}")
+            print(f"Circuit Equations = {equations}")
         print(f"timepoints_accepted = {totals['accepted']}")
         print(f"timepoints_rejected = {totals['rejected']}")
         print(f"iterations = {totals['iterations']}")
