@@ -128,6 +128,8 @@ def main(argv=None):
     runs = sum(count for count, _ in benches.values())
     print(f"simulator_work = {total}")
     print(f"simulator_runs = {runs}")
+    if arguments.budget is not None:
+        print(f"simulator_budget = {arguments.budget}")
     if arguments.budget is not None and total > arguments.budget:
         print(f"simulator work of {total} is over its budget of {arguments.budget}", file=sys.stderr)
         return 1

@@ -137,10 +137,10 @@ make convert
 Run the tests of the measurement scripts:
 
 ```
-python3 -m pip install pytest numpy && make test
+make test
 ```
 
-`.ci/run` installs what it needs, builds the logic, the generated netlists and the layout, runs the tests and the kit-rule script, then the whole sign-off of every configuration in signoff/, prints their CPU time together against its budget of 90 minutes (over it, the run fails), and prints `signoff/pending`.
+`.ci/run` installs what it needs, builds the logic, the generated netlists and the layout, runs the tests and the kit-rule script, then the whole sign-off of every configuration in signoff/, and prints `signoff/pending`. The sign-off's budget is counted in simulator work, the sum over every ngspice run of its total iterations times its circuit equations, because CPU time differs between hosts. scripts/simulator_work.py sums it from the logs, and the run fails over the budget or for a simulation log without its counts. The CPU time is printed beside it and gates nothing.
 
 ## Make targets
 
