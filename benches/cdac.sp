@@ -264,5 +264,6 @@ setscale group
 set wr_singlescale
 set wr_vecnames
 wrdata weights.txt weight
+rusage all
 .endc
 .end
