@@ -122,7 +122,7 @@ The sign-off plants each fault below in a copy of the project and reruns the row
 
 ## Simulator time
 
-The whole converter is about 2100 MOS (1458 of them in the synthesized logic and 476 in the DAC drivers) and 108 cap_cmim, all PSP 103 instances whose evaluation takes 90 % of a run. The convert decks use KLU, the trapezoidal rule at reltol 2e-4, and clock edges written as runs of breakpoints. Against Gear at reltol 1e-4 on the two-conversion deck of the first timeline (four edge segments) these settings gave the same codes and every comparator input within 0.1 mV at each corner, in 60 % of the CPU time. On the deck of one run from power-up (`make integration`, doc/records.rst) they did so at tt and ff_hot, while at ss_cold one decision flipped where the reference's comparator input was 19 uV. On the present deck, rerun at ss_cold only, the codes agreed and every strobe was within 0.072 mV. The simulation-time note in doc/notes has the measured account, the ff_hot stall and its cause (a NaN from the PSP model at a Newton iterate, from which ngspice cannot recover), and the settings that were tried and rejected. In the sign-off run on two cores, the convert bench took 1017 s of simulator CPU time at tt, 1016 s at ss_cold and 904 s at ff_hot, one deck of about 19000 time points each with no stalled run, so the bench allows 34 minutes a corner. On the extracted arrays, in the clean-clone run at 20bc5d2 on eight cores, it took 1019 s at tt, 1034 s at ss_cold and 991 s at ff_hot, again with no stalled run. The extracted cdac bench runs on Sparse, because KLU lost its way at the first share on that netlist (simulation-time note), and takes about a minute a corner.
+The whole converter is about 2100 MOS (1458 of them in the synthesized logic and 476 in the DAC drivers) and 108 cap_cmim, all PSP 103 instances whose evaluation takes 90 % of a run. The convert decks use KLU, the trapezoidal rule at reltol 2e-4, and clock edges written as runs of breakpoints. Against Gear at reltol 1e-4 on the two-conversion deck of the first timeline (four edge segments) these settings gave the same codes and every comparator input within 0.1 mV at each corner, in 60 % of the CPU time. On the deck of one run from power-up (`make integration`, doc/records.rst) they did so at tt and ff_hot, while at ss_cold one decision flipped where the reference's comparator input was 19 uV. On the present deck, rerun at ss_cold only, the codes agreed and every strobe was within 0.072 mV. The simulation-time note in doc/notes has the measured account, the ff_hot stall and its cause (a NaN from the PSP model at a Newton iterate, from which ngspice cannot recover), and the settings that were tried and rejected. In the sign-off run on two cores, the convert bench took 1017 s of simulator CPU time at tt, 1016 s at ss_cold and 904 s at ff_hot, one deck of about 19000 time points each with no stalled run. Another machine of the same kind took 1520 to 1586 s for the same decks, so the bench allows 53 minutes a corner, twice the slowest of these. On the extracted arrays, in the clean-clone run at 20bc5d2 on eight cores, it took 1019 s at tt, 1034 s at ss_cold and 991 s at ff_hot, again with no stalled run. The extracted cdac bench runs on Sparse, because KLU lost its way at the first share on that netlist (simulation-time note), and takes about a minute a corner.
 
 ## Getting started
 
