@@ -21,7 +21,7 @@ crimsar is a 10-bit differential SAR ADC hard macro on IHP SG13G2 for a low-powe
 | IBIAS | input | 1 uA into the pin, shorted to VSS while PD is high |
 | CLK | input | 16 MHz, or 1 MHz in the slow range |
 | RANGE | input | 0 fast, 1 slow, changed only while PD is high |
-| PD | input | 1 gates the clock, resets the logic, turns every bias current off and clamps the top plates to VSS |
+| PD | input | 1 gates the clock, resets the logic, turns every bias current off, holds the bottom plates in the park pattern and clamps the top plates to VSS; may rise in any state |
 | DOUT[9:0] | output | offset binary, new when DONE is high |
 | DONE | output | high for one clock cycle per conversion |
 | VDD, VSS | supply | 1.08 to 1.32 V |
@@ -153,12 +153,13 @@ make test
 | layout_png | doc/crimsar_cdac.png from the GDS, with the kit's layer colours |
 | test | pytest on the measurement scripts |
 | convert, sample, comparator, comparator_noise, cdac, cdac_share, powerdown, bootstrap_dc | one bench at CORNER (default tt) |
+| weight_codes | the SAR codes from a cdac run's weights for a convert run's inputs at their fitted instants, against the transistors' codes (WEIGHTS, CODES) |
 | cdac_mismatch | the cdac bench on the extracted arrays at tt with 10 fixed mismatch seeds |
 | comparator_offset | the comparator's input-referred offset at CORNER over seeds 1 to 10 |
 | timed | two conversions at tt, with the wall time |
 | integration | two conversions at CORNER with the chosen integration settings and with the Gear reference, compared by scripts/integration_check.py |
 | shared_level, shared_level_slow | the shared bottom-plate level over many conversions, recorded in doc/records.rst |
-| ltop, clock_insertion, ramp, zero_crossing, bad_inputs | the recorded sequences of scripts/records.py on the whole converter (slow-range codes with every LSB bit on one side, late flip-flop clocks, the ends of the ramp, +-0.3 LSB, inputs beyond reach with power-down and range changes), recorded in doc/records.rst |
+| ltop, clock_insertion, ramp, zero_crossing, bad_inputs, pd_entry | the recorded sequences of scripts/records.py on the whole converter (slow-range codes with every LSB bit on one side, late flip-flop clocks, the ends of the ramp, +-0.3 LSB, inputs beyond reach with power-down and range changes, PD asserted in state 8, in state 15 and in the wake), recorded in doc/records.rst |
 | crossings | each block's shortest bench at the crossings of the specification's supply, temperature and process ranges, recorded in doc/records.rst |
 | signoff | the whole sign-off of both configurations |
 
