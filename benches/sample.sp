@@ -9,7 +9,7 @@ crimsar sample: bootstrapped switches on the array top plates, SFDR of 32 held s
 .param tfirst=0.7u
 .param tsettle=10n
 .param tstep=0.5n
-.csparam fsample={fsample} ttrack={ttrack} tfirst={tfirst} tsettle={tsettle} tstep={tstep}
+.csparam fsample={fsample} ttrack={ttrack} tfirst={tfirst} tsettle={tsettle} tstep={tstep} half={vdd/2}
 
 * SUPPLY
 vvdd vdd 0 {vdd}
@@ -45,10 +45,12 @@ rpd pd_source pd 1k
 xbias ibias range pd vbn vdd 0 crimsar_bias
 
 * SAMPLE AND STROBE
-* STROBE rests low. The first strobe of a conversion comes half a clock after SAMPLE falls,
-* later than the held sample is read, so strobing would only lengthen the run.
-vsample sample_source 0 pulse(0 {vdd} {tfirst} 1n 1n {ttrack-1n} {1/fsample})
-rsample sample_source sample 50
+* SAMPLE comes from the logic's own output cell, which falls from its C input at the hold as in
+* a conversion. STROBE rests low. The first strobe of a conversion comes half a clock after
+* SAMPLE falls, later than the held sample is read, so strobing would only lengthen the run.
+vtrack track_source 0 pulse(0 {vdd} {tfirst} 1n 1n {ttrack-1n} {1/fsample})
+rtrack track_source track 50
+xsamplecell sample vdd vdd track vdd 0 sg13g2_and3_1 ; the cell on SAMPLE in build/sar/crimsar_sar.spice
 vstrobe strobe_source 0 0
 rstrobe strobe_source strobe 50
 
@@ -151,20 +153,25 @@ xcdac topp topn ltopp ltopn ph_b9 pl9 nh_b9 nl9 sh9 ph_b8 pl8 nh_b8 nl8 sh8 ph_b
 
 * COMPARATOR
 * The preamp's output short is held until after the read. Released at the hold, the preamp
-* swings its outputs by up to 0.7 V and its gate-drain charge moves the held top plates with
-* the sign of the input, which reads as a third harmonic near 67 dBc at tt. A conversion takes
-* that charge back as the top plates return to balance, so the swing belongs to the comparator's
-* decisions (convert bench), while the input pair's signal-dependent gate load stays on the
-* top plates here through tracking and the hold.
+* swings its outputs by up to 0.7 V and the charge on its input gates moves the held top plates
+* against the input by up to 5 mV, which reads as a third harmonic near 64 dBc at tt. A
+* conversion takes that charge back as the top plates return to balance, so the swing belongs to
+* the comparator's decisions (convert bench), while the input pair's signal-dependent gate load
+* stays on the top plates here through tracking and the hold. The comparator's own pin therefore
+* has its own drive, and a second comparator with its inputs at the common mode puts the load of
+* a SAMPLE pin on SAMPLE.
 vcomparator_sample comparator_sample_source 0 pulse(0 {vdd} {tfirst} 1n 1n {ttrack+tsettle+4n} {1/fsample})
 rcomparator_sample comparator_sample_source comparator_sample 50
 xcomparator topp topn strobe comparator_sample range vbn dec vdd 0 crimsar_comparator
 xflop flop_q 0 dec vdd vdd 0 sg13g2_dfrbpq_1
+vcommon common_source 0 0.55
+rcommon common_source common 50
+xcomparator_load common common strobe sample range vbn dec_load vdd 0 crimsar_comparator
 
 * WIRE LOADS
 XCWREFP refp 0 cparasitic c=60f
 XCWREFN refn 0 cparasitic c=60f
-XCWSAMPLE sample 0 cparasitic c=10f
+XCWSAMPLE sample 0 cparasitic c=15f
 XCWCOMPARATORSAMPLE comparator_sample 0 cparasitic c=5f
 XCWSTROBE strobe 0 cparasitic c=10f
 XCWDEC dec 0 cparasitic c=10f
@@ -178,35 +185,50 @@ XCWVBN vbn 0 cparasitic c=10f
 * trapezoidal rule and a 10 ns step limit. On a four-conversion cut at tt these moved the held
 * samples by less than 10 uV against Gear with a 2 ns limit, and took 40 % less time.
 .option klu method=trap
-.save v(topp) v(topn) v(sourcep) v(sourcen)
+.save v(topp) v(topn) v(sourcep) v(sourcen) v(sample)
 .tran {tstep} {tfirst+32/fsample} 0 10n
 
 * HELD SAMPLES
-* Each sample is taken tsettle after SAMPLE has fallen, once the well and the boost
-* bottom plate are parked, so their coupling into the top plate is included.
-* instants.txt holds the differential source at the nominal instants, the half-swing
-* crossings of vsample's own falling edges, for the post script's aperture delay.
+* The nominal instants are SAMPLE's half-swing crossings, found on the simulator's own time
+* points before the record is linearized. Each sample is taken tsettle after its crossing, once
+* the well and the boost bottom plate are parked, so their coupling into the top plate is
+* included. instants.txt holds the differential source at the nominal instants for the post
+* script's aperture delay. A crossing not found leaves both files unwritten.
 .control
 run
-linearize v(topp) v(topn) v(sourcep) v(sourcen)
-let edge = @vsample[pulse]
+set rawplot = $curplot
 let sine = @vinp[sin]
+let falls = vector(32)
+let missing = 0
+let k = 0
+while k < 32
+  let start = tfirst + ttrack + k/fsample
+  let crossing = 0
+  meas tran crossing when v(sample)=$&half fall=1 td=$&start > /dev/null
+  if crossing lt start or crossing gt start + 5n
+    echo "sample: no falling crossing of SAMPLE within 5 ns of $&start s"
+    let missing = missing + 1
+  end
+  let falls[k] = crossing
+  let k = k + 1
+end
+linearize v(topp) v(topn) v(sourcep) v(sourcen)
 let held = vector(32)
 let nominal = vector(32)
 let differential = vector(32)
 let frequency = vector(32)
 let k = 0
 while k < 32
-  let index = floor((tfirst + ttrack + 1n + tsettle + k/fsample)/tstep + 0.5)
+  let nominal[k] = {$rawplot}.falls[k]
+  let index = floor((nominal[k] + tsettle)/tstep + 0.5)
   let held[k] = v(topp)[index] - v(topn)[index]
-  let nominal[k] = edge[2] + edge[3] + edge[5] + edge[4]/2 + k*edge[6]
   let below = floor(nominal[k]/tstep)
   let above = below + 1
   let fraction = nominal[k]/tstep - below
   let lower = v(sourcep)[below] - v(sourcen)[below]
   let upper = v(sourcep)[above] - v(sourcen)[above]
   let differential[k] = lower + fraction*(upper - lower)
-  let frequency[k] = sine[2]
+  let frequency[k] = {$rawplot}.sine[2]
   let k = k + 1
 end
 set heldplot = $curplot
@@ -217,9 +239,12 @@ let instant = {$heldplot}.nominal
 let input = {$heldplot}.differential
 let frequency = {$heldplot}.frequency
 setscale number
-set wr_singlescale
-wrdata samples.txt sample
-set wr_vecnames
-wrdata instants.txt instant input frequency
+let unfound = {$rawplot}.missing
+if unfound eq 0
+  set wr_singlescale
+  wrdata samples.txt sample
+  set wr_vecnames
+  wrdata instants.txt instant input frequency
+end
 .endc
 .end
