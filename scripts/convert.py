@@ -56,6 +56,18 @@ APERTURE_GRID = 201               # delays tried across the bound before refinin
 APERTURE_RESOLUTION = 1e-13       # s
 APERTURE_MARGIN = 1e-11           # s, a fitted delay this close to the bound fails
 
+# The preamp is released as SAMPLE falls, and its outputs pull the held top plates by up to a few
+# mV over several ns, steeply more near full scale. Eight phases alias that pull onto the phase
+# of a sine fit, so the held value is taken with it removed. The window opens once the switches
+# are off and parked at every corner and closes well before the first strobe.
+SETTLE_WINDOW = (3e-9, 15e-9)     # s after SAMPLE's falling crossing
+SETTLE_STEP = 0.25e-9
+SETTLE_CONSTANTS = np.geomspace(0.3e-9, 100e-9, 400)
+SETTLE_MISFIT = LSB / 20          # V rms in any conversion, a worse fit of the pull fails
+HOLD_READ = 10e-9                 # s after the crossing, as the sample bench reads its samples
+HELD_GAIN = (0.9, 1.1)            # the held values follow the input unattenuated
+HELD_RESIDUAL = LSB               # V rms from the held sine
+
 BITS = range(9, -1, -1)
 SAVED = ([f"v(dout{bit})" for bit in BITS]
          + ["v(done)", "v(xadc.sample)", "i(vvdd)", "i(vrefp)",
@@ -341,6 +353,69 @@ def fitted_error(codes_seen, instants, source):
     return float(np.max(np.abs(residual))), float(gain), float(offset), float(delay)
 
 
+def held_tops(table, instants, window=SETTLE_WINDOW, read=HOLD_READ):
+    """Differential top-plate voltage, in V, read after each sampling instant with the preamp's
+    pull removed. Over the window, each conversion's top plates are fitted by a held value plus a
+    step of its own that settles to first order from SAMPLE's crossing, with a time constant
+    shared by all conversions. Returns the held values, that time constant and the worst
+    conversion's rms misfit."""
+    time = table["time"]
+    instants = np.asarray(instants, dtype=float)
+    if len(instants) == 0:
+        raise ConvertError("no sampling instants")
+    if instants[0] + min(window[0], read) < time[0] or instants[-1] + max(window[1], read) > time[-1]:
+        raise ConvertError("a hold window lies outside the run")
+    difference = table["v(xadc.topp)"] - table["v(xadc.topn)"]
+    offsets = np.arange(window[0], window[1] + SETTLE_STEP / 2, SETTLE_STEP)
+    waves = np.array([np.interp(at + offsets, time, difference) for at in instants]).T
+    if not np.all(np.isfinite(waves)):
+        raise ConvertError("the top plates are not finite in a hold window")
+
+    best = None
+    for constant in SETTLE_CONSTANTS:
+        basis = np.column_stack([np.ones_like(offsets), 1 - np.exp(-offsets / constant)])
+        coefficients, *_ = np.linalg.lstsq(basis, waves, rcond=None)
+        misfit = np.sqrt(np.mean((waves - basis @ coefficients) ** 2, axis=0))
+        if best is None or np.sum(misfit ** 2) < np.sum(best[0] ** 2):
+            best = (misfit, constant, coefficients[1])
+    misfit, constant, steps = best
+    worst = int(np.argmax(misfit))
+    if misfit[worst] > SETTLE_MISFIT:
+        raise ConvertError(f"the top plates after the hold at {instants[worst]:.6g} s miss a first-order "
+                           f"settling by {misfit[worst] * 1e3:.3f} mV rms")
+    held = np.interp(instants + read, time, difference) - steps * (1 - math.exp(-read / constant))
+    return held, float(constant), float(misfit[worst])
+
+
+def sampling_instant(held, instants, source):
+    """Delay in s from SAMPLE's falling crossings to the instants at which the differential source
+    equals the held top plates, with a gain and offset fitted alongside. source(times) is each
+    conversion's sine at its own time. Returns (delay, gain, rms residual in V)."""
+    held = np.asarray(held, dtype=float)
+    instants = np.asarray(instants, dtype=float)
+    if len(held) != len(instants) or len(held) < 4:
+        raise ConvertError("need at least four held values, each with its sampling instant")
+    if not np.all(np.isfinite(held)):
+        raise ConvertError("a held value is not a number")
+
+    # A quarter period later the sine gives its quadrature, so the delay is linear in the fit.
+    period = CONVERSION_CYCLES * FAST_PERIOD / SIGNAL_RATIO
+    basis = np.column_stack([source(instants), source(instants + period / 4), np.ones_like(held)])
+    coefficients, *_ = np.linalg.lstsq(basis, held, rcond=None)
+    in_phase, quadrature, _ = coefficients
+    residual = float(np.sqrt(np.mean((held - basis @ coefficients) ** 2)))
+    delay = math.atan2(quadrature, in_phase) * period / (2 * math.pi)
+    gain = math.hypot(in_phase, quadrature)
+
+    if not HELD_GAIN[0] < gain < HELD_GAIN[1]:
+        raise ConvertError(f"the held top plates follow the input with a gain of {gain:.3f}")
+    if abs(delay) > APERTURE_BOUND:
+        raise ConvertError(f"the held top plates match the input {delay * 1e9:.2f} ns from SAMPLE's crossing")
+    if residual > HELD_RESIDUAL:
+        raise ConvertError(f"the held top plates miss a sine by {residual * 1e3:.3f} mV rms")
+    return float(delay), float(gain), residual
+
+
 def average_power(table, window, vdd, bias_on=True):
     """Average power from VDD and REFP over a window, in W, with the bias current counted at VDD."""
     time = table["time"]
@@ -445,14 +520,15 @@ def short_after_opening(table, vdd, window, settle=2e-9, after=5e-9):
 
 
 def measure(table_path, vdd, conversions, shift, idle):
-    """(sampling instant, sine shift, code) of each conversion, the strobes, the draws of one
-    deck's table (converting, and with idle windows also fast and slow quiescent), and the
-    highest LSHORT level after the short opens."""
+    """(sampling instant, sine shift, code, held top plates) of each conversion, the strobes, the
+    draws of one deck's table (converting, and with idle windows also fast and slow quiescent),
+    and the highest LSHORT level after the short opens."""
     table = read_table(table_path, SAVED)
     results = codes(table, vdd)
     if len(results) != conversions:
         raise ConvertError(f"{table_path}: {len(results)} conversions finished, not {conversions}")
-    samples = [(at, shift, code) for at, code in results]
+    held, _, _ = held_tops(table, [at for at, _ in results])
+    samples = [(at, shift, code, value) for (at, code), value in zip(results, held)]
     times = timeline(conversions, idle)
     draws = {"converting": average_power(table, times["converting"], vdd)}
     if idle:
@@ -515,10 +591,11 @@ def main(argv=None):
                 decks.append((table_path, count, shift, index, idle))
             logs, stalls = simulate_all(jobs, min(len(jobs), workers_available()))
 
-        listing, strobe_list, converting, quiescent, short = [], [], [], None, 0.0
+        listing, held, strobe_list, converting, quiescent, short = [], [], [], [], None, 0.0
         for table_path, count, shift, index, idle in decks:
             deck_samples, deck_strobes, draws, deck_short = measure(table_path, vdd, count, shift, idle)
-            listing += [(index, at, shift, code) for at, shift, code in deck_samples]
+            listing += [(index, at, shift, code) for at, shift, code, _ in deck_samples]
+            held += [value for *_, value in deck_samples]
             strobe_list += [(index, at, value) for at, value in deck_strobes]
             converting.append(draws["converting"])
             short = max(short, deck_short)
@@ -552,6 +629,10 @@ def main(argv=None):
         error, gain, offset, delay = fitted_error([code for *_, code in listing], instants, source)
     except ConvertError as problem:
         failure = problem
+    try:
+        instant, _, _ = sampling_instant(held, instants, source)
+    except ConvertError as problem:
+        failure = failure or problem
 
     with open(folder / "codes.txt", "w") as output:
         for (index, at, _, code), vin in zip(listing, source(instants + delay)):
@@ -580,6 +661,7 @@ def main(argv=None):
     print(f"gain_code_per_lsb = {gain:.5f}")
     print(f"offset_code = {offset:.3f}")
     print(f"aperture_ns = {delay * 1e9:.3f}")
+    print(f"sampling_instant_ns = {instant * 1e9:.3f}")
     return 0
 
 

@@ -480,3 +480,118 @@ def test_slow_idle_follows_three_clock_cycles_after_the_slow_release():
     after_release = [time for time in rises if time > times["slow_release"]]
     assert len(after_release) == convert.SYNC_CYCLES + 1
     assert after_release[-1] < times["slow_idle"][0] - 1e-6
+
+
+# SAMPLING INSTANT
+# The first sampling instant of the convert deck, so the eight phases are those of the bench.
+FIRST_INSTANT = 1.5765e-6
+
+
+def pull(value):
+    """A preamp pull on the held plates, in V, much steeper near full scale, as the runs show."""
+    scale = value / convert.AMPLITUDE
+    return -0.8e-3 * np.tanh(value / 0.05) - 3.5e-3 * scale ** 7
+
+
+def hold_record(delay=-1.0e-9, gain=0.995, offset=0.2e-3, settle=5e-9, pulled=True, stop=40e-9):
+    """Top plates of eight conversions that hold the source `delay` after SAMPLE's crossings, then
+    take a first-order preamp pull. Returns the table, the crossings and the source."""
+    instants = FIRST_INSTANT + PERIOD * np.arange(8)
+
+    def source(times):
+        return convert.differential_input(times, [0.0] * len(times))
+
+    time, difference = [], []
+    for at, held in zip(instants, gain * source(instants + delay) + offset):
+        local = np.arange(at - 5e-9, at + stop, 0.05e-9)
+        track = gain * source(local + delay) + offset
+        after = held + (pull(held) if pulled else 0.0) * (1 - np.exp(-np.clip(local - at, 0, None) / settle))
+        time.append(local)
+        difference.append(np.where(local < at, track, after))
+    time, difference = np.concatenate(time), np.concatenate(difference)
+    table = {"time": time, "v(xadc.topp)": 0.55 + difference / 2, "v(xadc.topn)": 0.55 - difference / 2}
+    return table, instants, source
+
+
+@pytest.mark.parametrize("delay", [-1.0e-9, -2.3e-9, 0.6e-9])
+def test_sampling_instant_is_given_back_with_the_pull_removed(delay):
+    table, instants, source = hold_record(delay=delay)
+    held, constant, misfit = convert.held_tops(table, instants)
+    found, gain, _ = convert.sampling_instant(held, instants, source)
+    assert found == pytest.approx(delay, abs=2e-12)
+    assert gain == pytest.approx(0.995, abs=1e-4)
+    assert constant == pytest.approx(5e-9, rel=0.03)
+    assert misfit < 10e-6
+
+
+def test_pull_left_in_moves_the_instant():
+    # Read without the removal, the pull's steep part aliases onto the phase of eight samples.
+    table, instants, source = hold_record()
+    raw = np.interp(instants + convert.HOLD_READ, table["time"], table["v(xadc.topp)"] - table["v(xadc.topn)"])
+    found, _, _ = convert.sampling_instant(raw, instants, source)
+    assert abs(found + 1.0e-9) > 30e-12
+
+
+def test_record_without_a_pull_keeps_its_held_values():
+    table, instants, source = hold_record(pulled=False)
+    held, _, _ = convert.held_tops(table, instants)
+    assert held == pytest.approx(0.995 * source(instants - 1.0e-9) + 0.2e-3, abs=1e-7)
+
+
+def test_swapped_top_plates_fail():
+    table, instants, source = hold_record()
+    table["v(xadc.topp)"], table["v(xadc.topn)"] = table["v(xadc.topn)"], table["v(xadc.topp)"]
+    held, _, _ = convert.held_tops(table, instants)
+    with pytest.raises(ConvertError):
+        convert.sampling_instant(held, instants, source)
+
+
+def test_halved_held_values_fail():
+    table, instants, source = hold_record()
+    held, _, _ = convert.held_tops(table, instants)
+    with pytest.raises(ConvertError):
+        convert.sampling_instant(held / 2, instants, source)
+
+
+def test_held_values_a_quarter_period_off_fail():
+    table, instants, source = hold_record()
+    held, _, _ = convert.held_tops(table, instants)
+    with pytest.raises(ConvertError):
+        convert.sampling_instant(held, instants + INPUT_PERIOD / 4, source)
+
+
+def test_two_swapped_held_values_fail():
+    table, instants, source = hold_record()
+    held, _, _ = convert.held_tops(table, instants)
+    held[[1, 4]] = held[[4, 1]]
+    with pytest.raises(ConvertError):
+        convert.sampling_instant(held, instants, source)
+
+
+def test_step_inside_the_hold_window_fails():
+    table, instants, source = hold_record()
+    late = (table["time"] > instants[2] + 8e-9) & (table["time"] < instants[2] + 30e-9)
+    table["v(xadc.topp)"] = table["v(xadc.topp)"] + np.where(late, 1e-3, 0.0)
+    with pytest.raises(ConvertError):
+        convert.held_tops(table, instants)
+
+
+def test_run_ending_inside_the_hold_window_fails():
+    table, instants, _ = hold_record(stop=12e-9)
+    with pytest.raises(ConvertError):
+        convert.held_tops(table, instants)
+
+
+def test_top_plates_that_are_not_numbers_fail():
+    table, instants, _ = hold_record()
+    table["v(xadc.topn)"] = np.where(np.abs(table["time"] - instants[6] - 5e-9) < 0.1e-9, np.nan,
+                                     table["v(xadc.topn)"])
+    with pytest.raises(ConvertError):
+        convert.held_tops(table, instants)
+
+
+def test_too_few_held_values_fail():
+    table, instants, source = hold_record()
+    held, _, _ = convert.held_tops(table, instants)
+    with pytest.raises(ConvertError):
+        convert.sampling_instant(held[:3], instants[:3], source)
