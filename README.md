@@ -56,11 +56,13 @@ The sample bench now holds the comparator and the DAC drivers, and the top plate
 
 The convert bench also prints the aperture delay that its fit finds, and the sample bench prints its own from its held samples. Both are negative, so the held sample matches the input ahead of SAMPLE's falling crossing.
 
-| Corner | convert, fitted | sample, held samples | convert gain |
-|---|---|---|---|
-| tt | -1.20 ns | -0.97 ns | 1.049 code per LSB |
-| ss_cold | -2.30 ns | -2.07 ns | 1.047 code per LSB |
-| ff_hot | -1.24 ns | -0.74 ns | 1.053 code per LSB |
+| Corner | convert, fitted | convert, held top plates | sample, held samples | convert gain |
+|---|---|---|---|---|
+| tt | -1.20 ns | -1.065 ns | -1.041 ns | 1.049 code per LSB |
+| ss_cold | -2.30 ns | -2.041 ns | -2.195 ns | 1.047 code per LSB |
+| ff_hot | -1.24 ns | -0.788 ns | -0.791 ns | 1.053 code per LSB |
+
+The held-top-plate instants are `sampling_instant_ns` from scripts/convert.py --table on the tables of the sign-off run at 7da8c1d, the ss_cold deck run to its end outside signoff after it met the bench's time limit. The sample instants are from `signoff sim signoff/crimsar.toml sample --corner CORNER` at 8e8ab9f, extracted arrays, with SAMPLE driven and loaded as in the converter. At ss_cold the convert figure reads about 0.2 ns late because the preamp's pull aliases onto the eight phases (bootstrapped switch note).
 
 The comparator noise is a .noise estimate of the preamplifier at 0.55 V of input common mode, not a transient noise figure of the clocked comparator. The convert bench converts a -1 dBFS sine at 3/8 of the sample rate, so eight conversions take it at eight phases 45 degrees apart. It runs them in one deck from power-up, with the clock running from PD release as a microcontroller starts the macro. Each code's ideal is the input at the converter's own sampling instant, SAMPLE's falling crossing plus an aperture delay that is fitted together with the offset and gain, as in the three-parameter sine fit of the IEEE Standard for Terminology and Test Methods for Analog-to-Digital Converters. The error is the worst distance of the eight codes from that fit. The fitted gain, 1.047 to 1.053 code per LSB, is the untrimmed gain error expected from the top-plate parasitic, which every DAC step divides by while the input is held unattenuated. The sample bench prints its own aperture delay from its held samples, beside the one that convert fits.
 

@@ -63,6 +63,53 @@ The bootstrap_dc testbench holds the inputs at DC and prints VG - VIN at the end
 
 With the earlier testbench the same gate drives were within 1 mV of these (tt 1.148, 1.137 and 1.126 V, ss_cold 1.043, 1.032 and 1.021 V), and the time constants were 0.83 ns at tt, 1.16 ns at ss_cold and 0.69 ns at ff_hot. At ff_hot the earlier testbench gave 1.250, 1.238 and 1.226 V, a lowest ratio of 0.928, so the boost capacitor is at least 12.9 times the boosted load, including the charge lost to it while the gate rises. The new testbench has not been run at ff_hot.
 
+## Sampling instant
+
+In the converter one output cell of the synthesized logic, sg13g2_and3_1 at present, drives SAMPLE through the 15 fF wire of the top level to both switches and the comparator. The sample testbench now drives SAMPLE the same way, where the figures above came from a 50 Ohm source with 1 ns edges. The cell's C input, which falls at the hold in a conversion, comes from a 50 Ohm source with 1 ns edges, and SAMPLE carries the 15 fF wire, both switches and the SAMPLE pin of a second crimsar_comparator whose inputs sit at the common mode. The testbench's own comparator keeps its separate drive, so its preamp short still opens after the read. The nominal instants are SAMPLE's half-swing crossings in the run, as the convert bench takes them. SAMPLE's fall then matches the converter's within 8 ps:
+
+| Corner | 80 % and 20 % points about the crossing, testbench | convert run |
+|---|---|---|
+| tt | -58, +83 ps | -56, +82 ps |
+| ss_cold | -86, +117 ps | -79, +120 ps |
+| ff_hot | -52, +69 ps | -44, +67 ps |
+
+The convert bench prints `sampling_instant_ns`, the converter's own instant from its held top plates. The differential top-plate voltage is read 10 ns after each SAMPLE crossing, as the testbench reads it, and the eight values are fitted by the differential source at the crossings plus one delay, with a gain and an offset. Charge injection and the parking of the well and the boost bottom plate move each held value as a function of that value alone, so they go into the gain, the offset and the harmonics, and leave the delay.
+
+The preamp is different. It is released as SAMPLE falls and pulls the held plates against the input, by about 1 mV at mid-scale and 4 to 5 mV near full scale 10 ns later, with a time constant of 2 to 8 ns. The pull is much steeper near full scale, and on eight phases 45 degrees apart its high harmonics alias onto the fundamental. Read as they stand at 10 ns, the held plates of the tt run put the instant 0.12 ns later than with the pull removed. The script therefore fits each conversion's top plates from 3 to 15 ns after the crossing by a held value plus a step of its own that settles to first order from the crossing, with one time constant for all conversions, and subtracts the step's part at 10 ns. A conversion that misses that settling by more than LSB/20 rms fails the run.
+
+That removal is exact only for a pull that starts at the crossing with a single time constant. We checked it on two copies of the testbench that take the convert bench's own sine (-1 dBFS at 375 kHz, the same eight phases at the same amplitude). One has the comparator's SAMPLE pin on SAMPLE, as in the converter, and the other holds it as the testbench does and gives the instant without the pull. Errors are against that instant:
+
+| Corner | Instant without the pull | Pulled, read at 10 ns | Pulled, with the removal |
+|---|---|---|---|
+| tt | -1.047 ns | +0.143 ns | -0.037 ns |
+| ss_cold | -2.212 ns | +0.098 ns | +0.216 ns |
+| ff_hot | -0.795 ns | +0.071 ns | +0.035 ns |
+
+At ss_cold the pull at the two largest inputs starts before the switches have opened (0.45 to 0.6 mV at the crossing), so no fit after the hold recovers it. On 32 phases the same pull moves the testbench's instant by 14 ps or less (-1.055, -2.209 and -0.796 ns against -1.041, -2.195 and -0.791 ns), so the error belongs to the eight phases and not to the converter. The convert bench's phases sit where the aliased harmonics land on the delay. On the testbench's eight-phase sets placed symmetrically about the zero crossings, the pulled instant stayed within 18 ps of the testbench's own at every corner, read at 10 ns or with the removal, so a convert sine placed that way would let the convert run judge the instant on its own.
+
+| Corner | sample testbench, aperture_ns | convert, sampling_instant_ns | convert, less the copy's error | convert, fitted aperture_ns |
+|---|---|---|---|---|
+| tt | -1.041 | -1.065 | -1.028 | -1.195 |
+| ss_cold | -2.195 | -2.041 | -2.257 | -2.295 |
+| ff_hot | -0.791 | -0.788 | -0.823 | -1.236 |
+
+The testbench lies within 0.03 ns of the convert run's figure at tt and ff_hot, and within 0.07 ns of that figure less the copy's error at every corner. At ss_cold the figure itself is 0.15 ns from the testbench, about the removal's error above, and the held plates read at 10 ns less their own error (-2.069 ns less 0.098 ns) give -2.167 ns. Before this change the testbench gave -0.971, -2.071 and -0.743 ns. Its SFDR with the new drive is 91.88, 74.80 and 88.64 dB (largest spur in bins 11, 13 and 13), against 91.98, 74.78 and 89.80 dB before.
+
+The testbench figures come from `signoff sim signoff/crimsar.toml sample --corner CORNER` at 8e8ab9f. The convert figures are scripts/convert.py --table on the tt and ff_hot tables of the sign-off run at 7da8c1d. Its ss_cold deck stopped at the 34-minute limit, so the same deck was run to the end with ngspice outside signoff (1307 s, 96805 iterations). The two copies are edited copies of the generated testbench decks, run with ngspice on the extracted arrays, eight samples each.
+
+## SFDR at ss_cold on the extracted arrays
+
+The third harmonic that sets switch_sfdr at ss_cold forms at the hold. On the top plates 1 ns before the crossing it is below -100 dBc, and it is in phase with the signal, so it follows the held value rather than its slope. We reran the testbench as it stood at 7da8c1d with ngspice at ss_cold on four array netlists and fitted each held sample's error against the source by a cubic in the input plus a slope term:
+
+| Arrays | sfdr_db | Third harmonic | Cubic term | Common-mode step at the hold |
+|---|---|---|---|---|
+| schematic at 7da8c1d, no wire loads | 64.31 | 0.606 mV | 2.42 mV/V3 | -117.2 mV |
+| same, 30 fF from each top plate to VSS | 67.32 | 0.428 mV | 1.71 mV/V3 | -78.8 mV |
+| schematic at 131e15e, with the estimated wire loads (the 69.21 dB run) | 69.21 | 0.344 mV | 1.38 mV/V3 | -62.5 mV |
+| extracted (the 74.78 dB run) | 74.78 | 0.181 mV | 0.72 mV/V3 | -32.9 mV |
+
+The third harmonic is 0.52 to 0.55 % of the common-mode step in all four, so it scales with that step. While the groups share, their bottom plates float, and the top plates have little capacitance to VSS in common mode, so the charge the switches leave at the hold moves both plates far. From the first two rows, the step is about 7.2 fC on 62 fF of common-mode capacitance without wire loads. The same charge gives 116 fF with the estimated wire loads and 220 fF on the extracted arrays. TOPP's 27.6 fF to VSS alone would leave about -80 mV, so most of the extracted common-mode capacitance comes from the other parasitics of the drawn arrays, which we did not split further. The SFDR at ss_cold rose with the extraction because the common-mode step at the hold halved.
+
 ## Design failures
 
 Operating point of the sample testbench. The first run stopped in the operating point with every node at NaN. The top plates float while the switch is open, and each unit's 55 mOhm series resistor ties its internal node to the floating plate, so the matrix is singular. The top plates start at the common mode with .ic, which only sets the state before the first tracking window.
