@@ -65,7 +65,7 @@ With the earlier testbench the same gate drives were within 1 mV of these (tt 1.
 
 ## Sampling instant
 
-In the converter one output cell of the synthesized logic, sg13g2_and3_1 at present, drives SAMPLE through the 15 fF wire of the top level to both switches and the comparator. The sample testbench now drives SAMPLE the same way, where the figures above came from a 50 Ohm source with 1 ns edges. The cell's C input, which falls at the hold in a conversion, comes from a 50 Ohm source with 1 ns edges, and SAMPLE carries the 15 fF wire, both switches and the SAMPLE pin of a second crimsar_comparator whose inputs sit at the common mode. The testbench's own comparator keeps its separate drive, so its preamp short still opens after the read. The nominal instants are SAMPLE's half-swing crossings in the run, as the convert bench takes them. SAMPLE's fall then matches the converter's within 8 ps:
+In the converter one output cell of the synthesized logic, sg13g2_and3_1 at present, drives SAMPLE through the 15 fF wire of the top level to both switches and the comparator. The figures above came from a SAMPLE source of 50 Ohm with 1 ns edges, and the sample testbench now drives SAMPLE as the converter does. The cell's C input, which falls at the hold in a conversion, comes from a 50 Ohm source with 1 ns edges, and SAMPLE carries the 15 fF wire, both switches and the SAMPLE pin of a second crimsar_comparator whose inputs sit at the common mode. The testbench's own comparator keeps its separate drive, so its preamp short still opens after the read. The nominal instants are SAMPLE's half-swing crossings in the run, as the convert bench takes them. SAMPLE's fall then matches the converter's within 8 ps:
 
 | Corner | 80 % and 20 % points about the crossing, testbench | convert run |
 |---|---|---|
