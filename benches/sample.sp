@@ -1,15 +1,16 @@
 crimsar sample: bootstrapped switches on the array top plates, SFDR of 32 held samples
 
 * TIMING
-* Clock states as in a conversion: SAMPLE high in states 15 and 0 to 3, a state per clock.
+* Clock states as in a conversion: SAMPLE high in states 0 to 3, a state per clock. The
+* waveforms start at tfirst in state 15 and the hold comes thold later.
 .param fsample=1meg
 .param tclock={1/(16*fsample)}
 .param fin={15/32*fsample}
-.param ttrack={5*tclock}
+.param thold={5*tclock}
 .param tfirst=0.7u
 .param tsettle=10n
 .param tstep=0.5n
-.csparam fsample={fsample} ttrack={ttrack} tfirst={tfirst} tsettle={tsettle} tstep={tstep} half={vdd/2}
+.csparam fsample={fsample} thold={thold} tfirst={tfirst} tsettle={tsettle} tstep={tstep} half={vdd/2}
 
 * SUPPLY
 vvdd vdd 0 {vdd}
@@ -45,30 +46,32 @@ rpd pd_source pd 1k
 xbias ibias range pd vbn vdd 0 crimsar_bias
 
 * SAMPLE AND STROBE
-* SAMPLE comes from the logic's own output cell, which falls from its C input at the hold as in
-* a conversion. STROBE rests low. The first strobe of a conversion comes half a clock after
-* SAMPLE falls, later than the held sample is read, so strobing would only lengthen the run.
-vtrack track_source 0 pulse(0 {vdd} {tfirst} 1n 1n {ttrack-1n} {1/fsample})
-rtrack track_source track 50
-xsamplecell sample vdd vdd track vdd 0 sg13g2_and3_1 ; the cell on SAMPLE in build/sar/crimsar_sar.spice
+* SAMPLE comes from the logic's own output cell, which falls from its B1 input at the hold as in
+* a conversion, with its A1 input low as in states 0 to 3. STROBE rests low. The first strobe of
+* a conversion comes half a clock after SAMPLE falls, later than the held sample is read, so
+* strobing would only lengthen the run.
+vtrack track_source 0 pulse({vdd} 0 {tfirst+tclock} 1n 1n {thold-tclock-1n} {1/fsample})
+rtrack track_source track_b 50
+xsamplecell sample 0 vdd track_b vdd 0 sg13g2_a21oi_1 ; the cell on SAMPLE in build/sar/crimsar_sar.spice
 vstrobe strobe_source 0 0
 rstrobe strobe_source strobe 50
 
 * LOGIC LEVELS
 * The sources start in state 15 with SAMPLE still low, so every bottom plate and LTOP node is
-* driven at the operating point. Groups 9 to 1 share in states 0 to 4 and are otherwise refreshed,
-* P plates to REFP and N plates to REFN. A conversion keeps groups 8 to 1 shared a state longer
-* each, which falls after the held sample is read. The dummy pair and LTOP are refreshed in
-* state 15 and the LTOP short opens half a clock before SAMPLE falls.
-vshare share_source 0 pulse(0 {vdd} {tfirst+tclock} 1n 1n {5*tclock-1n} {1/fsample})
-vpup pup_source 0 pulse({vdd} 0 {tfirst+tclock} 1n 1n {5*tclock-1n} {1/fsample})
-vdummy dummy_source 0 pulse(0 {vdd} {tfirst+tclock} 1n 1n {1/fsample-tclock-1n} {1/fsample})
-vrefresh refresh_source 0 pulse({vdd} 0 {tfirst+tclock} 1n 1n {1/fsample-tclock-1n} {1/fsample})
-vlshort lshort_source 0 pulse(0 {vdd} {tfirst+tclock} 1n 1n {3.5*tclock-1n} {1/fsample})
+* driven at the operating point. Groups 9 to 1 share in states 1 to 4 and are otherwise held in
+* the park pattern, group 9's P plate at REFN and N plate at REFP, the other P plates at REFP and
+* N plates at REFN. A conversion keeps groups 8 to 1 shared a state longer each, which falls
+* after the held sample is read. The dummy pair and LTOP are held in the park pattern in states
+* 15 and 0, and the LTOP short runs from state 1 to half a clock before SAMPLE falls.
+vshare share_source 0 pulse(0 {vdd} {tfirst+2*tclock} 1n 1n {4*tclock-1n} {1/fsample})
+vpup pup_source 0 pulse({vdd} 0 {tfirst+2*tclock} 1n 1n {4*tclock-1n} {1/fsample})
+vdummy dummy_source 0 pulse(0 {vdd} {tfirst+2*tclock} 1n 1n {1/fsample-2*tclock-1n} {1/fsample})
+vrefresh refresh_source 0 pulse({vdd} 0 {tfirst+2*tclock} 1n 1n {1/fsample-2*tclock-1n} {1/fsample})
+vlshort lshort_source 0 pulse(0 {vdd} {tfirst+2*tclock} 1n 1n {2.5*tclock-1n} {1/fsample})
 vlow low_source 0 0
 rshare9 share_source share9 50
-rpup9 pup_source pup9 50
-rnup9 low_source nup9 50
+rpup9 low_source pup9 50
+rnup9 pup_source nup9 50
 rshare8 share_source share8 50
 rpup8 pup_source pup8 50
 rnup8 low_source nup8 50
@@ -160,7 +163,7 @@ xcdac topp topn ltopp ltopn ph_b9 pl9 nh_b9 nl9 sh9 ph_b8 pl8 nh_b8 nl8 sh8 ph_b
 * stays on the top plates here through tracking and the hold. The comparator's own pin therefore
 * has its own drive, and a second comparator with its inputs at the common mode puts the load of
 * a SAMPLE pin on SAMPLE.
-vcomparator_sample comparator_sample_source 0 pulse(0 {vdd} {tfirst} 1n 1n {ttrack+tsettle+4n} {1/fsample})
+vcomparator_sample comparator_sample_source 0 pulse(0 {vdd} {tfirst+tclock} 1n 1n {thold-tclock+tsettle+4n} {1/fsample})
 rcomparator_sample comparator_sample_source comparator_sample 50
 xcomparator topp topn strobe comparator_sample range vbn dec vdd 0 crimsar_comparator
 xflop flop_q 0 dec vdd vdd 0 sg13g2_dfrbpq_1
@@ -202,7 +205,7 @@ let falls = vector(32)
 let missing = 0
 let k = 0
 while k < 32
-  let start = tfirst + ttrack + k/fsample
+  let start = tfirst + thold + k/fsample
   let crossing = 0
   meas tran crossing when v(sample)=$&half fall=1 td=$&start > /dev/null
   if crossing lt start or crossing gt start + 5n
