@@ -206,3 +206,31 @@ a row depends on them.
        and ss_cold, lowest top plate -0.0017 V and -0.0007 V, largest thin-oxide voltage 1.341 V and
        1.094 V against 1.452 V and 1.188 V, schematic. ``powerdown`` and ``convert`` at every corner
        in CI.
+   * - 21
+     - The cdac bench's weights did not predict the converter's gain: their sum put the clip at
+       0.9432 / 0.9444 / 0.9408 V at tt / ss_cold / ff_hot, below the ramp's clip, and a SAR
+       computed from them missed convert's codes by up to 5 LSB in a pure gain pattern.
+     - serious
+     - The bench carries the top level's 10 fF route on each top plate and holds the preamp outputs
+       balanced at every read. The two effects nearly cancel (-0.75 % and +0.82 % at tt). The
+       remaining gap was on the input side: a second sample near the bottom of the range gives
+       code 0's last decision, so the reach and the held gain (0.990 / 0.993 / 0.989) come from
+       the held input, and the weights are the steps divided by that gain. The dummy, which never
+       moves, left the reach (records, array weights and the converter's gain).
+     - ``make ramp`` on the extracted arrays: clip at +-0.9513 / 0.9518 / 0.9476 V against the
+       bench's reach of 0.9515 / 0.9517 / 0.9482 V. ``make weight_codes`` on the cdac and convert
+       runs of the park logic: every one of convert's eight codes within one LSB at every corner
+       (all equal at tt and ff_hot, -1 and +1 at the two largest inputs at ss_cold). cdac_dnl
+       0.133 / 0.268 / 0.294 LSB. Tests in ``tests/test_weight_codes.py``.
+   * - 22
+     - The sample bench's aperture delay was 0.23 to 0.50 ns from convert's fitted one, because the
+       bench drove SAMPLE from a 1 ns source and gave the comparator a SAMPLE of its own.
+     - moderate
+     - SAMPLE comes from the logic's own output cell (now sg13g2_a21oi_1) through the top level's
+       15 fF wire and is loaded by both switches and a comparator's SAMPLE pin. convert prints the
+       converter's own instant from its held top plates, with the preamp's pull after the hold
+       fitted out (``sampling_instant_ns``).
+     - sample against convert's held-top-plate instant: -1.032 / -1.077 ns at tt, -0.778 / -0.794 ns
+       at ff_hot, met. At ss_cold -2.244 / -2.088 ns, 0.156 ns apart, unmet and listed in
+       ``signoff/pending``; on the earlier sequence, copies of the bench showed the convert figure
+       0.2 ns late there from the preamp's pull on eight phases (bootstrapped switch note).

@@ -472,13 +472,13 @@ use seeds 1 to 10 at tt.
 
 On the schematic arrays, ``signoff sim signoff/crimsar.toml cdac --corner tt --samples 10`` measured
 the group weights of both arrays, held by the sampling switches and loaded by the comparator, and
-the worst |DNL| over codes 1 to 1022 that they give under merged-capacitor switching.
+the worst \|DNL\| over codes 1 to 1022 that they give under merged-capacitor switching.
 
 .. list-table::
    :header-rows: 1
 
    * - Seed
-     - Worst |DNL|
+     - Worst \|DNL\|
      - At code
      - Reach
    * - 1
@@ -539,7 +539,7 @@ seeds had given 0.252 to 0.563 LSB, with a median of 0.317 LSB.
    :header-rows: 1
 
    * - Seed
-     - Worst |DNL|
+     - Worst \|DNL\|
      - At code
      - Reach
    * - 1

@@ -28,41 +28,43 @@ crimsar is a 10-bit differential SAR ADC hard macro on IHP SG13G2 for a low-powe
 
 ## Results
 
-Every figure below comes from the schematic (kit models, junction areas and estimated wire loads) with the capacitor arrays and their switches extracted from their layout, and with the logic as stdcell transistors wherever the whole converter runs. signoff labels these rows "schematic", since every other block is. The real-number model is not built, so no figure comes from the model. Each was printed by `.ci/run` in a clean-clone run at commit 20bc5d2 on the eight-core development machine (1307 s of sign-off wall time and 79.8 CPU-minutes for both configurations; SIGNOFF OPEN for the converter and SIGNOFF PASS for the arrays).
+Every figure below comes from the schematic (kit models, junction areas and estimated wire loads) with the capacitor arrays and their switches extracted from their layout, and with the logic as stdcell transistors wherever the whole converter runs. signoff labels these rows "schematic", since every other block is. The real-number model is not built, so no figure comes from the model. The convert and powerdown figures were printed by `signoff sim signoff/crimsar.toml BENCH` at commit cea1400, which brought the park pattern, the sample figures at commit 1f11619 and the cdac figures by `signoff sim signoff/cdac.toml cdac` at commit 1375298. The comparator rows, whose benches hold no logic and no array, are from the clean-clone `.ci/run` at commit 20bc5d2.
 
 | Row | Limit | Figure | Bench, corner |
 |---|---|---|---|
 | convert_error_tt, convert_error | 1.5 LSB, 3 LSB max | 0.338 LSB | convert, tt |
 | convert_error | 3 LSB max | 0.096 LSB | convert, ss_cold |
-| convert_error | 3 LSB max | 0.484 LSB | convert, ff_hot |
-| power_fast | 150 uW max | 23.34 uW | convert, tt |
-| power_slow | 15 uW max | 4.52 uW | convert, tt |
-| switch_sfdr | 68 dB min | 91.98 dB | sample, tt |
-| switch_sfdr | 68 dB min | 74.78 dB | sample, ss_cold |
-| switch_sfdr | 68 dB min | 89.80 dB | sample, ff_hot |
+| convert_error | 3 LSB max | 0.485 LSB | convert, ff_hot |
+| power_fast | 150 uW max | 24.78 uW | convert, tt |
+| power_slow | 15 uW max | 3.70 uW | convert, tt |
+| switch_sfdr | 68 dB min | 92.44 dB | sample, tt |
+| switch_sfdr | 68 dB min | 74.76 dB | sample, ss_cold |
+| switch_sfdr | 68 dB min | 87.98 dB | sample, ff_hot |
 | comparator_time_fast | 25 ns max | 1.465 ns | comparator, ss_cold |
 | comparator_time_slow | 500 ns max | 1.803 ns | comparator, ss_cold |
 | comparator_noise | 500 uV max | 190.67 uV | comparator_noise, tt |
 | comparator_noise | 500 uV max | 129.64 uV | comparator_noise, ss_cold |
 | comparator_noise | 500 uV max | 282.75 uV | comparator_noise, ff_hot |
-| powerdown_leakage (stretch) | 1 uA max | 0.653 uA | powerdown, tt at 85 C |
-| powerdown_leakage (stretch) | 1 uA max | 0.297 uA | powerdown, ss_cold at 85 C |
-| powerdown_leakage (stretch) | 1 uA max | 2.317 uA, not met | powerdown, ff_hot at 85 C |
+| powerdown_leakage (stretch) | 1 uA max | 0.687 uA | powerdown, tt at 85 C |
+| powerdown_leakage (stretch) | 1 uA max | 0.302 uA | powerdown, ss_cold at 85 C |
+| powerdown_leakage (stretch) | 1 uA max | 2.528 uA, not met | powerdown, ff_hot at 85 C |
 | cdac_dnl | 0.8 LSB max | 0.133, 0.268, 0.294 LSB | cdac (signoff/cdac.toml), tt, ss_cold, ff_hot, extracted arrays alone |
 
-With the arrays extracted the convert error is 0.338, 0.096 and 0.484 LSB, against 0.163, 0.162 and 0.214 LSB on the schematic arrays. The residuals of the eight codes from the fit are odd in the input and largest near +-0.2 V (0.34 LSB at tt, 0.48 LSB at ff_hot), where the INL from the extracted weights peaks (0.26 and 0.38 LSB near codes 392 and 630). A first layout gave 0.681 and 0.838 LSB at tt and ff_hot with twice that INL; the layout note has the unit parasitics behind it and the changes. The sample bench's SFDR at ss_cold rose from 69.21 dB on the schematic arrays to 74.78 dB; that was not traced.
+With the arrays extracted the convert error is 0.338, 0.096 and 0.485 LSB, against 0.163, 0.162 and 0.214 LSB on the schematic arrays. The residuals of the eight codes from the fit are odd in the input and largest near +-0.2 V (0.34 LSB at tt, 0.48 LSB at ff_hot), where the INL from the extracted weights peaks (0.26 and 0.38 LSB near codes 392 and 630). A first layout gave 0.681 and 0.838 LSB at tt and ff_hot with twice that INL; the layout note has the unit parasitics behind it and the changes. The sample bench's SFDR at ss_cold rose from 69.21 dB on the schematic arrays to 74.78 dB because the extracted arrays carry about twice the top plates' common-mode capacitance, which halves the common-mode step that the switches leave at the hold, and the third harmonic follows that step (bootstrapped switch note).
 
 The sample bench now holds the comparator and the DAC drivers, and the top plates have power-down clamps. The sample bench holds the comparator's preamp short until the held sample is read, because the preamp's swing after the hold belongs to the comparator's decisions and not to the switch (bootstrapped switch note). The power-down note has the clamps, where the leakage goes, and the three attempts on the stretch row.
+
+PD may rise in any state. The logic then drives every bottom-plate pair to the park pattern, group 9 with its P plate at REFN and every other group with its P plate at REFP, whose shift of the top plates from the shared levels is about 1 mV, so a held sample stays where it was and a tracking top plate hardly moves. The same pattern holds the plates in the wake and in states 15 and 0 of every conversion, with the sampling switches off in state 15 and the pairs shared from state 1 (power-down entry note). With VINP at 0.05 V and PD asserted in state 8, in state 15 and in the wake, the top plates stayed above -1.7 mV at ff_hot and -0.7 mV at ss_cold from PD's rising edge to the end of the next wake, and no thin-oxide device on the top plates or the preamp outputs saw more than 1.341 V and 1.094 V, against VDD plus 10 % (1.452 V and 1.188 V). Before the change the same entries took TOPP to -0.708 V at ff_hot (`make pd_entry`, records). The pattern costs 1.4 uW of fast power at tt and raised the power-down leakage at ff_hot from 2.317 to 2.528 uA.
 
 The convert bench also prints the aperture delay that its fit finds, and the sample bench prints its own from its held samples. Both are negative, so the held sample matches the input ahead of SAMPLE's falling crossing.
 
 | Corner | convert, fitted | convert, held top plates | sample, held samples | convert gain |
 |---|---|---|---|---|
-| tt | -1.20 ns | -1.065 ns | -1.041 ns | 1.049 code per LSB |
-| ss_cold | -2.30 ns | -2.041 ns | -2.195 ns | 1.047 code per LSB |
-| ff_hot | -1.24 ns | -0.788 ns | -0.791 ns | 1.053 code per LSB |
+| tt | -1.184 ns | -1.077 ns | -1.032 ns | 1.049 code per LSB |
+| ss_cold | -2.281 ns | -2.088 ns | -2.244 ns | 1.047 code per LSB |
+| ff_hot | -1.226 ns | -0.794 ns | -0.778 ns | 1.053 code per LSB |
 
-The held-top-plate instants are `sampling_instant_ns` from scripts/convert.py --table on the tables of the sign-off run at 7da8c1d, the ss_cold deck run to its end outside signoff after it met the bench's time limit. The sample instants are from `signoff sim signoff/crimsar.toml sample --corner CORNER` at 8e8ab9f, extracted arrays, with SAMPLE driven and loaded as in the converter. At ss_cold the convert figure reads about 0.2 ns late because the preamp's pull aliases onto the eight phases (bootstrapped switch note).
+The convert figures are from `signoff sim signoff/crimsar.toml convert` at commit cea1400, the held-top-plate instants (`sampling_instant_ns`) from scripts/convert.py --table on those runs' tables, and the sample instants from `signoff sim signoff/crimsar.toml sample` at commit 1f11619, extracted arrays, with SAMPLE driven and loaded as in the converter. The sample bench lies within 0.1 ns of the converter's own instant at tt and ff_hot. At ss_cold it is 0.156 ns away, unmet and listed in `signoff/pending`: the preamp's pull after the hold aliases onto the convert bench's eight phases there, and runs on the earlier sequence put the convert figure about 0.2 ns late for that reason (bootstrapped switch note).
 
 The comparator noise is a .noise estimate of the preamplifier at 0.55 V of input common mode, not a transient noise figure of the clocked comparator. The convert bench converts a -1 dBFS sine at 3/8 of the sample rate, so eight conversions take it at eight phases 45 degrees apart. It runs them in one deck from power-up, with the clock running from PD release as a microcontroller starts the macro. Each code's ideal is the input at the converter's own sampling instant, SAMPLE's falling crossing plus an aperture delay that is fitted together with the offset and gain, as in the three-parameter sine fit of the IEEE Standard for Terminology and Test Methods for Analog-to-Digital Converters. The error is the worst distance of the eight codes from that fit. The fitted gain, 1.047 to 1.053 code per LSB, is the untrimmed gain error expected from the top-plate parasitic, which every DAC step divides by while the input is held unattenuated. The sample bench prints its own aperture delay from its held samples, beside the one that convert fits.
 
@@ -76,9 +78,9 @@ Block figures that no row holds. The convert figures are from the same run; the 
 | share residue after the previous code 0x3FF or 0x000 | below 1e-5 mV | below 1e-5 mV | cdac_share |
 | driver delay | 1.10 ns | 1.49 ns | cdac_share |
 | break-before-make gap | 0.76 ns | 0.95 ns | cdac_share |
-| fast quiescent draw, clock stopped after the last conversion | 13.42 uW | | convert |
-| energy per conversion above it | 9.92 pJ | | convert |
-| slow quiescent draw, clock stopped in the wake state | 3.90 uW | | convert |
+| fast quiescent draw, clock stopped after the last conversion | 13.50 uW | | convert |
+| energy per conversion above it | 11.29 pJ | | convert |
+| slow quiescent draw, clock stopped in the wake state | 2.99 uW | | convert |
 | comparator input-referred offset, fast range, seeds 1 to 10, mean and standard deviation | -2.23 mV, 2.60 mV | -1.68 mV, 2.19 mV | comparator_offset |
 | largest offset of those ten | -5.05 mV | -4.21 mV | comparator_offset |
 

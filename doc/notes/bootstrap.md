@@ -33,7 +33,7 @@ The well follows VIN through XMWIN while the gate is high, so the main switch an
 
 ## Results
 
-All figures come from the schematic (kit models, estimated wire loads). The sample testbench drives both switches with a 2 Vpp differential sine at 15/32 of 1 MS/s through 50 Ohm per side. The switches load onto crimsar_cdac, which crimsar_dac_driver drives from logic-level sources (50 Ohm, 1 ns edges, 20 fF) in the order of a conversion. SAMPLE is high in states 15 and 0 to 3, the groups share in states 0 to 4 and are otherwise driven with P plates at REFP and N plates at REFN, the dummy pair and LTOP are refreshed in state 15, and the LTOP short opens half a clock before SAMPLE falls. The top plates also carry crimsar_comparator, biased by crimsar_bias from 1 uA, with STROBE held low. The held differential top-plate voltage is read 10 ns after SAMPLE falls, and scripts/sfdr.py computes the SFDR of the 32 samples and the aperture delay.
+All figures come from the schematic (kit models, estimated wire loads). The sample testbench drives both switches with a 2 Vpp differential sine at 15/32 of 1 MS/s through 50 Ohm per side. The switches load onto crimsar_cdac, which crimsar_dac_driver drives from logic-level sources (50 Ohm, 1 ns edges, 20 fF) in the order of a conversion. SAMPLE is high in states 0 to 3, the groups share in states 1 to 4 and are otherwise held in the park pattern (power-down entry note), the dummy pair and LTOP are held in that pattern in states 15 and 0, and the LTOP short runs from state 1 to half a clock before SAMPLE falls. Before the park pattern, SAMPLE was high in states 15 and 0 to 3, the groups shared from state 0 and were otherwise driven with P plates at REFP and N plates at REFN, and the tables above up to this section were taken so. The top plates also carry crimsar_comparator, biased by crimsar_bias from 1 uA, with STROBE held low. The held differential top-plate voltage is read 10 ns after SAMPLE falls, and scripts/sfdr.py computes the SFDR of the 32 samples and the aperture delay.
 
 The comparator's own SAMPLE pin, which shorts the preamp outputs, falls 14 ns after SAMPLE, once the sample has been read. With that pin on SAMPLE, as in the converter, the preamp outputs swing to about +-0.72 V differential within the 10 ns before the read, and their gate-drain charge moves the floating top plates with the sign of the input. In the 64-sample version of the testbench at 31/64 of the sample rate this read as a third harmonic, and the tt deck read at other instants gave:
 
@@ -65,7 +65,7 @@ With the earlier testbench the same gate drives were within 1 mV of these (tt 1.
 
 ## Sampling instant
 
-In the converter one output cell of the synthesized logic, sg13g2_and3_1 at present, drives SAMPLE through the 15 fF wire of the top level to both switches and the comparator. The figures above came from a SAMPLE source of 50 Ohm with 1 ns edges, and the sample testbench now drives SAMPLE as the converter does. The cell's C input, which falls at the hold in a conversion, comes from a 50 Ohm source with 1 ns edges, and SAMPLE carries the 15 fF wire, both switches and the SAMPLE pin of a second crimsar_comparator whose inputs sit at the common mode. The testbench's own comparator keeps its separate drive, so its preamp short still opens after the read. The nominal instants are SAMPLE's half-swing crossings in the run, as the convert bench takes them. SAMPLE's fall then matches the converter's within 8 ps:
+In the converter one output cell of the synthesized logic drives SAMPLE through the 15 fF wire of the top level to both switches and the comparator. The figures above came from a SAMPLE source of 50 Ohm with 1 ns edges, and the sample testbench now drives SAMPLE as the converter does. The cell's C input, which falls at the hold in a conversion, comes from a 50 Ohm source with 1 ns edges, and SAMPLE carries the 15 fF wire, both switches and the SAMPLE pin of a second crimsar_comparator whose inputs sit at the common mode. The testbench's own comparator keeps its separate drive, so its preamp short still opens after the read. The nominal instants are SAMPLE's half-swing crossings in the run, as the convert bench takes them. That cell was sg13g2_and3_1, whose C input fell at the hold, until the park pattern changed the logic. It is now sg13g2_a21oi_1, whose B1 input rises at the hold with A1 low, and the testbench drives that cell the same way. With the and3 cell, SAMPLE's fall matched the converter's within 8 ps; with the a21oi cell this was not measured again:
 
 | Corner | 80 % and 20 % points about the crossing, testbench | convert run |
 |---|---|---|
@@ -85,7 +85,7 @@ That removal is exact only for a pull that starts at the crossing with a single 
 | ss_cold | -2.212 ns | +0.098 ns | +0.216 ns |
 | ff_hot | -0.795 ns | +0.071 ns | +0.035 ns |
 
-At ss_cold the pull at the two largest inputs starts before the switches have opened (0.45 to 0.6 mV at the crossing), so no fit after the hold recovers it. On 32 phases the same pull moves the testbench's instant by 14 ps or less (-1.055, -2.209 and -0.796 ns against -1.041, -2.195 and -0.791 ns), so the error belongs to the eight phases and not to the converter. The convert bench's phases sit where the aliased harmonics land on the delay. On the testbench's eight-phase sets placed symmetrically about the zero crossings, the pulled instant stayed within 18 ps of the testbench's own at every corner, read at 10 ns or with the removal, so a convert sine placed that way would let the convert run judge the instant on its own.
+At ss_cold the pull at the two largest inputs starts before the switches have opened (0.45 to 0.6 mV at the crossing), so no fit after the hold recovers it. On 32 phases the same pull moves the testbench's instant by 14 ps or less (-1.055, -2.209 and -0.796 ns against -1.041, -2.195 and -0.791 ns), so the error belongs to the eight phases and not to the converter. The convert bench's phases sit where the aliased harmonics land on the delay. On the testbench's eight-phase sets placed symmetrically about the zero crossings, the pulled instant stayed within 18 ps of the testbench's own at every corner, read at 10 ns or with the removal, so a convert sine placed that way would let the convert run judge the instant on its own. We tried that phase in scripts/convert.py, but the code fit's known-answer tests then failed: an ideal undelayed record gave 0.07 ns of fitted delay against the 0.01 ns they allow, and the record with two codes swapped drove the aperture search to its bound. On a symmetric set of phases quantization pins the code fit's delay less well, so the phase stayed as it was and no convert run was made with it.
 
 | Corner | sample testbench, aperture_ns | convert, sampling_instant_ns | convert, less the copy's error | convert, fitted aperture_ns |
 |---|---|---|---|---|
@@ -93,7 +93,17 @@ At ss_cold the pull at the two largest inputs starts before the switches have op
 | ss_cold | -2.195 | -2.041 | -2.257 | -2.295 |
 | ff_hot | -0.791 | -0.788 | -0.823 | -1.236 |
 
-The testbench lies within 0.03 ns of the convert run's figure at tt and ff_hot, and within 0.07 ns of that figure less the copy's error at every corner. At ss_cold the figure itself is 0.15 ns from the testbench, about the removal's error above, and the held plates read at 10 ns less their own error (-2.069 ns less 0.098 ns) give -2.167 ns. Before this change the testbench gave -0.971, -2.071 and -0.743 ns. Its SFDR with the new drive is 91.88, 74.80 and 88.64 dB (largest spur in bins 11, 13 and 13), against 91.98, 74.78 and 89.80 dB before.
+These were taken before the park pattern. With it (commit 1f11619 for the testbench, `signoff sim signoff/crimsar.toml sample --corner tt,ss_cold,ff_hot`; commit cea1400 for the convert runs, `signoff sim signoff/crimsar.toml convert`, with scripts/convert.py --table of commit 1f11619 on their tables), extracted arrays:
+
+| Corner | sample testbench, aperture_ns | convert, sampling_instant_ns | Apart | convert, fitted aperture_ns | sfdr_db |
+|---|---|---|---|---|---|
+| tt | -1.032 | -1.077 | 0.045 ns | -1.184 | 92.44 |
+| ss_cold | -2.244 | -2.088 | 0.156 ns | -2.281 | 74.76 |
+| ff_hot | -0.778 | -0.794 | 0.016 ns | -1.226 | 87.98 |
+
+The testbench lies within 0.1 ns of the converter's instant at tt and ff_hot and misses it by 0.156 ns at ss_cold, which stays listed in `signoff/pending`. The copies below that show the removal reading 0.2 ns late at ss_cold were run with the earlier sequence and were not repeated.
+
+Before the park pattern, the testbench lay within 0.03 ns of the convert run's figure at tt and ff_hot, and within 0.07 ns of that figure less the copy's error at every corner. At ss_cold the figure itself is 0.15 ns from the testbench, about the removal's error above, and the held plates read at 10 ns less their own error (-2.069 ns less 0.098 ns) give -2.167 ns. Before this change the testbench gave -0.971, -2.071 and -0.743 ns. Its SFDR with the new drive is 91.88, 74.80 and 88.64 dB (largest spur in bins 11, 13 and 13), against 91.98, 74.78 and 89.80 dB before.
 
 The testbench figures come from `signoff sim signoff/crimsar.toml sample --corner CORNER` at 8e8ab9f. The convert figures are scripts/convert.py --table on the tt and ff_hot tables of the sign-off run at 7da8c1d. Its ss_cold deck stopped at the 34-minute limit, so the same deck was run to the end with ngspice outside signoff (1307 s, 96805 iterations). The two copies are edited copies of the generated testbench decks, run with ngspice on the extracted arrays, eight samples each.
 
