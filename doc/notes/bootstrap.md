@@ -101,7 +101,11 @@ These were taken before the park pattern. With it (commit 1f11619 for the testbe
 | ss_cold | -2.244 | -2.088 | 0.156 ns | -2.281 | 74.76 |
 | ff_hot | -0.778 | -0.794 | 0.016 ns | -1.226 | 87.98 |
 
-The testbench lies within 0.1 ns of the converter's instant at tt and ff_hot and misses it by 0.156 ns at ss_cold, which stays listed in `signoff/pending`. The copies below that show the removal reading 0.2 ns late at ss_cold were run with the earlier sequence and were not repeated.
+The testbench lies within 0.1 ns of the converter's instant at tt and ff_hot and misses it by 0.156 ns at ss_cold, which stays listed in `signoff/pending`. Three attempts on the convert side are recorded here:
+
+1. The pull fitted from 3 to 15 ns after the crossing and removed (the script as it stands): 0.156 ns apart at ss_cold.
+2. A cubic term in the held value added to the delay, gain and offset fit, on the same tables: every instant moved by less than 1 ps.
+3. The convert sine's phase moved 10.3 degrees so that the eight instants sit symmetrically about the zero crossings: the code fit's known-answer tests failed, as described below, and no run was made. The copies below that show the removal reading 0.2 ns late at ss_cold were run with the earlier sequence and were not repeated.
 
 Before the park pattern, the testbench lay within 0.03 ns of the convert run's figure at tt and ff_hot, and within 0.07 ns of that figure less the copy's error at every corner. At ss_cold the figure itself is 0.15 ns from the testbench, about the removal's error above, and the held plates read at 10 ns less their own error (-2.069 ns less 0.098 ns) give -2.167 ns. Before this change the testbench gave -0.971, -2.071 and -0.743 ns. Its SFDR with the new drive is 91.88, 74.80 and 88.64 dB (largest spur in bins 11, 13 and 13), against 91.98, 74.78 and 89.80 dB before.
 
