@@ -633,7 +633,10 @@ Shared bottom-plate level
 ``scripts/shared_level.py`` runs the whole converter on the convert bench's -1 dBFS sine at 3/8 of
 the sample rate and reads, at every falling edge of SAMPLE, the common level of the bit-9
 bottom-plate pair (BP9 and BN9) and of the LSB top nodes (LTOPP and LTOPN). The first sample
-follows the wake state and is left out. The middle level is 0.5 V.
+follows the wake state and is left out. The middle level is 0.5 V. These runs were made with the
+earlier sequence, in which the pairs shared in state 0 after a cycle of tracking with the last code.
+Since the park pattern the pairs share in state 1, again with the top plates driven, and the shared
+levels have not been recorded again.
 
 .. list-table::
    :header-rows: 1
