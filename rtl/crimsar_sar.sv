@@ -121,12 +121,11 @@ module crimsar_sar (
   // BOTTOM PLATES
   // A P plate goes to REFP on PUP and otherwise to REFN, likewise an N plate on NUP.
   // In power-down, the wake and states 15 and 0 every pair is driven to the park pattern:
-  // group 9 with its P plate at REFN, groups 8 to 0 with their P plates at REFP. Each pair
-  // is complementary, so the share in state 1 gives the middle level, and the pattern moves
-  // each top plate by about 1 mV from where the shared plates leave it. PD can therefore
-  // arrive in any state without pushing a top plate past a rail, and the share never moves
-  // a tracking top plate. The sampling switches are off in state 15 while the last code
-  // gives way to the park pattern.
+  // group 9 with its P plate at REFN, groups 8 to 0 with their P plates at REFP. Against the
+  // shared levels the pattern moves each top plate by about 1 mV, so PD may reset the logic
+  // in any state without pushing a floating top plate past a rail. Every pair is
+  // complementary, so the share in state 1 still gives the middle level. The sampling
+  // switches stay off in state 15 while the last code gives way to the pattern.
   localparam logic [9:0] PARK_P = 10'b01_1111_1111;
 
   always_comb begin
