@@ -36,7 +36,8 @@ a row depends on them.
      - ``sample`` bench at every corner (switch_sfdr row), and ``bootstrap_dc`` at tt and ss_cold
        printing VG - VIN at 0.05, 0.55 and 1.05 V with the real array, drivers and comparator. The
        planted fault with XMBOT's body on VSS is not caught by the switch_sfdr row (88.65, 69.23
-       and 85.05 dB on the schematic arrays, 91.55, 74.82 and 89.76 dB on the extracted ones) and
+       and 85.05 dB on the schematic arrays, 91.55, 74.82 and 89.76 dB on the extracted ones, 91.90,
+       74.67 and 88.30 dB with the park pattern) and
        stays in the sign-off as a listed miss (bootstrapped switch note).
    * - 3
      - The clock edge that captures a decision also starts the latch reset, leaving 0 +- 100 ps

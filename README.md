@@ -28,7 +28,7 @@ crimsar is a 10-bit differential SAR ADC hard macro on IHP SG13G2 for a low-powe
 
 ## Results
 
-Every figure below comes from the schematic (kit models, junction areas and estimated wire loads) with the capacitor arrays and their switches extracted from their layout, and with the logic as stdcell transistors wherever the whole converter runs. signoff labels these rows "schematic", since every other block is. The real-number model is not built, so no figure comes from the model. The convert and powerdown figures were printed by `signoff sim signoff/crimsar.toml BENCH` at commit cea1400, which brought the park pattern, the sample figures at commit 1f11619 and the cdac figures by `signoff sim signoff/cdac.toml cdac` at commit 1375298. The comparator rows, whose benches hold no logic and no array, are from the clean-clone `.ci/run` at commit 20bc5d2.
+Every figure below comes from the schematic (kit models, junction areas and estimated wire loads) with the capacitor arrays and their switches extracted from their layout, and with the logic as stdcell transistors wherever the whole converter runs. signoff labels these rows "schematic", since every other block is. The real-number model is not built, so no figure comes from the model. The convert and powerdown figures were printed by `signoff sim signoff/crimsar.toml BENCH` at commit cea1400, which brought the park pattern, the sample figures at commit 1f11619 and the cdac figures by `signoff sim signoff/cdac.toml cdac` at commit 1375298. The comparator rows, whose benches hold no logic and no array, are from the clean-clone `.ci/run` at commit 20bc5d2. A clean-clone `.ci/run` at commit 6116f4d printed every figure of this table again to the last digit, with 3877858495 of simulator work against the budget of 3922602867 and 103.9 CPU-minutes of sign-off on the eight-core development machine (1734 s of wall time, SIGNOFF OPEN for the converter and SIGNOFF PASS for the arrays).
 
 | Row | Limit | Figure | Bench, corner |
 |---|---|---|---|
@@ -121,7 +121,7 @@ The sign-off plants each fault below in a copy of the project and reruns the row
 | Fault | Slip | Row | Caught |
 |---|---|---|---|
 | bias_diode_width | the bias mirror diode drawn at w=40u in place of w=4u | comparator_noise | yes, 1683, 1647 and 1415 uV at tt, ss_cold and ff_hot (`signoff sim` on a patched copy) |
-| boost_bottom_body | XMBOT, the boost capacitor's bottom-plate NMOS, with its body on VSS instead of the isolated well | switch_sfdr | no, 91.55, 74.82 and 89.76 dB; listed as a miss in `signoff/pending` |
+| boost_bottom_body | XMBOT, the boost capacitor's bottom-plate NMOS, with its body on VSS instead of the isolated well | switch_sfdr | no, 91.90, 74.67 and 88.30 dB against 92.44, 74.76 and 87.98 dB clean; listed as a miss in `signoff/pending` |
 | unit_wrong_plate | one unit of group 9 in each array given group 8 in the layout's group map, so its bottom plate lands on the group 8 line beside it | lvs (signoff/cdac.toml) | yes, by the LVS match |
 
 ## Simulator time

@@ -148,6 +148,6 @@ The planted fault tests/faults/boost_bottom_body.patch puts XMBOT's body on VSS.
 | ss_cold | 69.21 | 69.23 |
 | ff_hot | 85.20 | 85.05 |
 
-Those runs held the schematic arrays. With the arrays extracted, the sign-off's own fault run in the clean-clone run at 20bc5d2 gave 91.55, 74.82 and 89.76 dB against 91.98, 74.78 and 89.80 dB clean at tt, ss_cold and ff_hot.
+Those runs held the schematic arrays. With the arrays extracted, the sign-off's own fault run in the clean-clone run at 20bc5d2 gave 91.55, 74.82 and 89.76 dB against 91.98, 74.78 and 89.80 dB clean at tt, ss_cold and ff_hot. With the park pattern and the sample testbench's SAMPLE from the logic's cell, the clean-clone run at 6116f4d gave 91.90, 74.67 and 88.30 dB against 92.44, 74.76 and 87.98 dB clean.
 
 XMBOT alone at VSS costs little in this design, because its 4 um width and the large boost capacitor still bring the bottom plate to VIN within the tracking window. The fault is therefore not caught by the switch_sfdr row, and it stays in the sign-off as a listed miss. On the 64-sample testbench with the preamp released at SAMPLE, the main switch with its body on VSS gave 67.04 dB at ss_cold, a failure of the row by 1 dB, and was not run at the other corners.
