@@ -1,7 +1,8 @@
 crimsar bootstrap_dc: boosted gate drive and tracking time constant at DC inputs
 
 * TIMING
-* Two conversions on a 16 MHz clock, SAMPLE high in states 15 and 0 to 3.
+* Two conversions on a 16 MHz clock, SAMPLE high in states 15 and 0 to 3. This is the sequence
+* before the park pattern, which the logic has since replaced, and the bench was not rerun on it.
 .param tclock=62.5n
 .param tperiod={16*tclock}
 .param tfirst=0.7u
