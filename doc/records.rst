@@ -154,7 +154,9 @@ eight clock cycles with the clock running, releases it and converts once more af
 run prints, from PD's rising edge to the start of the conversion after the wake, the lowest level
 of TOPP or TOPN and the largest voltage across any two terminals of a thin-oxide device with a
 terminal on the top plates or the preamp outputs (the preamp's input pair and output short, the
-latch's input pair). The limits are -0.1 V and the corner's VDD plus 10 %. It also prints both
+latch's input pair). The limits are -0.1 V and the corner's VDD plus 10 %, and the run prints
+``pd_entries_inside = yes`` when every entry holds both. That line was added after the runs below
+and was applied to their saved tables, where it reads yes for all six. It also prints both
 figures over the whole run, conversions included.
 
 Before the fix, on commit 7da8c1d's logic, at ff_hot only

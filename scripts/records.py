@@ -264,6 +264,14 @@ def pd_entries(table, plan, vdd):
     return figures
 
 
+def entries_inside(entries, vdd):
+    """True when every PD entry keeps the top plates above TOP_FLOOR and every thin-oxide device
+    within STRESS_MARGIN times VDD."""
+    if not entries:
+        raise ConvertError("the sequence has no PD entry")
+    return all(low > TOP_FLOOR and across <= STRESS_MARGIN * vdd for _, (low, _), (across, _, _) in entries)
+
+
 def clip_points(rows):
     """Inputs, in V, at which a straight line through the unclipped codes reaches the top code
     and leaves code zero. A least-squares line through floored codes runs half a code below the
@@ -444,6 +452,8 @@ def main(argv=None):
         print(f"top_min_v = {low:.4f}")
         print(f"stress_max_v = {across:.4f}")
         print(f"stress_limit_v = {STRESS_MARGIN * vdd:.4f}")
+        print(f"top_floor_v = {TOP_FLOOR:.4f}")
+        print(f"pd_entries_inside = {'yes' if entries_inside(entries, vdd) else 'no'}")
     print_cpu()
     if arguments.scenario.startswith("ramp"):
         try:

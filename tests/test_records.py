@@ -213,3 +213,15 @@ def test_pd_entries_need_an_entry():
     time = np.arange(0, plan.stop, 1e-9)
     with pytest.raises(ConvertError):
         records.pd_entries(stress_table(time), plan, VDD)
+
+
+def test_entries_inside_judges_both_limits():
+    fine = (1e-6, (-0.05, 1.1e-6), (1.30, "preamp XMINP", 1.2e-6))
+    low = (2e-6, (-0.15, 2.1e-6), (1.30, "preamp XMINP", 2.2e-6))
+    stressed = (3e-6, (-0.05, 3.1e-6), (1.34, "preamp XMINP", 3.2e-6))
+    assert records.entries_inside([fine], VDD)
+    for bad in (low, stressed):
+        assert not records.entries_inside([fine, bad], VDD)
+        assert not records.entries_inside([bad, fine], VDD)
+    with pytest.raises(ConvertError):
+        records.entries_inside([], VDD)
