@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import cmath
 import math
 import sys
 from pathlib import Path
@@ -42,10 +41,7 @@ def read_samples(path, count):
 
 def spectrum(samples):
     """Magnitudes of the DFT bins 0 to N/2."""
-    size = len(samples)
-    return [abs(sum(value * cmath.exp(-2j * math.pi * bin_index * position / size)
-                    for position, value in enumerate(samples)))
-            for bin_index in range(size // 2 + 1)]
+    return np.abs(np.fft.rfft(np.asarray(samples, dtype=float)))
 
 
 def sfdr(samples, signal_bin=None):
@@ -58,7 +54,7 @@ def sfdr(samples, signal_bin=None):
         raise ValueError(f"signal bin {signal_bin} is outside 1 to {len(magnitudes) - 1}")
 
     spur_bin = max((index for index in candidates if index != signal_bin), key=lambda index: magnitudes[index])
-    signal, spur = magnitudes[signal_bin], magnitudes[spur_bin]
+    signal, spur = float(magnitudes[signal_bin]), float(magnitudes[spur_bin])
     if signal <= 0:
         raise ValueError("the record holds no signal")
     if spur <= 0:

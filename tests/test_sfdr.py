@@ -81,6 +81,14 @@ def test_dc_offset_is_not_a_spur():
     assert result == pytest.approx(80.0, abs=0.1)
 
 
+def test_spectrum_reads_half_the_length_for_a_unit_tone():
+    magnitudes = sfdr.spectrum(record(offset=0.55))
+    assert len(magnitudes) == SIZE // 2 + 1
+    assert magnitudes[0] == pytest.approx(0.55 * SIZE, rel=1e-9)
+    assert magnitudes[CYCLES] == pytest.approx(SIZE / 2, rel=1e-9)
+    assert max(magnitudes[index] for index in range(1, SIZE // 2 + 1) if index != CYCLES) < 1e-9
+
+
 # LARGEST SPUR
 @pytest.mark.parametrize("third, second", [(-62.0, -75.0), (-75.0, -62.0)])
 def test_larger_of_two_spurs_sets_sfdr(third, second):
