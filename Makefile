@@ -5,7 +5,7 @@ SIM := signoff sim $(CONFIG)
 
 .PHONY: all synth netlists test convert timed sample comparator comparator_noise cdac cdac_mismatch \
 	cdac_share powerdown bootstrap_dc comparator_offset shared_level shared_level_slow integration \
-	weight_codes ltop clock_insertion ramp zero_crossing bad_inputs pd_entry crossings layout kit_rules \
+	weight_codes ltop clock_insertion ramp zero_crossing bad_inputs pd_entry model_records crossings layout kit_rules \
 	layout_png signoff clean
 
 all: synth netlists layout
@@ -136,6 +136,12 @@ bad_inputs: synth layout
 # PD asserted in state 8, in state 15 and in the wake, with VINP at 0.05 V
 pd_entry: synth layout
 	$(RECORD_SIM) pd_state8 pd_state15 pd_wake --corner ff_hot,ss_cold
+
+# The model in the slow range at 62.5 kS/s with the slow-range comparator noise, and at ff_hot
+# with the comparator noise and the switch's distortion at their rows' limits
+model_records: synth layout
+	$(RECORD_SIM) model_slow --corner tt,ss_cold,ff_hot
+	$(RECORD_SIM) model_at_rows --corner ff_hot
 
 # Each block's shortest bench at the crossings of the specification's ranges. A failing
 # crossing does not stop the others.

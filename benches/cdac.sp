@@ -203,8 +203,10 @@ XCWTOPN topn 0 cparasitic c=10f
 
 * Sparse, not KLU. On the extracted arrays KLU reuses its pivots across the first share and
 * the step shrinks until the run stops, while Sparse takes about one and a half minutes a corner.
+* The step is held to 3 ns, not to the 0.25 ns print step, because every read falls on a settled
+* level. At tt that moved no weight by more than 4 ppm and took 40 % fewer iterations.
 .save v(topp) v(topn)
-.tran {tstep} {tsecond+tfirst+tcycle/2}
+.tran {tstep} {tsecond+tfirst+tcycle/2} 0 3n
 
 * WEIGHTS
 * Each level is read just before an edge: the base before each move and the moved level

@@ -1,11 +1,15 @@
 comparator preamp input-referred noise, fast range (.noise estimate)
 
+* RANGE
+* slow=1 puts RANGE high for the slow-range estimate, a record outside the sign-off.
+.param slow=0
+
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
 Ibias vdd ibias 1u
 Rbias vdd ibias 10meg
 Cbias vdd ibias 1p
-Vrange range_drive 0 0
+Vrange range_drive 0 {slow*vdd}
 Rrange range_drive range 1k
 Vpd pd_drive 0 0
 Rpd pd_drive pd 1k

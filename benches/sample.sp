@@ -4,13 +4,17 @@ crimsar sample: bootstrapped switches on the array top plates, SFDR of 32 held s
 * Clock states as in a conversion: SAMPLE high in states 0 to 3, a state per clock. The
 * waveforms start at tfirst in state 15 and the hold comes thold later.
 .param fsample=1meg
+* A shorter period or fewer samples give a record that is no longer coherent, which the model
+* bench fits instead of transforming.
+.param samples=32
+.param period={1/fsample}
 .param tclock={1/(16*fsample)}
 .param fin={15/32*fsample}
 .param thold={5*tclock}
 .param tfirst=0.7u
 .param tsettle=10n
 .param tstep=0.5n
-.csparam fsample={fsample} thold={thold} tfirst={tfirst} tsettle={tsettle} tstep={tstep} half={vdd/2}
+.csparam samples={samples} period={period} thold={thold} tfirst={tfirst} tsettle={tsettle} tstep={tstep} half={vdd/2}
 
 * SUPPLY
 vvdd vdd 0 {vdd}
@@ -50,7 +54,7 @@ xbias ibias range pd vbn vdd 0 crimsar_bias
 * a conversion, with its A1 input low as in states 0 to 3. STROBE rests low. The first strobe of
 * a conversion comes half a clock after SAMPLE falls, later than the held sample is read, so
 * strobing would only lengthen the run.
-vtrack track_source 0 pulse({vdd} 0 {tfirst+tclock} 1n 1n {thold-tclock-1n} {1/fsample})
+vtrack track_source 0 pulse({vdd} 0 {tfirst+tclock} 1n 1n {thold-tclock-1n} {period})
 rtrack track_source track_b 50
 xsamplecell sample 0 vdd track_b vdd 0 sg13g2_a21oi_1 ; the cell on SAMPLE in build/sar/crimsar_sar.spice
 vstrobe strobe_source 0 0
@@ -63,11 +67,11 @@ rstrobe strobe_source strobe 50
 * N plates at REFN. A conversion keeps groups 8 to 1 shared a state longer each, which falls
 * after the held sample is read. The dummy pair and LTOP are held in the park pattern in states
 * 15 and 0, and the LTOP short runs from state 1 to half a clock before SAMPLE falls.
-vshare share_source 0 pulse(0 {vdd} {tfirst+2*tclock} 1n 1n {4*tclock-1n} {1/fsample})
-vpup pup_source 0 pulse({vdd} 0 {tfirst+2*tclock} 1n 1n {4*tclock-1n} {1/fsample})
-vdummy dummy_source 0 pulse(0 {vdd} {tfirst+2*tclock} 1n 1n {1/fsample-2*tclock-1n} {1/fsample})
-vrefresh refresh_source 0 pulse({vdd} 0 {tfirst+2*tclock} 1n 1n {1/fsample-2*tclock-1n} {1/fsample})
-vlshort lshort_source 0 pulse(0 {vdd} {tfirst+2*tclock} 1n 1n {2.5*tclock-1n} {1/fsample})
+vshare share_source 0 pulse(0 {vdd} {tfirst+2*tclock} 1n 1n {4*tclock-1n} {period})
+vpup pup_source 0 pulse({vdd} 0 {tfirst+2*tclock} 1n 1n {4*tclock-1n} {period})
+vdummy dummy_source 0 pulse(0 {vdd} {tfirst+2*tclock} 1n 1n {period-2*tclock-1n} {period})
+vrefresh refresh_source 0 pulse({vdd} 0 {tfirst+2*tclock} 1n 1n {period-2*tclock-1n} {period})
+vlshort lshort_source 0 pulse(0 {vdd} {tfirst+2*tclock} 1n 1n {2.5*tclock-1n} {period})
 vlow low_source 0 0
 rshare9 share_source share9 50
 rpup9 low_source pup9 50
@@ -163,7 +167,7 @@ xcdac topp topn ltopp ltopn ph_b9 pl9 nh_b9 nl9 sh9 ph_b8 pl8 nh_b8 nl8 sh8 ph_b
 * stays on the top plates here through tracking and the hold. The comparator's own pin therefore
 * has its own drive, and a second comparator with its inputs at the common mode puts the load of
 * a SAMPLE pin on SAMPLE.
-vcomparator_sample comparator_sample_source 0 pulse(0 {vdd} {tfirst+tclock} 1n 1n {thold-tclock+tsettle+4n} {1/fsample})
+vcomparator_sample comparator_sample_source 0 pulse(0 {vdd} {tfirst+tclock} 1n 1n {thold-tclock+tsettle+4n} {period})
 rcomparator_sample comparator_sample_source comparator_sample 50
 xcomparator topp topn strobe comparator_sample range vbn dec vdd 0 crimsar_comparator
 xflop flop_q 0 dec vdd vdd 0 sg13g2_dfrbpq_1
@@ -189,7 +193,7 @@ XCWVBN vbn 0 cparasitic c=10f
 * samples by less than 10 uV against Gear with a 2 ns limit, and took 40 % less time.
 .option klu method=trap
 .save v(topp) v(topn) v(sourcep) v(sourcen) v(sample)
-.tran {tstep} {tfirst+32/fsample} 0 10n
+.tran {tstep} {tfirst+samples*period} 0 10n
 
 * HELD SAMPLES
 * The nominal instants are SAMPLE's half-swing crossings, found on the simulator's own time
@@ -201,11 +205,11 @@ XCWVBN vbn 0 cparasitic c=10f
 run
 set rawplot = $curplot
 let sine = @vinp[sin]
-let falls = vector(32)
+let falls = vector(samples)
 let missing = 0
 let k = 0
-while k < 32
-  let start = tfirst + thold + k/fsample
+while k < samples
+  let start = tfirst + thold + k*period
   let crossing = 0
   meas tran crossing when v(sample)=$&half fall=1 td=$&start > /dev/null
   if crossing lt start or crossing gt start + 5n
@@ -216,12 +220,12 @@ while k < 32
   let k = k + 1
 end
 linearize v(topp) v(topn) v(sourcep) v(sourcen)
-let held = vector(32)
-let nominal = vector(32)
-let differential = vector(32)
-let frequency = vector(32)
+let held = vector(samples)
+let nominal = vector(samples)
+let differential = vector(samples)
+let frequency = vector(samples)
 let k = 0
-while k < 32
+while k < samples
   let nominal[k] = {$rawplot}.falls[k]
   let index = floor((nominal[k] + tsettle)/tstep + 0.5)
   let held[k] = v(topp)[index] - v(topn)[index]
@@ -236,7 +240,7 @@ while k < 32
 end
 set heldplot = $curplot
 setplot new
-let number = vector(32)
+let number = vector(samples)
 let sample = {$heldplot}.held
 let instant = {$heldplot}.nominal
 let input = {$heldplot}.differential

@@ -7,11 +7,15 @@ import os
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
+import model_blocks
+import model_run
 import simulator_work
+from model_blocks import log_problem
 
 LSB = 2.0 / 1024                  # V, differential
 COMMON_MODE = 0.55                # V
@@ -306,6 +310,13 @@ def differential_input(times, shifts):
                      for time, shift in zip(times, shifts)])
 
 
+def differential_slope(times, shifts):
+    """Time derivative of differential_input(), in V/s."""
+    frequency = SIGNAL_RATIO / (CONVERSION_CYCLES * FAST_PERIOD)
+    return np.array([AMPLITUDE * 2 * math.pi * frequency * math.cos(2 * math.pi * frequency * time + PHASE + shift)
+                     for time, shift in zip(times, shifts)])
+
+
 def line_fit(codes_seen, inputs):
     """Gain, offset and residuals in LSB of the codes against inputs given in LSB."""
     gain, offset = np.polyfit(inputs, codes_seen, 1)
@@ -486,16 +497,6 @@ def simulate_all(jobs, workers):
     return [logs[folder] for folder, _ in jobs], stalls
 
 
-def log_problem(text):
-    """The first line of an ngspice log that shows an error or an aborted analysis."""
-    for line in text.splitlines():
-        lowered = line.lower().strip()
-        if lowered.startswith("error") or "error:" in lowered or "aborted" in lowered \
-                or "timestep too small" in lowered:
-            return line.strip()
-    return None
-
-
 def strobes(table, vdd):
     """Comparator input difference, in V, at every rising edge of STROBE."""
     time = table["time"]
@@ -595,7 +596,7 @@ def main(argv=None):
             power = os.environ.get("SIGNOFF_PROCESS", "tt") == "tt"
         else:
             power = arguments.power == "yes"
-        logs = []
+        logs, block_logs, parameters = [], [], None
         if arguments.table is not None:
             decks = [(arguments.table, arguments.conversions, 0.0, 0, power)]
         else:
@@ -610,7 +611,13 @@ def main(argv=None):
                                                arguments.integration)
                                           for segments in EDGE_SEGMENTS]))
                 decks.append((table_path, count, shift, index, idle))
+            # The model's block decks run beside the conversions, on the cores that they leave.
+            blocks = ThreadPoolExecutor(max_workers=1).submit(
+                model_blocks.block_parameters, folder / "blocks", os.environ["SIGNOFF_HEADER"],
+                os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_TEMP"]), False,
+                max(1, workers_available() - len(jobs)))
             logs, stalls = simulate_all(jobs, min(len(jobs), workers_available()))
+            parameters, block_figures, block_logs = blocks.result()
 
         listing, held, strobe_list, converting, quiescent, short = [], [], [], [], None, 0.0
         for table_path, count, shift, index, idle in decks:
@@ -630,7 +637,7 @@ def main(argv=None):
             for name, value in statistics(log.read_text()).items():
                 totals[name] += value
         work = [(log, *run_work(log)) for last in logs for log in run_logs(last)]
-    except (ConvertError, KeyError, OSError) as error:
+    except (ConvertError, model_blocks.BlockError, KeyError, OSError) as error:
         print(f"convert failed: {error}", file=sys.stderr)
         return 1
 
@@ -656,11 +663,32 @@ def main(argv=None):
     except ConvertError as problem:
         failure = failure or problem
 
+    # MODEL AGREEMENT
+    # The model converts the source at the same instants, SAMPLE's falling crossings, through its
+    # own aperture delay and the weights from this corner's block decks. The transistors are
+    # silent in transient, so the model's noise is off.
+    model_codes = None
+    if parameters is not None:
+        try:
+            model_codes = model_run.run(parameters, source(instants), differential_slope(instants, shifts),
+                                        folder / "model", noise=False, period_ns=FAST_PERIOD * 1e9)
+        except (model_run.ModelError, ValueError, OSError) as problem:
+            failure = failure or problem
+    if model_codes is not None and len(model_codes) != len(listing):
+        failure = failure or ConvertError(f"the model gave {len(model_codes)} codes for {len(listing)} conversions")
+        model_codes = None
+
     with open(folder / "codes.txt", "w") as output:
         for (index, at, _, code), vin in zip(listing, source(instants + delay)):
             output.write(f"deck {index}  {at * 1e6:9.4f} us {delay * 1e9:+6.2f} ns  {vin * 1e3:9.2f} mV"
                          f"  code {code:4d}  ideal {vin / LSB + 512:8.2f}\n")
     print((folder / "codes.txt").read_text(), end="")
+    if model_codes is not None:
+        with open(folder / "model_codes.txt", "w") as output:
+            for (index, at, _, code), model_code in zip(listing, model_codes):
+                output.write(f"deck {index}  {at * 1e6:9.4f} us  code {code:4d}  model {model_code:4d}"
+                             f"  {model_code - code:+d}\n")
+        print((folder / "model_codes.txt").read_text(), end="")
     print(f"power_fast_uw = {fast_run * 1e6:.3f}")
     print(f"short_after_opening_v = {short:.4f}")
     if quiescent is not None:
@@ -674,6 +702,8 @@ def main(argv=None):
             print(f"ngspice run {log.relative_to(folder)}")
             print(f"Total iterations = {iterations}")
             print(f"Circuit Equations = {equations}")
+        for line in model_blocks.work_lines(block_logs, folder):
+            print(line)
         print(f"timepoints_accepted = {totals['accepted']}")
         print(f"timepoints_rejected = {totals['rejected']}")
         print(f"iterations = {totals['iterations']}")
@@ -684,6 +714,10 @@ def main(argv=None):
     if failure is not None:
         print(f"convert failed: {failure}", file=sys.stderr)
         return 1
+    if model_codes is not None:
+        for name, value in block_figures.items():
+            print(f"model_{name} = {value:.6g}")
+        print(f"model_lsb = {max(abs(m - c) for m, (*_, c) in zip(model_codes, listing))}")
     print(f"error_lsb = {error:.4f}")
     print(f"gain_code_per_lsb = {gain:.5f}")
     print(f"offset_code = {offset:.3f}")

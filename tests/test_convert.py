@@ -595,3 +595,13 @@ def test_too_few_held_values_fail():
     held, _, _ = convert.held_tops(table, instants)
     with pytest.raises(ConvertError):
         convert.sampling_instant(held[:3], instants[:3], source)
+
+
+def test_differential_slope_is_the_derivative_of_the_input():
+    times = np.array([1.3e-6, 2.7e-6, 4.05e-6])
+    shifts = [0.0, 0.4, -1.1]
+    step = 1e-12
+    numeric = (convert.differential_input(times + step, shifts)
+               - convert.differential_input(times - step, shifts)) / (2 * step)
+    assert np.allclose(convert.differential_slope(times, shifts), numeric, rtol=1e-6, atol=1.0)
+    assert np.max(np.abs(convert.differential_slope(times, shifts))) > 1e5
