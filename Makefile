@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 .PHONY: all synth netlists test convert timed sample comparator comparator_noise cdac cdac_mismatch \
 	cdac_share powerdown bootstrap_dc comparator_offset shared_level shared_level_slow integration \
 	weight_codes ltop clock_insertion ramp zero_crossing bad_inputs pd_entry crossings layout kit_rules \
-	layout_png signoff clean
+	layout_png model signoff clean
 
 all: synth netlists layout
 
@@ -48,6 +48,16 @@ kit_rules: layout
 
 layout_png: layout
 	$(KLAYOUT_PYTHON) scripts/layout_png.py build/layout/crimsar_cdac.gds doc/crimsar_cdac.png
+
+# MODEL
+# The real-number model around the logic's own RTL, run by scripts/model_run.py
+MODEL_SOURCES := rtl/crimsar_sar.sv model/crimsar_frontend.sv model/crimsar_model.sv model/crimsar_model_tb.sv
+
+model: build/model/crimsar_model.vvp
+
+build/model/crimsar_model.vvp: $(MODEL_SOURCES)
+	mkdir -p build/model
+	iverilog -g2012 -Wall -Wno-timescale -o $@ $(MODEL_SOURCES)
 
 # TESTS
 # Debian's python3 is externally managed, so the tests get a venv of their own from PyPI. A venv
