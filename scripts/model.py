@@ -27,9 +27,12 @@ SINE_CYCLES = 1931
 SINE_PHASE = 0.5                  # rad at the first conversion
 
 # RAMP
-# 2 V over 131072 conversions overdrives both ends of the 1.90 V reach and gives about 128 hits
-# a code. Its slope of 15 V/s leaves the switch's dynamic terms out of the density.
-RAMP_CONVERSIONS = 1 << 17
+# 2 V over 32768 conversions overdrives both ends of the 1.90 V reach and gives about 31 hits a
+# code, so a hit more or less, 0.03 LSB, is the density's resolution. The model's noise is off
+# for the ramp. With it on, each code's count would move by about 0.06 LSB rms, 0.2 LSB at the
+# worst of 1022 codes, an error of the test that a longer record averages out. The slope of
+# 61 V/s leaves the switch's dynamic terms out of the density.
+RAMP_CONVERSIONS = 1 << 15
 RAMP_SPAN = (-1.0, 1.0)           # V, differential
 
 
@@ -85,7 +88,7 @@ def main(argv=None):
             sine = adc_metrics.sine(codes, SINE_CYCLES, phase=SINE_PHASE)
             results.update({name: sine[name] for name in ("sndr_db", "enob_bits", "sfdr_db", "signal_dbfs")})
         values, slopes = ramp_stimulus(rate=rate)
-        codes = model_run.run(parameters, values, slopes, folder / "ramp", seed=model_seed,
+        codes = model_run.run(parameters, values, slopes, folder / "ramp", noise=False,
                               period_ns=period, vvp=vvp)
         density = adc_metrics.ramp(codes)
         results.update({"dnl_lsb": abs(density["dnl_lsb"]), "dnl_signed_lsb": density["dnl_lsb"],
