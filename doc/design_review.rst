@@ -89,7 +89,9 @@ a row depends on them.
        bandwidth stays.
      - moderate
      - rhigh loads switched by RANGE.
-     - ``comparator_noise`` with RANGE high and model SNDR at 62.5 kS/s (recorded). Not run yet.
+     - ``comparator_noise`` with RANGE high and model SNDR at 62.5 kS/s (``make model_records``,
+       doc/records.rst): 124.2 / 89.7 / 166.7 uV against 190.7 / 129.6 / 282.8 uV in the fast
+       range, and 60.62 / 60.46 / 59.96 dB at tt / ss_cold / ff_hot, model.
    * - 9
      - Slow power needs the fast run's own quiescent draw. Subtracting the slow one counts the fast
        tail as switching energy.
@@ -112,8 +114,9 @@ a row depends on them.
      - The noise table used block figures better than the rows allow and had no settling line.
      - moderate
      - Design targets tighter than the rows, a settling residue line and a column at the rows.
-     - Model bench at ff_hot with comparator noise and distortion at their limits. The model is not
-       built yet.
+     - Model bench at ff_hot with comparator noise and distortion at their limits
+       (``make model_records``, doc/records.rst): 57.64 dB with 500 uV of comparator noise and the
+       switch's worst harmonic at -68 dBc, model.
    * - 13
      - The bottom-plate pairs share while the tops float, and the tops are sampled while the
        bottoms float, so nothing resets the pairs' common mode. The shared level climbs about

@@ -815,11 +815,48 @@ A decision this close to the comparator's threshold can flip again on another de
 held by rerunning this target, not by a row of the sign-off. tt and ff_hot were not rerun on the
 present deck.
 
-Runs not made yet
------------------
+Model in the slow range and at the rows
+---------------------------------------
 
-These records are listed in ``signoff/pending`` and have no result yet, because they need the
-real-number model:
+``make model_records`` runs the model bench (scripts/model.py) with its block decks at each
+corner on the extracted arrays, in the slow range and once at ff_hot with two blocks forced to
+their rows (design review, findings 8 and 12). Every figure here is the model's, with its block
+parameters from the schematic and the extracted arrays, run on the tree of this section's commit.
 
-- slow-range comparator noise and the model's SNDR at 62.5 kS/s
-- the model at ff_hot with comparator noise and distortion at their rows
+In the slow range the comparator's noise is its .noise estimate with RANGE high, and the model
+runs its 1 MHz clock on the same -1 dBFS sine of 1931 cycles in 4096 conversions, now at 29.5 kHz.
+The switch's terms are those of the fast-range sample deck, whose 250 ns of tracking is shorter
+than the slow range's 4 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Comparator noise, slow range (.noise estimate)
+     - Fast range
+     - Model SNDR at 62.5 kS/s
+     - At 1 MS/s
+   * - tt
+     - 124.2 uV
+     - 190.7 uV
+     - 60.62 dB
+     - 60.35 dB
+   * - ss_cold
+     - 89.7 uV
+     - 129.6 uV
+     - 60.46 dB
+     - 60.29 dB
+   * - ff_hot
+     - 166.7 uV
+     - 282.8 uV
+     - 59.96 dB
+     - 59.49 dB
+
+The RANGE-switched loads keep the slow range's noise below the fast range's at every corner, so
+the slow range loses no SNDR.
+
+At ff_hot with the comparator's noise set to its row (500 uV) and the switch's nonlinear terms
+scaled by 8.13 so that their worst harmonic for a full-scale sine at 15/32 of 1 MS/s is -68.0 dBc
+(the switch_sfdr row), the model gives 57.64 dB of SNDR (ENOB 9.28) and 65.6 dB of SFDR for the
+-1 dBFS sine, against 57.7 dB in the plan's noise table. model_sndr still holds with both blocks at
+their rows, by 0.64 dB.

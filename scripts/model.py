@@ -70,11 +70,17 @@ def main(argv=None):
         parameters, figures, logs = model_blocks.block_parameters(
             folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], temperature, seeded,
             workers, sampling=not seeded, slow=arguments.slow)
+        # The figures above stay those of the decks, and the values put in their place are printed
+        # under names of their own.
         if arguments.comparator_noise_uv is not None:
             parameters["comparator_noise_v"] = arguments.comparator_noise_uv * 1e-6
+            figures["comparator_noise_set_uv"] = arguments.comparator_noise_uv
         if arguments.switch_sfdr_db is not None:
             # Held to the switch_sfdr row as the sample bench measures it, full scale at 15/32 of 1 MS/s
-            model_blocks.scale_distortion(parameters, arguments.switch_sfdr_db, 1.0, 15 / 32 * SAMPLE_RATE)
+            figures["distortion_scale"] = model_blocks.scale_distortion(
+                parameters, arguments.switch_sfdr_db, 1.0, 15 / 32 * SAMPLE_RATE)
+            figures["switch_hd2_set_dbc"], figures["switch_hd3_set_dbc"] = model_blocks.harmonics(
+                parameters, 1.0, 15 / 32 * SAMPLE_RATE)
 
         period = SLOW_PERIOD_NS if arguments.slow else FAST_PERIOD_NS
         rate = 1e9 / (16 * period)
