@@ -821,7 +821,8 @@ Model in the slow range and at the rows
 ``make model_records`` runs the model bench (scripts/model.py) with its block decks at each
 corner on the extracted arrays, in the slow range and once at ff_hot with two blocks forced to
 their rows (design review, findings 8 and 12). Every figure here is the model's, with its block
-parameters from the schematic and the extracted arrays, run on the tree of this section's commit.
+parameters from the schematic and the extracted arrays. The runs were made on commit 34cc9fb,
+the slow-range ones before its last change, which only adds the printing of the forced values.
 
 In the slow range the comparator's noise is its .noise estimate with RANGE high, and the model
 runs its 1 MHz clock on the same -1 dBFS sine of 1931 cycles in 4096 conversions, now at 29.5 kHz.
