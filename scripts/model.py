@@ -12,6 +12,7 @@ import numpy as np
 import adc_metrics
 import model_blocks
 import model_run
+import simulator_work
 
 SAMPLE_RATE = 1e6
 FAST_PERIOD_NS = 62.5
@@ -102,6 +103,12 @@ def main(argv=None):
                         "inl_code": density["inl_code"], "missing_codes": density["missing_codes"],
                         "hits_per_code": density["hits_per_code"]})
     except (model_blocks.BlockError, model_run.ModelError, ValueError, KeyError, OSError) as error:
+        # The decks that ran still count as simulator work, so their counts are printed first.
+        finished = [log for log in sorted(folder.glob("*/*.log")) if log.stem == log.parent.name]
+        try:
+            print("\n".join(model_blocks.work_lines(finished, folder)))
+        except simulator_work.WorkError as problem:
+            print(f"model: {problem}", file=sys.stderr)
         print(f"model failed: {error}", file=sys.stderr)
         return 1
 
