@@ -72,8 +72,8 @@ def run_deck(folder, name, text):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=folder,
-                            stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+    # ngspice's banner goes to the bench's own log, which marks that log as a simulation log.
+    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=folder)
     output = log.read_text(errors="replace") if log.is_file() else ""
     if result.returncode != 0:
         raise BlockError(f"ngspice stopped with code {result.returncode} on the {name} deck; see {log}")

@@ -28,7 +28,7 @@ crimsar is a 10-bit differential SAR ADC hard macro on IHP SG13G2 for a low-powe
 
 ## Results
 
-Every figure below comes from the schematic (kit models, junction areas and estimated wire loads) with the capacitor arrays and their switches extracted from their layout, and with the logic as stdcell transistors wherever the whole converter runs. signoff labels these rows "schematic", since every other block is. The real-number model is not built, so no figure comes from the model. The convert and powerdown figures were printed by `signoff sim signoff/crimsar.toml BENCH` at commit cea1400, which brought the park pattern, the sample figures at commit 1f11619 and the cdac figures by `signoff sim signoff/cdac.toml cdac` at commit 1375298. The comparator rows, whose benches hold no logic and no array, are from the clean-clone `.ci/run` at commit 20bc5d2. A clean-clone `.ci/run` at commit 6116f4d printed every figure of this table again to the last digit, with 3877858495 of simulator work against the budget of 3922602867 and 103.9 CPU-minutes of sign-off on the eight-core development machine (1734 s of wall time, SIGNOFF OPEN for the converter and SIGNOFF PASS for the arrays).
+Every figure below comes from the schematic (kit models, junction areas and estimated wire loads) with the capacitor arrays and their switches extracted from their layout, and with the logic as stdcell transistors wherever the whole converter runs. signoff labels these rows "schematic", since every other block is. The model rows are the real-number model's, with its parameters from block decks on the same schematic and extracted arrays, and are marked as model figures. The convert and powerdown figures were printed by `signoff sim signoff/crimsar.toml BENCH` at commit cea1400, which brought the park pattern, the sample figures at commit 1f11619 and the cdac figures by `signoff sim signoff/cdac.toml cdac` at commit 1375298. The comparator rows, whose benches hold no logic and no array, are from the clean-clone `.ci/run` at commit 20bc5d2. A clean-clone `.ci/run` at commit 6116f4d printed every figure of this table again to the last digit, with 3877858495 of simulator work against the budget of 3922602867 and 103.9 CPU-minutes of sign-off on the eight-core development machine (1734 s of wall time, SIGNOFF OPEN for the converter and SIGNOFF PASS for the arrays).
 
 | Row | Limit | Figure | Bench, corner |
 |---|---|---|---|
@@ -49,6 +49,11 @@ Every figure below comes from the schematic (kit models, junction areas and esti
 | powerdown_leakage (stretch) | 1 uA max | 0.302 uA | powerdown, ss_cold at 85 C |
 | powerdown_leakage (stretch) | 1 uA max | 2.528 uA, not met | powerdown, ff_hot at 85 C |
 | cdac_dnl | 0.8 LSB max | 0.133, 0.268, 0.294 LSB | cdac (signoff/cdac.toml), tt, ss_cold, ff_hot, extracted arrays alone |
+| model_sndr, model_sndr_stretch | 57 dB min, 59 dB min (stretch) | 60.35 dB, model | model, tt |
+| model_sndr, model_sndr_stretch | 57 dB min, 59 dB min (stretch) | 60.29 dB, model | model, ss_cold |
+| model_sndr, model_sndr_stretch | 57 dB min, 59 dB min (stretch) | 59.49 dB, model | model, ff_hot |
+| model_dnl | 0.8 LSB max, 10 seeds | 0.082 to 0.311 LSB, model | model, tt, seeds 1 to 10 |
+| model_agreement | 1 LSB max | 0, 1 and 1 LSB, model against transistors | convert, tt, ss_cold, ff_hot |
 
 With the arrays extracted the convert error is 0.338, 0.096 and 0.485 LSB, against 0.163, 0.162 and 0.214 LSB on the schematic arrays. The residuals of the eight codes from the fit are odd in the input and largest near +-0.2 V (0.34 LSB at tt, 0.48 LSB at ff_hot), where the INL from the extracted weights peaks (0.26 and 0.38 LSB near codes 392 and 630). A first layout gave 0.681 and 0.838 LSB at tt and ff_hot with twice that INL; the layout note has the unit parasitics behind it and the changes. The sample bench's SFDR at ss_cold rose from 69.21 dB on the schematic arrays to 74.78 dB because the extracted arrays carry about twice the top plates' common-mode capacitance, which halves the common-mode step that the switches leave at the hold, and the third harmonic follows that step (bootstrapped switch note).
 
@@ -68,7 +73,25 @@ The convert figures are from `signoff sim signoff/crimsar.toml convert` at commi
 
 The comparator noise is a .noise estimate of the preamplifier at 0.55 V of input common mode, not a transient noise figure of the clocked comparator. The convert bench converts a -1 dBFS sine at 3/8 of the sample rate, so eight conversions take it at eight phases 45 degrees apart. It runs them in one deck from power-up, with the clock running from PD release as a microcontroller starts the macro. Each code's ideal is the input at the converter's own sampling instant, SAMPLE's falling crossing plus an aperture delay that is fitted together with the offset and gain, as in the three-parameter sine fit of the IEEE Standard for Terminology and Test Methods for Analog-to-Digital Converters. The error is the worst distance of the eight codes from that fit. The fitted gain, 1.047 to 1.053 code per LSB, is the untrimmed gain error expected from the top-plate parasitic, which every DAC step divides by while the input is held unattenuated. The sample bench prints its own aperture delay from its held samples, beside the one that convert fits.
 
-Rows not met, not measured or not built are on `signoff/pending` with the reason, among them every row of the model, the logic bench and the flow.
+Rows not met, not measured or not built are on `signoff/pending` with the reason, among them the logic bench and the flow.
+
+## Model
+
+The real-number model (model/, run in Icarus) is the logic's own RTL with the sampling switches, arrays and comparator as equations, whose parameters come from short block decks at the corner and seed of each run: the group weights from the cdac deck, the switch's aperture delay and distortion from eight samples of the sample deck, the comparator's noise from its .noise estimate, kT/C from the differential top-plate capacitance, and with a seed the comparator's offset (model note). The model bench converts a -1 dBFS sine of 1931 cycles in 4096 conversions (471 kHz), whose 0.891 V peak sits 60 mV inside the ramp record's clip point of 0.951 V, and a ramp of 32768 conversions for DNL by code density, with the model's noise off. scripts/adc_metrics.py computes SNDR, ENOB, SFDR, DNL and INL with numpy's FFT and is tested on known answers, among them the ideal 10-bit quantizer's 61.96 dB. The convert bench runs the same decks and the model with its noise off on its own eight inputs, and prints the largest code difference from the transistors as model_lsb. The model figures below are from the clean-clone `.ci/run` at commit 4356d00.
+
+| Figure (model) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| SNDR, -1 dBFS at 471 kHz, 1 MS/s | 60.35 dB | 60.29 dB | 59.49 dB |
+| ENOB | 9.73 bits | 9.72 bits | 9.59 bits |
+| SFDR | 75.6 dB | 74.9 dB | 72.8 dB |
+| worst \|DNL\|, no mismatch | 0.147 LSB | 0.279 LSB | 0.309 LSB |
+| worst \|INL\|, end points | 0.296 LSB | 0.518 LSB | 0.466 LSB |
+| comparator noise, .noise estimate | 190.7 uV | 129.6 uV | 282.8 uV |
+| kT/C, differential, on 0.674 / 0.737 / 0.612 pF | 78.4 uV | 66.1 uV | 89.9 uV |
+| aperture delay from the sample deck | -1.037 ns | -2.202 ns | -0.782 ns |
+| codes against the transistors | all eight equal | four differ by 1 | two differ by 1 |
+
+With mismatch at tt (seeds 1 to 10) the worst |DNL| was 0.082 to 0.311 LSB and the worst |INL| 0.19 to 0.42 LSB. In the slow range at 62.5 kS/s the model gives 60.62, 60.46 and 59.96 dB, and at ff_hot with the comparator's noise at 500 uV and the switch's worst harmonic at -68 dBc it gives 57.64 dB (`make model_records`, doc/records.rst). The DNL resolution of the ramp is 0.033 LSB (31 hits a code).
 
 Block figures that no row holds. The convert figures are from the same run; the cdac_share figures are from the schematic arrays, before the layout, and were not rerun.
 
@@ -123,6 +146,7 @@ The sign-off plants each fault below in a copy of the project and reruns the row
 | bias_diode_width | the bias mirror diode drawn at w=40u in place of w=4u | comparator_noise | yes, 1683, 1647 and 1415 uV at tt, ss_cold and ff_hot (`signoff sim` on a patched copy) |
 | boost_bottom_body | XMBOT, the boost capacitor's bottom-plate NMOS, with its body on VSS instead of the isolated well | switch_sfdr | no, 91.90, 74.67 and 88.30 dB against 92.44, 74.76 and 87.98 dB clean; listed as a miss in `signoff/pending` |
 | unit_wrong_plate | one unit of group 9 in each array given group 8 in the layout's group map, so its bottom plate lands on the group 8 line beside it | lvs (signoff/cdac.toml) | yes, by the LVS match |
+| preamp_tail_units | XMTAIL, the preamp's tail, drawn as one bias unit (w=4u, ng=1) in place of eight | model_sndr | yes at ff_hot, 56.49 dB from 757 uV of comparator noise; 58.76 dB at tt (`signoff sim --samples 0` on a patched copy, model) |
 
 ## Simulator time
 
@@ -130,7 +154,7 @@ The whole converter is about 2100 MOS (1458 of them in the synthesized logic and
 
 ## Getting started
 
-The EDA tools and the IHP SG13G2 kit must be installed (ngspice 45, Yosys with read_slang, Magic, a Python with the klayout module in PYTHON_EXE, and the kit under PDK_ROOT), as must `signoff`, the sign-off command that this project needs. The converter is judged only by `signoff run signoff/crimsar.toml` and the drawn arrays by `signoff run signoff/cdac.toml`, and only a last line of SIGNOFF PASS is signed off. While anything stays on `signoff/pending`, the verdict of the converter is SIGNOFF OPEN.
+The EDA tools and the IHP SG13G2 kit must be installed (ngspice 45, Yosys with read_slang, Magic, Icarus Verilog 13 first on PATH, a Python with the klayout module in PYTHON_EXE, and the kit under PDK_ROOT), as must `signoff`, the sign-off command that this project needs. The converter is judged only by `signoff run signoff/crimsar.toml` and the drawn arrays by `signoff run signoff/cdac.toml`, and only a last line of SIGNOFF PASS is signed off. While anything stays on `signoff/pending`, the verdict of the converter is SIGNOFF OPEN.
 
 Synthesize the logic and run the converter at typical, which prints its codes, error and power:
 
@@ -155,7 +179,8 @@ make test
 | layout | the arrays' GDS from layout/crimsar_cdac.tcl in Magic |
 | kit_rules | LU.b and the wide-line spaces measured on that GDS by scripts/kit_rules.py |
 | layout_png | doc/crimsar_cdac.png from the GDS, with the kit's layer colours |
-| test | pytest on the measurement scripts |
+| test | pytest on the measurement scripts and the model |
+| model | the real-number model and its Icarus bench, built into build/model |
 | convert, sample, comparator, comparator_noise, cdac, cdac_share, powerdown, bootstrap_dc | one bench at CORNER (default tt) |
 | weight_codes | the SAR codes from a cdac run's weights for a convert run's inputs at their fitted instants, against the transistors' codes (WEIGHTS, CODES) |
 | cdac_mismatch | the cdac bench on the extracted arrays at tt with 10 fixed mismatch seeds |
@@ -164,6 +189,7 @@ make test
 | integration | two conversions at CORNER with the chosen integration settings and with the Gear reference, compared by scripts/integration_check.py |
 | shared_level, shared_level_slow | the shared bottom-plate level over many conversions, recorded in doc/records.rst |
 | ltop, clock_insertion, ramp, zero_crossing, bad_inputs, pd_entry | the recorded sequences of scripts/records.py on the whole converter (slow-range codes with every LSB bit on one side, late flip-flop clocks, the ends of the ramp, +-0.3 LSB, inputs beyond reach with power-down and range changes, PD asserted in state 8, in state 15 and in the wake), recorded in doc/records.rst |
+| model_records | the model in the slow range at every corner and at ff_hot with the comparator's noise and the switch's distortion at their rows, recorded in doc/records.rst |
 | crossings | each block's shortest bench at the crossings of the specification's supply, temperature and process ranges, recorded in doc/records.rst |
 | signoff | the whole sign-off of both configurations |
 

@@ -38,7 +38,7 @@ The shortened sample deck agrees with the sample bench's 32 coherent samples. On
 
 ## Cost
 
-One corner run of the model bench does about 7.7e7 of simulator work (cdac 3.5e7, sample 4.0e7, the rest below 1e6), about 2 CPU-minutes with Icarus on the development machine. A seeded run does about 4.6e7. The cdac deck's step was held to 3 ns for this (see the deck). The ramp takes about 31 s in Icarus. Most of it goes to the RTL's loops over the groups, which vvp evaluates bit by bit with a variable index; rewritten as vector expressions in a scratch copy the same codes came three times faster, but the RTL was left as it is.
+One corner run of the model bench does about 7.7e7 of simulator work (cdac 3.5e7, sample 4.0e7, the rest below 1e6), about 2 CPU-minutes with Icarus on the development machine. A seeded run does about 4.8e7. In the clean-clone `.ci/run` at commit 4356d00 the model bench's 13 runs, the convert bench's block decks and the planted fault's three model runs did 1.27e9 of the sign-off's 4.99e9, against a budget of 5.23e9. The cdac deck's step was held to 3 ns for this (see the deck). The ramp takes about 31 s in Icarus. Most of it goes to the RTL's loops over the groups, which vvp evaluates bit by bit with a variable index; rewritten as vector expressions in a scratch copy the same codes came three times faster, but the RTL was left as it is.
 
 ## Found and not mended
 
