@@ -28,7 +28,7 @@ crimsar is a 10-bit differential SAR ADC hard macro on IHP SG13G2 for a low-powe
 
 ## Results
 
-Every figure below comes from the schematic (kit models, junction areas and estimated wire loads) with the capacitor arrays and their switches extracted from their layout, and with the logic as stdcell transistors wherever the whole converter runs. signoff labels these rows "schematic", since every other block is. The model rows are the real-number model's, with its parameters from block decks on the same schematic and extracted arrays, and are marked as model figures. The convert and powerdown figures were printed by `signoff sim signoff/crimsar.toml BENCH` at commit cea1400, which brought the park pattern, the sample figures at commit 1f11619 and the cdac figures by `signoff sim signoff/cdac.toml cdac` at commit 1375298. The comparator rows, whose benches hold no logic and no array, are from the clean-clone `.ci/run` at commit 20bc5d2. A clean-clone `.ci/run` at commit 6116f4d printed every figure of this table again to the last digit, with 3877858495 of simulator work against the budget of 3922602867 and 103.9 CPU-minutes of sign-off on the eight-core development machine (1734 s of wall time, SIGNOFF OPEN for the converter and SIGNOFF PASS for the arrays).
+Every figure below comes from the schematic (kit models, junction areas and estimated wire loads) with the capacitor arrays and their switches extracted from their layout, and with the logic as stdcell transistors wherever the whole converter runs. signoff labels these rows "schematic", since every other block is. The model rows are the real-number model's, with its parameters from block decks on the same schematic and extracted arrays, and are marked as model figures. The convert and powerdown figures were printed by `signoff sim signoff/crimsar.toml BENCH` at commit cea1400, which brought the park pattern, the sample figures at commit 1f11619 and the cdac figures by `signoff sim signoff/cdac.toml cdac` at commit 1375298. The comparator rows, whose benches hold no logic and no array, are from the clean-clone `.ci/run` at commit 20bc5d2. A clean-clone `.ci/run` at commit 457e321 printed every figure of this table again to the last digit, model figures included, with 4987875151 of simulator work against the budget of 5230137156 and 120.4 CPU-minutes of sign-off on the eight-core development machine (1697 s of wall time, SIGNOFF OPEN for the converter and SIGNOFF PASS for the arrays). Those CPU-minutes were counted with eight runs at once on eight cores; on a two-core host 1.5 times slower they come to about 90 minutes of sign-off wall time, inside the 120 minutes that CI has but without much room.
 
 | Row | Limit | Figure | Bench, corner |
 |---|---|---|---|
@@ -77,7 +77,7 @@ Rows not met, not measured or not built are on `signoff/pending` with the reason
 
 ## Model
 
-The real-number model (model/, run in Icarus) is the logic's own RTL with the sampling switches, arrays and comparator as equations, whose parameters come from short block decks at the corner and seed of each run: the group weights from the cdac deck, the switch's aperture delay and distortion from eight samples of the sample deck, the comparator's noise from its .noise estimate, kT/C from the differential top-plate capacitance, and with a seed the comparator's offset (model note). The model bench converts a -1 dBFS sine of 1931 cycles in 4096 conversions (471 kHz), whose 0.891 V peak sits 60 mV inside the ramp record's clip point of 0.951 V, and a ramp of 32768 conversions for DNL by code density, with the model's noise off. scripts/adc_metrics.py computes SNDR, ENOB, SFDR, DNL and INL with numpy's FFT and is tested on known answers, among them the ideal 10-bit quantizer's 61.96 dB. The convert bench runs the same decks and the model with its noise off on its own eight inputs, and prints the largest code difference from the transistors as model_lsb. The model figures below are from the clean-clone `.ci/run` at commit 4356d00.
+The real-number model (model/, run in Icarus) is the logic's own RTL with the sampling switches, arrays and comparator as equations, whose parameters come from short block decks at the corner and seed of each run: the group weights from the cdac deck, the switch's aperture delay and distortion from eight samples of the sample deck, the comparator's noise from its .noise estimate, kT/C from the differential top-plate capacitance, and with a seed the comparator's offset (model note). The model bench converts a -1 dBFS sine of 1931 cycles in 4096 conversions (471 kHz), whose 0.891 V peak sits 60 mV inside the ramp record's clip point of 0.951 V, and a ramp of 32768 conversions for DNL by code density, with the model's noise off. scripts/adc_metrics.py computes SNDR, ENOB, SFDR, DNL and INL with numpy's FFT and is tested on known answers, among them the ideal 10-bit quantizer's 61.96 dB. The convert bench runs the same decks and the model with its noise off on its own eight inputs, and prints the largest code difference from the transistors as model_lsb. The model figures below are from the clean-clone `.ci/run` at commit 4356d00, printed again to the last digit by the one at 457e321.
 
 | Figure (model) | tt | ss_cold | ff_hot |
 |---|---|---|---|

@@ -40,6 +40,10 @@ The shortened sample deck agrees with the sample bench's 32 coherent samples. On
 
 One corner run of the model bench does about 7.7e7 of simulator work (cdac 3.5e7, sample 4.0e7, the rest below 1e6), about 2 CPU-minutes with Icarus on the development machine. A seeded run does about 4.8e7. In the clean-clone `.ci/run` at commit 4356d00 the model bench's 13 runs, the convert bench's block decks and the planted fault's three model runs did 1.27e9 of the sign-off's 4.99e9, against a budget of 5.23e9. The cdac deck's step was held to 3 ns for this (see the deck). The ramp takes about 31 s in Icarus. Most of it goes to the RTL's loops over the groups, which vvp evaluates bit by bit with a variable index; rewritten as vector expressions in a scratch copy the same codes came three times faster, but the RTL was left as it is.
 
+## Choosing the planted fault
+
+The planted fault had to move a model row past its limit at some corner through a block deck that the model bench runs. The candidates were tried on a patched copy with `signoff sim --samples 0` on the model bench. The preamp's load resistors halved and the preamp's bandwidth capacitor made small each brought the comparator noise at ff_hot to about 447 uV, not enough to take the SNDR under 57 dB. The input pair at l=0.13u and at w=0.4u were not enough either. The sampling switch's body tied to VSS gave 59.56 dB at ss_cold. The bootstrap capacitor cut to a tenth left the sampling fit without a solution at ss_cold, so the bench crashed there instead of printing a figure, which is not a catch. The preamp tail of one unit in place of eight gave 757, 285 and 462 uV at ff_hot, ss_cold and tt, and 56.49 dB at ff_hot, and is the planted fault.
+
 ## Found and not mended
 
 - SAMPLE = run & (~awake | track_window) falls and rises again in the same time step at the edge that ends the wake, because awake and the counter change at that edge. The model ignores a fall that rises again in the same step. In the gates it is a possible static-1 hazard on SAMPLE at the start of the first tracking window, which the RTL comment about glitch-free windows does not cover.
