@@ -46,5 +46,5 @@ The planted fault had to move a model row past its limit at some corner through 
 
 ## Found and not mended
 
-- SAMPLE = run & (~awake | track_window) falls and rises again in the same time step at the edge that ends the wake, because awake and the counter change at that edge. The model ignores a fall that rises again in the same step. In the gates it is a possible static-1 hazard on SAMPLE at the start of the first tracking window, which the RTL comment about glitch-free windows does not cover.
+- SAMPLE = run & (~awake | track_window) falls and rises again in the same time step at the edge that ends the wake, because awake and the counter change at that edge. In the model that fall holds a sample (with noise on, it takes one kT/C draw from the stream), and the real fall four clocks later replaces it, which a run of the model with a print at each SAMPLE change and each hold showed at 1344750 ps and 1594750 ps. In the gates it is a possible static-1 hazard on SAMPLE at the start of the first tracking window, which the RTL comment about glitch-free windows does not cover.
 - The model has no settling residue, no reference droop and no kickback. The agreement run with the transistors is where those would show.
