@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 .PHONY: all synth netlists test convert timed sample comparator comparator_noise cdac cdac_mismatch \
 	cdac_share powerdown bootstrap_dc comparator_offset shared_level shared_level_slow integration \
 	weight_codes ltop clock_insertion ramp zero_crossing bad_inputs pd_entry model_records crossings \
-	layout kit_rules layout_png model signoff clean
+	layout kit_rules layout_png model datasheet signoff clean
 
 all: synth netlists layout
 
@@ -164,6 +164,17 @@ crossings: synth layout
 	-$(CROSSING_SIM) --corner ff_hot --at vdd=1.08 --out build/signoff/crossings.fast_hot_low_supply
 	-$(CROSSING_SIM) --corner ss_cold_bcs,ff_hot_wcs --out build/signoff/crossings.passives
 	-$(CROSSING_SIM) --corner tt --at temp=-40,85 --out build/signoff/crossings.typical_temperatures
+
+# DATASHEET
+# The tables of doc/datasheet.md from a finished sign-off. LABEL names the run in the datasheet,
+# for example LABEL="clean-clone .ci/run of 457e321".
+SPEC_RUN ?= build/signoff/crimsar/spec
+CDAC_RUN ?= build/signoff/cdac/spec
+
+datasheet:
+	test -n "$(LABEL)" || { echo "give LABEL, the words that name the run" >&2; exit 1; }
+	$(PYTHON) scripts/datasheet.py doc/datasheet.md --limits signoff/crimsar.limits.toml \
+		--limits signoff/cdac.limits.toml --run $(SPEC_RUN) "$(LABEL)" --run $(CDAC_RUN) "$(LABEL), signoff/cdac.toml"
 
 # WHOLE SIGN-OFF
 signoff: synth layout

@@ -1,0 +1,147 @@
+# crimsar datasheet
+
+crimsar is a 10-bit differential SAR ADC hard macro on IHP SG13G2 for a low-power microcontroller. It converts at 1 MS/s from a 16 MHz clock, or at 62.5 kS/s from a 1 MHz clock with RANGE high, and PD turns it off. Two gate-bootstrapped switches sample the input onto the top plates of two split binary-weighted arrays of 47 cap_cmim units a side, a 5-bit MSB section and a 4-bit LSB section joined by a fractional coupling capacitor. Merged-capacitor switching takes the first bit without moving a bottom plate, and the middle level comes from charge sharing between each P and N bottom plate, so the macro needs no common-mode reference. A resistively loaded preamplifier and a regenerative latch compare, an SR latch holds each decision until the next strobe, and SAR logic synthesized to sg13g2_stdcell runs a 16-cycle sequence. There is no trim, so every error below is untrimmed.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VINP, VINN | analog input | 0.05 to 1.05 V each, 0.55 V common mode, 2 Vpp differential full scale |
+| REFP, REFN | analog input | 1.0 V and 0 V, with about 20 pF of decoupling inside the macro |
+| IBIAS | analog input | 1 uA into the pin, shorted to VSS while PD is high |
+| CLK | input | 16 MHz in the fast range, 1 MHz in the slow range |
+| RANGE | input | 0 fast, 1 slow, changed only while PD is high |
+| PD | input | 1 powers down, may rise in any state |
+| DOUT[9:0] | output | offset binary, 512 at zero differential input |
+| DONE | output | high for one clock cycle when DOUT takes a new code |
+| VDD, VSS | supply | one supply for the analog blocks and the logic |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -40 | 27 | 85 | C |
+| REFP |  | 1.0 |  | V |
+| REFN |  | 0 |  | V |
+| Input, each pin | 0.05 |  | 1.05 | V |
+| Input common mode |  | 0.55 |  | V |
+| IBIAS |  | 1 |  | uA |
+| CLK, fast range |  | 16 |  | MHz |
+| CLK, slow range |  | 1 |  | MHz |
+
+The figures below were simulated at three corners: tt (typical devices, 1.2 V, 27 C), ss_cold (slow devices, worst-case resistors and capacitors, 1.08 V, -40 C) and ff_hot (fast devices, best-case resistors and capacitors, 1.32 V, 85 C). Every bench drives the inputs, REFP and REFN through 50 Ohm, CLK from 50 Ohm with 1 ns edges, IBIAS from 1 uA with 10 MOhm and 1 pF beside it, and RANGE and PD through 1 kOhm, and it loads every logic output with 20 fF.
+
+## Conversion
+
+A conversion takes 16 clock cycles, one state each. The rising edge of CLK starts a state.
+
+| State | Action |
+|---|---|
+| 15 | The sampling switches are off while every pair goes from the last code to the park pattern. DOUT holds the code of state 14. |
+| 0 | The sampling switches turn on. The plates stay in the park pattern. |
+| 1 to 3 | Tracking. Every pair and the LSB top nodes are shorted, which sets each pair to the middle level. The LSB short opens at the falling edge in state 3. The sampling switches open at the rising edge that ends state 3. |
+| 4 to 13 | One bit a state. The comparator is strobed at the falling edge, and the rising edge that ends state 13 - g captures bit g. Bit 9 needs no plate move. Each later decision opens its group's share switch and drives its plates to REFP and REFN. |
+| 14 | DONE is high and the DOUT latches are open, so DOUT takes the new code. |
+
+In the park pattern group 9 has its P plate at REFN and its N plate at REFP, and groups 8 to 1, the dummy and the LSB top nodes have their P side at REFP and their N side at REFN. Against the shared levels this pattern moves each top plate by about 1 mV, so the logic can enter it from any state without pushing a floating top plate past a rail.
+
+```
+state     15  0   1   2   3   4   5   6   7   8   9   10  11  12  13  14  15  0
+CLK       --__--__--__--__--__--__--__--__--__--__--__--__--__--__--__--__--__--__
+SAMPLE    ____----------------________________________________________________----
+LSHORT    ________----------______________________________________________________
+SHARE[9]  ________----------------________________________________________________
+SHARE[1]  ________------------------------------------------------________________
+SHARE[0]  ________--------------------------------------------------------________
+STROBE    ______________________--__--__--__--__--__--__--__--__--__--____________
+bit taken                        9   8   7   6   5   4   3   2   1   0
+DONE      ____________________________________________________________----________
+DOUT      ==========================================================XX============
+plates    park----share---------bits by group---------------------------park------
+```
+
+A decision is captured in one flip-flop per bit, which drives both the result bit and its group's plates, so a late comparator decision can only choose between two neighbouring codes. The flip-flops capture DEC at a rising edge, half a cycle after the strobe. The microcontroller reads DOUT at DONE's falling edge or at any time in the 15 cycles after it.
+
+## Power-up and wake
+
+PD must be high at power-up. While PD is high, CLK may run or stop. After PD falls, the clock gate opens at the next low phase of CLK. Two cycles release the logic's reset, and then the logic holds a wake state for 16 cycles while the bias settles. In the wake the sampling switches track and every pair sits in the park pattern, so the first share gives the middle level on every pair. The first conversion follows directly, and the first DONE, at the 32nd rising edge after the clock gate opens, marks the first valid code. DOUT reads 0 until then.
+
+```
+edge          1   2   3   4   ... 17  18  19  20  21  22  23  ... 31  32  33
+PD        --__________________... ____________________________... ____________
+CLK       --__--__--__--__--__... --__--__--__--__--__--__--__... --__--__--__
+gated CLK ____--__--__--__--__... --__--__--__--__--__--__--__... --__--__--__
+reset     --------____________... ____________________________... ____________
+SAMPLE    ________------------------------------------________________________
+DONE      ____________________... ____________________________... ____----____
+DOUT      000000000000000000000000000000000000000000000000000000000000XXXX====
+phase         sync wake, 16 cycles    conversion 1, states 0 to 14
+```
+
+SAMPLE is high from edge 2 to edge 22, which ends state 3 of the first conversion. At edge 18, where the wake ends, the counter and the wake flag change together, and the RTL's SAMPLE has a fall and rise of zero width there. In the gates this can be a short glitch on SAMPLE. The plates stay in the park pattern through that edge, and the switches track again for four cycles before the real hold, so such a glitch would be tracked out before the first sample is held. The convert bench starts every run at PD release and takes its first code through that edge on transistors, and the model holds a sample at the zero-width fall which the real fall replaces (model note). No gate-level simulation has looked for the glitch itself.
+
+## Power-down
+
+PD may rise in any state. It resets the logic at once, with no clock edge, and the clock gate closes at the next low phase of CLK. At PD's rising edge every control takes its power-down level: SAMPLE, STROBE, LSHORT, DONE and every SHARE go low, every pair and the LSB top nodes go to the park pattern, DOUT goes to 0, the bias branches are cut, IBIAS is shorted to VSS and both top plates are clamped to VSS. RANGE may change only while PD is high, and every release of PD is followed by the wake.
+
+```
+state     6   7   8
+CLK       --__--__--__--__--__--__--__
+PD        _________-------------------
+gated CLK --__--__--__________________
+reset     _________-------------------
+STROBE    __--__--____________________
+SAMPLE    ____________________________
+plates    codecodec|pkparkparkparkpark
+DOUT      =========0000000000000000000
+```
+
+With the sampling switches open, the move from a partial code to the park pattern returns each top plate to its held sample, and from tracking it hardly moves it. With VINP at 0.05 V and PD asserted in state 8, in state 15 and in the wake, the top plates stayed above -1.7 mV at ff_hot and -0.7 mV at ss_cold, and no thin-oxide device on the top plates or the preamp outputs saw more than 1.341 V and 1.094 V against VDD plus 10 % (1.452 V and 1.188 V). These are schematic figures from `make pd_entry` (Recorded runs, "Power-down entry").
+
+## Performance
+
+The table is generated by scripts/datasheet.py from the spec/table.md and spec/values.csv that signoff left in the runs named below it, and from the limits files of the specification. Each figure's source says what it was simulated on. signoff's status column reads "on the schematic" for every converter row because only the arrays are drawn. The converter's benches simulate the extracted arrays with every other block as schematic. The comparator noise is a .noise estimate of the preamplifier at 0.55 V of input common mode, not a transient noise figure of the clocked comparator.
+
+<!-- BEGIN TABLES: generated by scripts/datasheet.py, edit the generator and not these lines -->
+<!-- END TABLES -->
+
+The figure of merit is P / (2^ENOB x fs) with ENOB = (SNDR - 1.76 dB) / 6.02 dB, the fast-range power at tt and 1 MS/s, and the model's SNDR of a -1 dBFS near-Nyquist sine. The power is that of the transistors, the SNDR that of the model.
+
+## Full scale and gain
+
+Top-plate sampling holds the input unattenuated while every DAC step is divided by the whole top-plate capacitance, parasitic included, so the codes clip before the nominal 2 Vpp. The full-scale ramp record converted inputs around both ends (Recorded runs, "Ends of the full-scale ramp", `make ramp` at commit 7da8c1d, schematic with extracted arrays).
+
+| Corner | Codes clip at | Full scale | Untrimmed gain error |
+|---|---|---|---|
+| tt | +-0.9513 V | 1.903 Vpp | +5.1 % |
+| ss_cold | +-0.9518 V | 1.904 Vpp | +5.1 % |
+| ff_hot | +-0.9476 V | 1.895 Vpp | +5.5 % |
+
+The gain error is 2 Vpp over the full scale, less one. The convert bench's fitted gain, 1.049, 1.047 and 1.053 codes per LSB at tt, ss_cold and ff_hot, agrees with it. The test sines of the convert and model benches are at -1 dBFS (0.891 V peak), inside the clip at every corner.
+
+## Recorded figures
+
+Runs too long for CI are make targets whose results are kept in Recorded runs, failures too. These figures come from them.
+
+| Figure | Value | Corner | Source | Record |
+|---|---|---|---|---|
+| model SNDR in the slow range, 62.5 kS/s | 60.62 dB, 60.46 dB, 59.96 dB | tt, ss_cold, ff_hot | model | "Model in the slow range and at the rows" |
+| model SNDR with the comparator noise at 500 uV and the switch's worst harmonic at -68 dBc | 57.64 dB | ff_hot | model | "Model in the slow range and at the rows" |
+| array |DNL| with the kit's mismatch, seeds 1 to 10 | 0.073 to 0.298 LSB | tt | extracted arrays | "Array weights and comparator offset with mismatch" |
+| comparator offset, fast range, seeds 1 to 10, mean and standard deviation | -2.23 mV and 2.60 mV, -1.68 mV and 2.19 mV | tt, ss_cold | schematic | README, comparator_offset |
+| codes with the flip-flop clocks 0.337 ns late | the same eight codes as without | ff_hot | schematic | "Clock insertion on the flip-flops" |
+
+## Plots
+
+The plots are generated by scripts/plots.py (`make plots`) from the runs named in each caption.
+
+## SAR logic
+
+## Not met
+
+| Item | Best figure | Limit | Reason |
+|---|---|---|---|
+| powerdown_leakage (stretch) | 2.528 uA at ff_hot, 85 C (0.687 uA at tt and 0.302 uA at ss_cold, 85 C) | 1 uA | The DAC drivers and the flip-flops leak at ff and 85 C. A supply switch on the logic met the row in a copy (0.663 uA) but is not in the product, since it leaves DOUT and DONE undriven in power-down (power-down note). |
+| sample bench's aperture delay against the converter's own instant | 0.156 ns apart at ss_cold (-2.244 ns against -2.088 ns), met at tt (0.045 ns) and ff_hot (0.016 ns) | 0.1 ns (design review, finding 22) | The preamp's pull after the hold aliases onto the convert bench's eight phases at ss_cold (bootstrapped switch note). |
+| planted fault boost_bottom_body | switch_sfdr moves by at most 0.54 dB | caught by switch_sfdr | The 4 um device and the large boost capacitor still bring the bottom plate to VIN within tracking, so the row does not see the slip. It stays in the sign-off as a listed miss. |
