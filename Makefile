@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 .PHONY: all synth netlists test convert timed sample comparator comparator_noise cdac cdac_mismatch \
 	cdac_share powerdown bootstrap_dc comparator_offset shared_level shared_level_slow integration \
 	weight_codes ltop clock_insertion ramp zero_crossing bad_inputs pd_entry model_records crossings \
-	layout kit_rules layout_png model signoff clean
+	layout kit_rules layout_png model logic signoff clean
 
 all: synth netlists layout
 
@@ -58,6 +58,10 @@ model: build/model/crimsar_model.vvp
 build/model/crimsar_model.vvp: $(MODEL_SOURCES)
 	mkdir -p build/model
 	iverilog -g2012 -Wall -Wno-timescale -o $@ $(MODEL_SOURCES)
+
+# The self-checking bench, and the reset test on the RTL and on the gates
+logic: synth
+	$(SIM) logic --corner tt
 
 # TESTS
 # Debian's python3 is externally managed, so the tests get a venv of their own from PyPI. A venv
