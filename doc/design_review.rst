@@ -209,7 +209,9 @@ a row depends on them.
      - ``make pd_entry`` (records, power-down entry): PD in state 8, state 15 and the wake at ff_hot
        and ss_cold, lowest top plate -0.0017 V and -0.0007 V, largest thin-oxide voltage 1.341 V and
        1.094 V against 1.452 V and 1.188 V, schematic. ``powerdown`` and ``convert`` at every corner
-       in CI.
+       in CI. In CI the logic bench asserts PD in state 8, state 15, the wake and state 11 and checks
+       the park pattern, SAMPLE low and a charge model of the top plates before any clock edge
+       (logic_bench row, RTL).
    * - 21
      - The cdac bench's weights did not predict the converter's gain: their sum put the clip at
        0.9432 / 0.9444 / 0.9408 V at tt / ss_cold / ff_hot, below the ramp's clip, and a SAR

@@ -137,9 +137,24 @@ The arrays and their switches are the only drawn block (layout note, doc/crimsar
 
 scripts/kit_rules.py measures two of the kit's rules on the GDS itself, LU.b and the spaces beside wide lines on Metal1 to Metal5 and TopMetal2, and `.ci/run` prints its result. Its tests build small layouts from tests/cases/kit_rules that break each rule by a little and pass it by a little.
 
+## SAR logic
+
+rtl/crimsar_sar.sv is the 16-state sequencer and successive-approximation register, 21 flip-flops and the clock gate's latch. scripts/logic.py runs two Icarus benches on it and prints the two logic rows.
+
+benches/crimsar_sar_tb.sv drives the logic through the model's front end (model/crimsar_frontend.sv) with binary weights, no offset and no noise, so the ideal code of every input is known. It converts 80 inputs in the fast range (both ends and beyond reach, mid-scale and its neighbours, every power-of-two transition from both sides at +-0.25 LSB, and 32 seeded inputs a quarter, half or three quarters of an LSB off a transition) and the same set with another seed at 1000 ns a clock after RANGE is changed under PD. It asserts PD a quarter clock into state 8, state 15, wake state 5 and, with the clock low, state 11, and holds the full output vector against the sequence at every state and clock phase. At each PD entry it checks, before any clock edge, that every pair shows the park pattern, that SAMPLE, STROBE, LSHORT and every SHARE are low, and that a charge model of the top plates leaves each within 2 LSB of its last held value. It also checks when DONE comes (the first at the 32nd rising edge after PD falls, then every 16), that DOUT changes only while DONE is high, and that the gated clock stays low in power-down. The zero-width SAMPLE pulse where the wake ends (model note) is allowed only at that edge and is not taken as a hold.
+
+benches/crimsar_sar_reset_tb.sv holds PD high from power-up with CLK unknown for the first 17 ns, then releases it, converts, asserts PD with the clock low, releases it again and converts. It counts every output bit that is x or z at either clock edge or at any output change from the first clock edge on. It runs on the RTL and on the synthesized gate netlist with the kit's cell models (zero delay), and reset_unknowns is the sum of both.
+
+| Row | Limit | Figure | Run |
+|---|---|---|---|
+| logic_bench | 0 failed checks | 0 failed checks, 169 codes at 5705 check points with 5 power-down entries | `signoff sim signoff/crimsar.toml logic --corner tt`, commit 8ec6688 |
+| logic_reset | 0 unknown outputs | 0 on the RTL and 0 on the gates | same run |
+
+The run takes about 1.5 s. The logic's planted faults (next section) were each shown failing a row on a patched copy, and every check of the bench was shown failing on a throw-away patch of the RTL except the bench's cycle limit, which no logic fault can reach and which was shown only by lowering the limit in a copy of the bench.
+
 ## Planted faults
 
-The sign-off plants each fault below in a copy of the project and reruns the row it names at every corner of that row.
+The sign-off plants each fault below in a copy of the project and reruns the row it names at every corner of that row. The logic's faults remake the gate netlist first.
 
 | Fault | Slip | Row | Caught |
 |---|---|---|---|
@@ -147,6 +162,9 @@ The sign-off plants each fault below in a copy of the project and reruns the row
 | boost_bottom_body | XMBOT, the boost capacitor's bottom-plate NMOS, with its body on VSS instead of the isolated well | switch_sfdr | no, 91.90, 74.67 and 88.30 dB against 92.44, 74.76 and 87.98 dB clean; listed as a miss in `signoff/pending` |
 | unit_wrong_plate | one unit of group 9 in each array given group 8 in the layout's group map, so its bottom plate lands on the group 8 line beside it | lvs (signoff/cdac.toml) | yes, by the LVS match |
 | preamp_tail_units | XMTAIL, the preamp's tail, drawn as one bias unit (w=4u, ng=1) in place of eight | model_sndr | yes at ff_hot, 56.49 dB from 757 uV of comparator noise; 58.76 dB at tt (`signoff sim --samples 0` on a patched copy, model) |
+| late_capture | decision 5 captured in state 9 in place of state 8 | logic_bench | yes, 171 failed checks (scripts/logic.py on a patched copy) |
+| early_done | DONE decoded in state 13 in place of state 14 | logic_bench | yes, 338 failed checks (same) |
+| awake_reset | the wake flag without its reset from run | logic_reset | yes, 1032 unknown output bits on the RTL (same). Yosys takes the unreset flag for a constant, so the gates show none. |
 
 ## Simulator time
 
@@ -181,6 +199,7 @@ make test
 | layout_png | doc/crimsar_cdac.png from the GDS, with the kit's layer colours |
 | test | pytest on the measurement scripts and the model |
 | model | the real-number model and its Icarus bench, built into build/model |
+| logic | the SAR logic's self-checking bench and its reset test |
 | convert, sample, comparator, comparator_noise, cdac, cdac_share, powerdown, bootstrap_dc | one bench at CORNER (default tt) |
 | weight_codes | the SAR codes from a cdac run's weights for a convert run's inputs at their fitted instants, against the transistors' codes (WEIGHTS, CODES) |
 | cdac_mismatch | the cdac bench on the extracted arrays at tt with 10 fixed mismatch seeds |
@@ -195,6 +214,7 @@ make test
 
 ## Documents
 
+- doc/datasheet.md, the pins, timing and every figure with its source
 - doc/design_review.rst, the faults found in the plan, their fixes and what covers them
 - doc/records.rst, runs too long for CI and their results
 - doc/notes/, one note a block or design failure, the drawn arrays among them
