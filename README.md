@@ -139,7 +139,7 @@ scripts/kit_rules.py measures two of the kit's rules on the GDS itself, LU.b and
 
 ## SAR logic
 
-rtl/crimsar_sar.sv is the 16-state sequencer and successive-approximation register, 21 flip-flops and the clock gate's latch. scripts/logic.py runs two Icarus benches on it and prints the two logic rows.
+rtl/crimsar_sar.sv is the 16-state sequencer and successive-approximation register, 22 flip-flops, the 10 DOUT latches and the clock gate's latch. scripts/logic.py runs two Icarus benches on it and prints the two logic rows.
 
 benches/crimsar_sar_tb.sv drives the logic through the model's front end (model/crimsar_frontend.sv) with binary weights, no offset and no noise, so the ideal code of every input is known. It converts 80 inputs in the fast range (both ends and beyond reach, mid-scale and its neighbours, every power-of-two transition from both sides at +-0.25 LSB, and 32 seeded inputs a quarter, half or three quarters of an LSB off a transition) and the same set with another seed at 1000 ns a clock after RANGE is changed under PD. It asserts PD a quarter clock into state 8, state 15, wake state 5 and, with the clock low, state 11, and holds the full output vector against the sequence at every state and clock phase. At each PD entry it checks, before any clock edge, that every pair shows the park pattern, that SAMPLE, STROBE, LSHORT and every SHARE are low, and that a charge model of the top plates leaves each within 2 LSB of its last held value. It also checks when DONE comes (the first at the 32nd rising edge after PD falls, then every 16), that DOUT changes only while DONE is high, and that the gated clock stays low in power-down. The zero-width SAMPLE pulse where the wake ends (model note) is allowed only at that edge and is not taken as a hold.
 
