@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 .PHONY: all synth netlists test convert timed sample comparator comparator_noise cdac cdac_mismatch \
 	cdac_share powerdown bootstrap_dc comparator_offset shared_level shared_level_slow integration \
 	weight_codes ltop clock_insertion ramp zero_crossing bad_inputs pd_entry model_records crossings \
-	layout kit_rules layout_png model signoff clean
+	layout kit_rules layout_png model flow signoff clean
 
 all: synth netlists layout
 
@@ -19,6 +19,10 @@ build/sar/crimsar_sar.json: rtl/crimsar_sar.sv synth/crimsar_sar.tcl
 
 build/sar/crimsar_sar.spice: build/sar/crimsar_sar.json scripts/sar_netlist.py
 	$(PYTHON) scripts/sar_netlist.py $< $@
+
+# The kit's stock OpenROAD flow, in build/flow
+flow:
+	$(PYTHON) scripts/flow.py
 
 # GENERATED NETLISTS
 # The committed array and driver netlists must equal these; sign-off compares them.
