@@ -36,5 +36,5 @@ set_false_path -hold -from [get_ports PD]
 # OUTPUTS
 # No output delays. The analog controls are timed in the convert bench, where the logic runs as
 # stdcell transistors, and the microcontroller reads DOUT while DONE is high for a whole cycle.
-# The DOUT latches get no clock for the same reason: DONE opens them for all of state 14, and no
-# decision changes while they close.
+# The DOUT latches get no clock either. DONE opens them for all of state 14, and no decision
+# changes as they close.
