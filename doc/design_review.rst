@@ -47,7 +47,9 @@ a row depends on them.
        delay on DEC.
      - ``convert`` at ff_hot with every flip-flop clock behind a delay cell, 0.337 ns of extra
        insertion (``make clock_insertion``, doc/records.rst): the same eight codes as without it,
-       schematic. The flow's hold check is not built yet.
+       schematic. The flow's hold check in CI with DEC's minimum input delay of 0.332 ns after
+       CLK's falling edge: DEC's hold slack about 31.4 ns, worst hold slack of the block 0.117 ns at
+       the fast corner (flow_hold_slack row, routed block).
    * - 4
      - With the bottom pairs floating for bit 9, the top-plate common mode falls to about 0.40 V, so
        an lv NMOS pair either starves its tail or outgrows the parasitic budget.

@@ -54,6 +54,9 @@ Every figure below comes from the schematic (kit models, junction areas and esti
 | model_sndr, model_sndr_stretch | 57 dB min, 59 dB min (stretch) | 59.49 dB, model | model, ff_hot |
 | model_dnl | 0.8 LSB max, 10 seeds | 0.082 to 0.311 LSB, model | model, tt, seeds 1 to 10 |
 | model_agreement | 1 LSB max | 0, 1 and 1 LSB, model against transistors | convert, tt, ss_cold, ff_hot |
+| logic_bench, logic_reset | 0 failed checks, 0 unknown outputs | 0 and 0, RTL and gates in Icarus | logic (SAR logic below) |
+| flow_violations | 0 | 0 | flow, routed block of 15698 um2 (SAR logic below) |
+| flow_setup_slack, flow_hold_slack | 0 ns min | 4.083 ns and 0.117 ns, worst of slow and fast with a 5 % derate | flow |
 
 With the arrays extracted the convert error is 0.338, 0.096 and 0.485 LSB, against 0.163, 0.162 and 0.214 LSB on the schematic arrays. The residuals of the eight codes from the fit are odd in the input and largest near +-0.2 V (0.34 LSB at tt, 0.48 LSB at ff_hot), where the INL from the extracted weights peaks (0.26 and 0.38 LSB near codes 392 and 630). A first layout gave 0.681 and 0.838 LSB at tt and ff_hot with twice that INL; the layout note has the unit parasitics behind it and the changes. The sample bench's SFDR at ss_cold rose from 69.21 dB on the schematic arrays to 74.78 dB because the extracted arrays carry about twice the top plates' common-mode capacitance, which halves the common-mode step that the switches leave at the hold, and the third harmonic follows that step (bootstrapped switch note).
 
@@ -73,7 +76,7 @@ The convert figures are from `signoff sim signoff/crimsar.toml convert` at commi
 
 The comparator noise is a .noise estimate of the preamplifier at 0.55 V of input common mode, not a transient noise figure of the clocked comparator. The convert bench converts a -1 dBFS sine at 3/8 of the sample rate, so eight conversions take it at eight phases 45 degrees apart. It runs them in one deck from power-up, with the clock running from PD release as a microcontroller starts the macro. Each code's ideal is the input at the converter's own sampling instant, SAMPLE's falling crossing plus an aperture delay that is fitted together with the offset and gain, as in the three-parameter sine fit of the IEEE Standard for Terminology and Test Methods for Analog-to-Digital Converters. The error is the worst distance of the eight codes from that fit. The fitted gain, 1.047 to 1.053 code per LSB, is the untrimmed gain error expected from the top-plate parasitic, which every DAC step divides by while the input is held unattenuated. The sample bench prints its own aperture delay from its held samples, beside the one that convert fits.
 
-Rows not met, not measured or not built are on `signoff/pending` with the reason, among them the logic bench and the flow.
+Rows and checks not met are on `signoff/pending` with the reason.
 
 ## Model
 
@@ -152,6 +155,19 @@ benches/crimsar_sar_reset_tb.sv holds PD high from power-up with CLK unknown for
 
 The run takes about 1.5 s. The logic's planted faults (next section) were each shown failing a row on a patched copy, and every check of the bench was shown failing on a throw-away patch of the RTL except the bench's cycle limit, which no logic fault can reach and which was shown only by lowering the limit in a copy of the bench.
 
+The kit's stock OpenROAD flow (OpenROAD-flow-scripts in FLOW_HOME, platform ihp-sg13g2, unmodified) takes the same RTL from synthesis to a routed and filled block. scripts/flow.py runs it with the design settings in flow/config.mk on two cores with a fixed seed, so every host routes the same block, and then times the final block with its extracted parasitics by flow/slack.tcl, one corner at a time with only that corner's Liberty loaded. The corners are the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, and the SDC (flow/crimsar_sar.sdc) derates every delay by 5 % both ways. CLK is constrained at 62.5 ns, since the 1 MHz clock of the slow range only stretches every path. DEC is launched by CLK's falling edge, because STROBE rises there and the comparator's SR latch holds DEC until the next strobe. Its minimum input delay is the fastest STROBE to DEC decision, 0.332 ns from the comparator bench at ff_hot (slow range, schematic), and its maximum is the specification's 25 ns decision time plus 2 ns for CLK to STROBE (design review, finding 3). PD is asynchronous and gets a one-period bound with no hold check. The outputs have no output delay, since the analog controls are timed in the convert bench with the logic as transistors and DOUT is read while DONE is high for a whole cycle, and the DOUT latches get no clock, because DONE opens them for all of state 14 while no decision changes. The timing report lists those latch pins and outputs as unconstrained.
+
+| Row or figure | Limit | Figure | Run |
+|---|---|---|---|
+| flow_violations | 0 | 0 routing DRC violations and 0 antenna violations | `signoff sim signoff/crimsar.toml flow --corner tt`, commit 586715f |
+| flow_setup_slack | 0 ns min | 4.083 ns at slow, 4.189 ns at fast | same run |
+| flow_hold_slack | 0 ns min | 0.277 ns at slow, 0.117 ns at fast | same run |
+| routed block, die | | 15698 um2 | same run |
+| routed block, core | | 7804 um2, 30 % utilization target | same run |
+| placed cells | | 230 cells, 3084 um2 | same run |
+
+Setup is set by the DEC path, half a clock less the 27 ns input delay. DEC's hold slack is about 31.4 ns, because DEC only changes after a falling edge, and the worst hold path is the release synchronizer's second stage at fast. The flow takes 46 to 94 s on two cores of the development machine. The routed block is not the netlist that the transistor benches simulate. Those use the Yosys netlist of synth/crimsar_sar.tcl at the typical corner, without placement or wires.
+
 ## Planted faults
 
 The sign-off plants each fault below in a copy of the project and reruns the row it names at every corner of that row. The logic's faults remake the gate netlist first.
@@ -200,6 +216,8 @@ make test
 | test | pytest on the measurement scripts and the model |
 | model | the real-number model and its Icarus bench, built into build/model |
 | logic | the SAR logic's self-checking bench and its reset test |
+| flow | the kit's stock OpenROAD flow on the SAR logic, in build/flow |
+| datasheet | the tables of doc/datasheet.md from a finished sign-off (LABEL names the run) |
 | convert, sample, comparator, comparator_noise, cdac, cdac_share, powerdown, bootstrap_dc | one bench at CORNER (default tt) |
 | weight_codes | the SAR codes from a cdac run's weights for a convert run's inputs at their fitted instants, against the transistors' codes (WEIGHTS, CODES) |
 | cdac_mismatch | the cdac bench on the extracted arrays at tt with 10 fixed mismatch seeds |
