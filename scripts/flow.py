@@ -132,6 +132,14 @@ def violations(reports, logs):
 
 
 # RUNS
+def worst_slacks(figures):
+    """(setup, hold) slack in ns, each the least over the corners' figures."""
+    if not figures:
+        raise ValueError("no corner was timed")
+    return (min(corner["setup_slack_ns"] for corner in figures.values()),
+            min(corner["hold_slack_ns"] for corner in figures.values()))
+
+
 def run(command, log, cwd, environment, minutes):
     with open(log, "w", encoding="utf-8") as handle:
         try:
@@ -190,8 +198,9 @@ def main():
     print(f"violations = {drc + antenna}")
     print(f"drc_violations = {drc}")
     print(f"antenna_violations = {antenna}")
-    print(f"setup_slack_ns = {min(slow['setup_slack_ns'], fast['setup_slack_ns']):.4f}")
-    print(f"hold_slack_ns = {min(slow['hold_slack_ns'], fast['hold_slack_ns']):.4f}")
+    setup, hold = worst_slacks(figures)
+    print(f"setup_slack_ns = {setup:.4f}")
+    print(f"hold_slack_ns = {hold:.4f}")
     for corner in CORNERS:
         print(f"setup_slack_{corner}_ns = {figures[corner]['setup_slack_ns']:.4f}")
         print(f"hold_slack_{corner}_ns = {figures[corner]['hold_slack_ns']:.4f}")

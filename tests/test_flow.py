@@ -141,3 +141,21 @@ def test_figure_that_is_not_a_number_raises():
     text = (CASES / "slack_fast.log").read_text().replace("hold_slack_ns = 0.1174", "hold_slack_ns = nan")
     with pytest.raises(ValueError):
         flow.read_sta_figures(text, "slack_fast.log")
+
+
+# WORST OVER THE CORNERS
+# Slow has the worse setup and fast the worse hold, then the other way round.
+@pytest.mark.parametrize("slow, fast, worst", [
+    ((4.0834, 0.2773), (4.1885, 0.1174), (4.0834, 0.1174)),
+    ((4.1885, 0.1174), (4.0834, 0.2773), (4.0834, 0.1174)),
+    ((-0.5, 0.3), (1.0, -0.2), (-0.5, -0.2)),
+])
+def test_worst_slack_is_the_least_of_either_corner(slow, fast, worst):
+    figures = {"slow": {"setup_slack_ns": slow[0], "hold_slack_ns": slow[1]},
+               "fast": {"setup_slack_ns": fast[0], "hold_slack_ns": fast[1]}}
+    assert flow.worst_slacks(figures) == worst
+
+
+def test_no_corner_timed_raises():
+    with pytest.raises(ValueError):
+        flow.worst_slacks({})
