@@ -39,6 +39,10 @@ SOURCES = {
     "cdac_dnl": "extracted arrays, schematic switches and comparator",
 }
 
+# Command benches that no corner bears on run once, at the first corner of their rows, which the
+# table leaves out.
+NO_CORNERS = {"logic_bench", "logic_reset", "flow_violations", "flow_setup_slack", "flow_hold_slack"}
+
 CORNER_ORDER = ["tt", "ss_cold", "ff_hot"]
 
 
@@ -65,11 +69,16 @@ def read_limits(paths):
     return rows
 
 
+def unit_text(unit):
+    """A unit as it follows a number; a count has none."""
+    return "" if unit == "count" else f" {unit}"
+
+
 def limit_text(entry):
     if "max" in entry:
-        return f"at most {entry['max']:g} {entry['unit']}"
+        return f"at most {entry['max']:g}{unit_text(entry['unit'])}"
     if "min" in entry:
-        return f"at least {entry['min']:g} {entry['unit']}"
+        return f"at least {entry['min']:g}{unit_text(entry['unit'])}"
     raise DatasheetError(f"row {entry['name']} has neither min nor max")
 
 
@@ -213,6 +222,10 @@ def tables(limits, runs):
         if row in found:
             values, status, label = found[row]
             figures = figures_text(values, entry['unit'])
+            if row in NO_CORNERS:
+                if len(values) != 1:
+                    raise DatasheetError(f"{row} runs once, but has {len(values)} figures")
+                figures = f"{number(values[0][1])}{unit_text(entry['unit'])}"
             run = str(labels.index(label) + 1)
         else:
             figures, status, run = "none", "not measured", ""
