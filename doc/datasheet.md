@@ -163,8 +163,8 @@ Runs too long for CI are make targets whose results are kept in Recorded runs, f
 |---|---|---|---|---|
 | model SNDR in the slow range, 62.5 kS/s | 60.62 dB, 60.46 dB, 59.96 dB | tt, ss_cold, ff_hot | model | "Model in the slow range and at the rows" |
 | model SNDR with the comparator noise at 500 uV and the switch's worst harmonic at -68 dBc | 57.64 dB | ff_hot | model | "Model in the slow range and at the rows" |
-| array |DNL| with the kit's mismatch, seeds 1 to 10 | 0.073 to 0.298 LSB | tt | extracted arrays | "Array weights and comparator offset with mismatch" |
-| comparator offset, fast range, seeds 1 to 10, mean and standard deviation | -2.23 mV and 2.60 mV, -1.68 mV and 2.19 mV | tt, ss_cold | schematic | README, comparator_offset |
+| array \|DNL\| with the kit's mismatch, seeds 1 to 10 | 0.073 to 0.298 LSB | tt | extracted arrays | "Array weights and comparator offset with mismatch" |
+| comparator offset, fast range, seeds 1 to 10, mean and standard deviation | -2.23 mV and 2.60 mV, -1.68 mV and 2.19 mV | tt, ss_cold | schematic | `make comparator_offset` (README, Model) |
 | codes with the flip-flop clocks 0.337 ns late | the same eight codes as without | ff_hot | schematic | "Clock insertion on the flip-flops" |
 
 ## Plots
