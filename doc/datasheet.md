@@ -157,15 +157,22 @@ The gain error is 2 Vpp over the full scale, less one. The convert bench's fitte
 
 ## Recorded figures
 
-Runs too long for CI are make targets whose results are kept in Recorded runs, failures too. These figures come from them.
+Runs too long for CI are make targets whose results are kept in Recorded runs, failures too. These are their main figures. "Schematic arrays" marks the records made before the arrays were drawn, which have not been rerun on the extracted arrays.
 
 | Figure | Value | Corner | Source | Record |
 |---|---|---|---|---|
-| model SNDR in the slow range, 62.5 kS/s | 60.62 dB, 60.46 dB, 59.96 dB | tt, ss_cold, ff_hot | model | "Model in the slow range and at the rows" |
-| model SNDR with the comparator noise at 500 uV and the switch's worst harmonic at -68 dBc | 57.64 dB | ff_hot | model | "Model in the slow range and at the rows" |
-| array \|DNL\| with the kit's mismatch, seeds 1 to 10 | 0.073 to 0.298 LSB | tt | extracted arrays | "Array weights and comparator offset with mismatch" |
+| model SNDR in the slow range, 62.5 kS/s | 60.62 dB, 60.46 dB, 59.96 dB | tt, ss_cold, ff_hot | model | "Model in the slow range and at the rows", commit 34cc9fb |
+| model SNDR with the comparator noise at 500 uV and the switch's worst harmonic at -68 dBc | 57.64 dB | ff_hot | model | same |
+| array \|DNL\| with the kit's mismatch, seeds 1 to 10 | 0.073 to 0.298 LSB, median 0.130 LSB | tt | extracted arrays | "Array weights and comparator offset with mismatch" |
 | comparator offset, fast range, seeds 1 to 10, mean and standard deviation | -2.23 mV and 2.60 mV, -1.68 mV and 2.19 mV | tt, ss_cold | schematic | `make comparator_offset` (README, Model) |
-| codes with the flip-flop clocks 0.337 ns late | the same eight codes as without | ff_hot | schematic | "Clock insertion on the flip-flops" |
+| where the codes clip | +-0.9513 V, +-0.9518 V, +-0.9476 V | tt, ss_cold, ff_hot | schematic, extracted arrays | "Ends of the full-scale ramp", commit 7da8c1d |
+| lowest top plate and largest thin-oxide voltage from PD entry in state 8, state 15 and the wake, VINP at 0.05 V | -1.7 mV and 1.341 V, -0.7 mV and 1.094 V | ff_hot, ss_cold | schematic, extracted arrays | "Power-down entry", commit cea1400 |
+| comparator input at the first strobe, +0.3 LSB against -0.3 LSB | 3.4 uV apart at most | every corner | schematic arrays | "Two conversions around zero" |
+| codes with every flip-flop clock 0.337 ns late | the same eight codes as without | ff_hot | schematic arrays | "Clock insertion on the flip-flops" |
+| LTOP range in slow-range conversions with every LSB bit on one side | 0.0089 to 0.9368 V | ff_hot | schematic arrays | "Slow-range codes with every LSB bit on one side" |
+| inputs beyond reach, PD in state 8, RANGE changed under PD | codes saturate at 0 and 1023, no DONE for the cut conversion, DOUT 0 in power-down, first codes after each wake right | tt, ff_hot | schematic arrays | "Inputs beyond reach, power-down during a conversion, and a range change" |
+| bit-9 pair's shared level above the middle | 3.6 to 4.4 mV fast range, within 0.37 mV slow range | tt, ff_hot | schematic arrays, earlier sequence | "Shared bottom-plate level" |
+| two conversions at the crossings of supply, temperature and passives | 778 or 779 and 377 or 378 against 779 and 378, every row met but the power-down stretch row | crossings | schematic arrays, commit 131e15e | "Crossings of the specification's ranges" |
 
 ## Plots
 
