@@ -6,6 +6,7 @@ SIM := signoff sim $(CONFIG)
 .PHONY: all synth netlists test convert timed sample comparator comparator_noise cdac cdac_mismatch \
 	cdac_share powerdown bootstrap_dc comparator_offset shared_level shared_level_slow integration \
 	weight_codes ltop clock_insertion ramp zero_crossing bad_inputs pd_entry model_records crossings \
+	comparator_overdrive sample_frequency plots \
 	layout kit_rules layout_png model logic flow datasheet signoff clean
 
 all: synth netlists layout
@@ -160,6 +161,18 @@ pd_entry: synth layout
 model_records: synth layout
 	$(RECORD_SIM) model_slow --corner tt,ss_cold,ff_hot
 	$(RECORD_SIM) model_at_rows --corner ff_hot
+
+# DATASHEET SWEEPS
+# The comparator bench's sequence from 0.05 LSB to full scale, and the sample bench at odd k/32 of
+# 1 MS/s. Each run holds one overdrive or one frequency, so JOBS=3 runs three at once.
+OVERDRIVES := 0.05,0.1,0.2,0.5,1,2,5,10,20,50,100,200,512
+FREQUENCIES := 31250,93750,218750,343750,468750
+
+comparator_overdrive: synth layout
+	$(RECORD_SIM) comparator_overdrive --corner tt,ss_cold,ff_hot --at overdrive=$(OVERDRIVES)
+
+sample_frequency: synth layout
+	$(RECORD_SIM) sample_frequency --corner tt,ss_cold --at fin=$(FREQUENCIES)
 
 # Each block's shortest bench at the crossings of the specification's ranges. A failing
 # crossing does not stop the others.
