@@ -87,7 +87,8 @@ Cdecs decs 0 20f
 
 * DECISIONS RIGHT
 * A wrong decision leaves DEC where it was, and the measure above would then find the next
-* cycle's edge, so DEC is read once more just before each following input step.
+* cycle's edge, so DEC is read once more just before each following input step. The decision time
+* printed for a range with a wrong decision is not one.
 .meas tran fast_low_up_dec find v(decf) at={3*tfast-edge}
 .meas tran fast_low_down_dec find v(decf) at={5*tfast-edge}
 .meas tran fast_high_up_dec find v(decf) at={7*tfast-edge}
@@ -96,5 +97,6 @@ Cdecs decs 0 20f
 .meas tran slow_low_down_dec find v(decs) at={5*tslow-edge}
 .meas tran slow_high_up_dec find v(decs) at={7*tslow-edge}
 .meas tran slow_high_down_dec find v(decs) at={9*tslow-edge}
-.meas tran wrong_decisions param='(fast_low_up_dec < vdd/2) + (fast_low_down_dec > vdd/2) + (fast_high_up_dec < vdd/2) + (fast_high_down_dec > vdd/2) + (slow_low_up_dec < vdd/2) + (slow_low_down_dec > vdd/2) + (slow_high_up_dec < vdd/2) + (slow_high_down_dec > vdd/2)'
+.meas tran wrong_fast param='(fast_low_up_dec < vdd/2) + (fast_low_down_dec > vdd/2) + (fast_high_up_dec < vdd/2) + (fast_high_down_dec > vdd/2)'
+.meas tran wrong_slow param='(slow_low_up_dec < vdd/2) + (slow_low_down_dec > vdd/2) + (slow_high_up_dec < vdd/2) + (slow_high_down_dec > vdd/2)'
 .end
