@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 .PHONY: all synth netlists test convert timed sample comparator comparator_noise cdac cdac_mismatch \
 	cdac_share powerdown bootstrap_dc comparator_offset shared_level shared_level_slow integration \
 	weight_codes ltop clock_insertion ramp zero_crossing bad_inputs pd_entry model_records crossings \
-	comparator_overdrive sample_frequency plots \
+	comparator_overdrive sample_frequency model_runs plots \
 	layout kit_rules layout_png model logic flow datasheet signoff clean
 
 all: synth netlists layout
@@ -173,6 +173,31 @@ comparator_overdrive: synth layout
 
 sample_frequency: synth layout
 	$(RECORD_SIM) sample_frequency --corner tt,ss_cold --at fin=$(FREQUENCIES)
+
+# DATASHEET PLOTS
+# The PNGs in doc/ are drawn by scripts/plots.py from the model bench's run folder and the two
+# sweeps above, in a venv of their own from PyPI. model_runs runs the model bench at its rows'
+# corners and mismatch seeds into MODEL_RUN. The labels name the runs and the commit that they
+# were made on, for the notes under each plot.
+PLOT_VENV := build/plot_venv
+MODEL_RUN ?= build/signoff/crimsar.sim.model/spec/model
+RUN_COMMIT ?= $(shell git rev-parse --short HEAD)
+MODEL_LABEL ?= signoff sim signoff/crimsar.toml model on commit $(RUN_COMMIT)
+
+model_runs: synth layout
+	$(SIM) model -j $(JOBS)
+
+$(PLOT_VENV)/installed:
+	rm -rf $(PLOT_VENV)
+	/usr/bin/python3 -m venv $(PLOT_VENV)
+	$(PLOT_VENV)/bin/python -m pip install -q --no-cache-dir matplotlib numpy
+	touch $@
+
+plots: $(PLOT_VENV)/installed
+	MPLBACKEND=Agg $(PLOT_VENV)/bin/python scripts/plots.py --model $(MODEL_RUN) --model-run "$(MODEL_LABEL)" \
+		--comparator build/signoff/records.comparator_overdrive/spec/comparator_overdrive \
+		--sample build/signoff/records.sample_frequency/spec/sample_frequency \
+		--sweep-commit $(RUN_COMMIT) --out doc
 
 # Each block's shortest bench at the crossings of the specification's ranges. A failing
 # crossing does not stop the others.

@@ -16,10 +16,11 @@ The runs were made on commit 4d517e2 and its successors up to the one that adds 
 logic that retimes the LSB short, on the 8-core machine with other runs beside them, so their CPU
 times are inflated by sharing the cores.
 
-Every record here was run on the schematic arrays, with their estimated wire loads, before the
-arrays were drawn. Since then the make targets simulate the extracted arrays, and none of these
-records has been rerun on them, except the array weights with mismatch and the ends of the
-full-scale ramp.
+The records made before the arrays were drawn (commit 32643aa) ran on the schematic arrays, with
+their estimated wire loads. Since then the make targets simulate the extracted arrays. The
+records made after it are the ends of the full-scale ramp, the power-down entry with the park
+pattern, the model in the slow range and at the rows, and the two sweeps at the end of this page.
+Of the earlier records only the array weights with mismatch were rerun on the extracted arrays.
 
 Slow-range codes with every LSB bit on one side
 -----------------------------------------------
@@ -861,3 +862,182 @@ scaled by 8.13 so that their worst harmonic for a full-scale sine at 15/32 of 1 
 (the switch_sfdr row), the model gives 57.64 dB of SNDR (ENOB 9.28) and 65.6 dB of SFDR for the
 -1 dBFS sine, against 57.7 dB in the plan's noise table. model_sndr still holds with both blocks at
 their rows, by 0.64 dB.
+
+Comparator decision time against overdrive
+------------------------------------------
+
+``make comparator_overdrive`` runs ``benches/comparator_overdrive.sp``, the comparator bench's
+sequence with the overdrive as a parameter, at tt, ss_cold and ff_hot, one run for each of 13
+overdrives from 0.05 LSB to full scale (512 LSB, 1 LSB = 1.953 mV differential). Both ranges run
+side by side, each with its own bias and a kit flip-flop on DEC: one cycle of tracking, then eight
+decisions, at 0.40 V of common mode for the first four and 0.65 V for the last four, with the
+input stepping to the other sign of full scale before each small one. Each range's figure is the
+slowest of its four small-input decisions, STROBE to DEC at half VDD. DEC is read again just
+before the next input step, and a decision that went the wrong way is counted, since the timing
+measure would then find a later edge. Schematic comparator and bias. The runs were made on
+commit 19e4fe9, 39 runs of 124 s of simulator time on average, and the table holds the figures
+that ``make plots`` prints from them (the datasheet's decision-time plot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Overdrive
+     - tt, fast
+     - tt, slow
+     - ss_cold, fast
+     - ss_cold, slow
+     - ff_hot, fast
+     - ff_hot, slow
+   * - 0.05 LSB
+     - 0.725 ns
+     - 0.769 ns
+     - wrong
+     - 2.226 ns
+     - 0.439 ns
+     - 0.462 ns
+   * - 0.1 LSB
+     - 0.697 ns
+     - 0.736 ns
+     - wrong
+     - 2.096 ns
+     - 0.430 ns
+     - 0.452 ns
+   * - 0.2 LSB
+     - 0.667 ns
+     - 0.703 ns
+     - 1.654 ns
+     - 1.966 ns
+     - 0.424 ns
+     - 0.435 ns
+   * - 0.5 LSB
+     - 0.631 ns
+     - 0.656 ns
+     - 1.466 ns
+     - 1.806 ns
+     - 0.412 ns
+     - 0.405 ns
+   * - 1 LSB
+     - 0.606 ns
+     - 0.621 ns
+     - 1.357 ns
+     - 1.674 ns
+     - 0.395 ns
+     - 0.388 ns
+   * - 2 LSB
+     - 0.581 ns
+     - 0.590 ns
+     - 1.241 ns
+     - 1.521 ns
+     - 0.380 ns
+     - 0.375 ns
+   * - 5 LSB
+     - 0.546 ns
+     - 0.550 ns
+     - 1.109 ns
+     - 1.284 ns
+     - 0.360 ns
+     - 0.354 ns
+   * - 10 LSB
+     - 0.520 ns
+     - 0.523 ns
+     - 1.013 ns
+     - 1.097 ns
+     - 0.345 ns
+     - 0.336 ns
+   * - 20 LSB
+     - 0.502 ns
+     - 0.500 ns
+     - 0.928 ns
+     - 0.935 ns
+     - 0.330 ns
+     - 0.320 ns
+   * - 50 LSB
+     - 0.481 ns
+     - 0.479 ns
+     - 0.853 ns
+     - 0.874 ns
+     - 0.312 ns
+     - 0.303 ns
+   * - 100 LSB
+     - 0.475 ns
+     - 0.476 ns
+     - 0.843 ns
+     - 0.852 ns
+     - 0.306 ns
+     - 0.297 ns
+   * - 200 LSB
+     - 0.475 ns
+     - 0.476 ns
+     - 0.839 ns
+     - 0.842 ns
+     - 0.303 ns
+     - 0.295 ns
+   * - 512 LSB
+     - 0.474 ns
+     - 0.475 ns
+     - 0.840 ns
+     - 0.841 ns
+     - 0.298 ns
+     - 0.294 ns
+
+At ss_cold in the fast range both decisions at 0.40 V of common mode went the wrong way at 0.05 and
+0.1 LSB (0.1 and 0.2 mV), each after a full-scale decision of the other sign, and were right at
+0.2 LSB. The comparator there carries between 0.1 and 0.2 LSB of its last decision into the next
+one. Every other decision of the sweep was right, at 0.65 V of common mode, in the slow range and
+at tt and ff_hot. The model has no such memory, and its effect on the codes was not simulated
+beyond the convert bench's eight conversions. At 0.5 LSB and ss_cold the sweep gives 1.466 ns and
+1.806 ns, against 1.465 ns and 1.803 ns from the sign-off's comparator bench in the clean-clone
+run of commit 457e321, far inside the 25 ns and 500 ns of the comparator_time rows. Below about
+20 LSB the decision time grows by a roughly constant step for each halving of the overdrive, as a
+regenerative latch's does, and above about 50 LSB it flattens at the latch's and the SR stage's
+fixed delay.
+
+Switch SFDR against input frequency
+-----------------------------------
+
+``make sample_frequency`` runs the sample bench (the bootstrapped switches on the extracted array
+top plates, 32 held samples of a 2 V differential peak-to-peak sine at 1 MS/s, with the
+comparator and the drivers) at tt and ss_cold with the input at 1, 3, 7, 11 and 15 thirty-seconds
+of 1 MS/s, and ``scripts/sfdr.py`` takes the SFDR of the held samples. The runs were made on commit
+19e4fe9, 250 s to 375 s of simulator time each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input frequency
+     - SFDR at tt
+     - At ss_cold
+     - Aperture delay at tt
+     - At ss_cold
+   * - 31.25 kHz
+     - 92.29 dB
+     - 74.62 dB
+     - -1.048 ns
+     - -2.264 ns
+   * - 93.75 kHz
+     - 92.33 dB
+     - 74.63 dB
+     - -1.045 ns
+     - -2.258 ns
+   * - 218.75 kHz
+     - 92.45 dB
+     - 74.69 dB
+     - -1.042 ns
+     - -2.254 ns
+   * - 343.75 kHz
+     - 92.16 dB
+     - 74.71 dB
+     - -1.037 ns
+     - -2.249 ns
+   * - 468.75 kHz
+     - 92.44 dB
+     - 74.76 dB
+     - -1.032 ns
+     - -2.244 ns
+
+The SFDR stays within 0.3 dB from 31 kHz to 469 kHz at both corners, so the switch's distortion
+does not grow with the input's slope: at ss_cold it comes from a term that is there at low
+frequency as well, which was not traced further. The 468.75 kHz runs repeat the sign-off's
+switch_sfdr figures (92.44 dB and 74.76 dB in the clean-clone run of commit 457e321) and its
+aperture delay at ss_cold (-2.244 ns).
+

@@ -228,6 +228,9 @@ make test
 | ltop, clock_insertion, ramp, zero_crossing, bad_inputs, pd_entry | the recorded sequences of scripts/records.py on the whole converter (slow-range codes with every LSB bit on one side, late flip-flop clocks, the ends of the ramp, +-0.3 LSB, inputs beyond reach with power-down and range changes, PD asserted in state 8, in state 15 and in the wake), recorded in doc/records.rst |
 | model_records | the model in the slow range at every corner and at ff_hot with the comparator's noise and the switch's distortion at their rows, recorded in doc/records.rst |
 | crossings | each block's shortest bench at the crossings of the specification's supply, temperature and process ranges, recorded in doc/records.rst |
+| comparator_overdrive, sample_frequency | the comparator's decision time from 0.05 LSB to full scale at every corner, and the switch's SFDR at five input frequencies at tt and ss_cold, recorded in doc/records.rst |
+| model_runs | the model bench at its rows' corners and mismatch seeds, for the plots |
+| plots | the datasheet's PNGs in doc/ from the model runs and the two sweeps, by scripts/plots.py in a venv with matplotlib (RUN_COMMIT names the runs' commit) |
 | signoff | the whole sign-off of both configurations |
 
 ## Documents

@@ -71,6 +71,7 @@ Every attempt was simulated as a copy of the project with the changed top-level 
 | 1, clock stopped at the input | 0.274 | 0.035 | 1.678 | no |
 | 2, header on the logic, first version | 0.133 | 0.022 | 0.692 | no |
 | 2, header on the logic, final | 0.127 | 0.020 | 0.663 | no, see below |
+| 3, header on the logic with its outputs held on VDD, park pattern | 0.168 | 0.026 | 0.915 | no, see below |
 
 Attempt 1 put a NAND of CLK and PD (with an inverter after it) in front of the logic's CLK pin, so that the internal clock sits low in power-down and the gating latch stays transparent. It costs 8 MOS and two gate delays in the clock path, which we did not measure. It missed the row at ff_hot and was taken out.
 
@@ -95,9 +96,7 @@ Costs of attempt 2 that the row does not show:
 - DOUT and DONE are not driven in power-down. They sit near VSS only through the off devices of the unpowered logic.
 - The logic's outputs now reach the drivers from VDDL, and its clock-edge current comes through the header, so the convert bench must be rerun at every corner.
 
-No third attempt was made, because attempt 2 met the row at every corner.
-
-Attempt 2 is not in the product. It leaves DOUT and DONE undriven in power-down, where a microcontroller's inputs expect a level, and it changes the logic's supply and reset path under every conversion, so the convert bench at every corner, the recorded sequences of the records page and the flow's timing would all have to be made again on it. The stretch row stays unmet at ff_hot with the clamps alone (2.314 uA), and attempt 2 is the route to it once the logic's outputs get a defined level in power-down.
+Attempt 2 is not in the product. It leaves DOUT and DONE undriven in power-down, where a microcontroller's inputs expect a level, and it loses the park pattern, which came after it, since with VDDL off every driver input falls to VSS. It also changes the logic's supply and reset path under every conversion, so the convert bench at every corner, the recorded sequences of the records page and the flow's timing would all have to be made again on it.
 
 ## Figures of attempt 2
 
@@ -109,3 +108,15 @@ Attempt 2 is not in the product. It leaves DOUT and DONE undriven in power-down,
 | tt, 27 C | 0.019 | `signoff sim signoff/crimsar.toml powerdown --corner tt --at temp=27` |
 
 The powerdown bench was not run at ss_cold and -40 C with the final netlist. Its operating point there is the one that the release deck above started from.
+
+## Attempt 3
+
+Attempt 3 kept attempt 2's header, decoupling, VDDL discharge (sg13_lv_nmos 0.3/1 um on PD) and skewed NAND, and held every output of the logic at its power-down level from VDD, so that DOUT and DONE are driven and the plates stay in the park pattern with VDDL off. The NAND's output goes through two sg13g2_inv_1 to PD_LOGIC, which drives the logic's PD pin and 47 isolation devices:
+- the 35 outputs that are low in power-down (SAMPLE, STROBE, every SHARE, PUP9, NUP8 to NUP0, LSHORT, LPDN, DOUT and DONE) each have an sg13_lv_nmos of 0.3/0.13 um to VSS on PD_LOGIC, which holds no voltage in power-down and leaks about 1 nA at ff_hot while an output is high;
+- the 12 that are high (PUP8 to PUP0, NUP9, LPUP and LNDN) go through an sg13g2_or2_1 on VDD with PD_LOGIC, whose input from the unpowered logic is only a gate.
+
+The isolation takes PD_LOGIC rather than PD, so that on release it lets go only once VDDL is up and the logic has its reset values, which are the same levels. The first version drove PD_LOGIC with an sg13g2_inv_4, which the convert bench's netlist does not hold, and gave 0.169, 0.026 and 0.919 uA. The final version, with an sg13g2_inv_1, gave the figures in the table above (`signoff sim signoff/crimsar.toml powerdown --corner tt,ss_cold,ff_hot`, a copy of commit a0285c8, extracted arrays, 85 C): 0.143 uA into VDD and 0.024 uA into REFP at tt, 0.021 and 0.004 uA at ss_cold, 0.809 and 0.106 uA at ff_hot.
+
+The same copy ran the convert bench at tt (`signoff sim signoff/crimsar.toml convert --corner tt`): every row was met, with an error of 0.3374 LSB, the same codes as the model, 26.21 uW in the fast range and 3.80 uW in the slow range, against 0.3381 LSB, 24.78 uW and 3.70 uW for the product in the clean-clone run of commit 457e321. At ss_cold (`--corner ss_cold`) the bench stopped on 'timestep too small' in the deep n-well diode of XBOOTP's isolbox, 2.0 ns after PD began to fall with five clock-edge segments and 2.7 ns after it on the retry with three, so none of its rows was measured. The header charges VDDL and the logic's decoupling within a few nanoseconds of PD's fall, and that step is the likely cause, but the cause was not traced. ff_hot was not run. An operating point of the powerdown deck at ss and -40 C, run by hand outside sign-off, failed gmin and source stepping and was stopped in its transient operating point after 15 minutes for this copy and for the product alike, so it did not tell them apart; the convert bench's own deck gets through that point for the product.
+
+Attempt 3 is not in the product: the converter's benches could not run through its power-up at ss_cold. A slower turn-on of the header would be the next step, with the whole convert bench and the records of the power-down sequences made again on it. The stretch row stays unmet in the product at ff_hot (2.528 uA with the park pattern), after three recorded attempts.
