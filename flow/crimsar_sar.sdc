@@ -17,12 +17,13 @@ set_load 0.02 [all_outputs]
 # DEC
 # STROBE rises at CLK's falling edge, and the comparator's SR latch holds DEC until the next
 # strobe, so DEC is launched by the falling edge and captured by the next rising one.
-# The minimum is the fastest STROBE to DEC decision, 0.332 ns (slow range, low common mode), from
-# `signoff sim signoff/crimsar.toml comparator --corner ff_hot` on the schematic. The block's own
-# CLK to STROBE delay is left out of it, which only makes the hold check harder.
+# The minimum is the fastest STROBE to DEC decision, 0.225 ns (slow range, full-scale overdrive),
+# from `make comparator_overdrive` at ff_hot on the schematic; the comparator bench's 0.5 LSB
+# decisions there take 0.332 ns at the least. The block's own CLK to STROBE delay is left out of
+# it, which only makes the hold check harder.
 # The maximum is the specification's 25 ns decision time in the fast range plus 2 ns for CLK to
 # STROBE, which is 1.76 ns at the slow corner in the routed block of scripts/flow.py.
-set_input_delay -clock clk -clock_fall -min 0.332 [get_ports DEC]
+set_input_delay -clock clk -clock_fall -min 0.225 [get_ports DEC]
 set_input_delay -clock clk -clock_fall -max 27.0 [get_ports DEC]
 
 # PD
