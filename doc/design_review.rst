@@ -47,9 +47,12 @@ a row depends on them.
        delay on DEC.
      - ``convert`` at ff_hot with every flip-flop clock behind a delay cell, 0.337 ns of extra
        insertion (``make clock_insertion``, doc/records.rst): the same eight codes as without it,
-       schematic. The flow's hold check in CI with DEC's minimum input delay of 0.332 ns after
-       CLK's falling edge: DEC's hold slack about 31.4 ns, worst hold slack of the block 0.117 ns at
-       the fast corner (flow_hold_slack row, routed block).
+       schematic. The flow's hold check in CI with DEC's minimum input delay of 0.225 ns after
+       CLK's falling edge, the fastest decision of ``make comparator_overdrive`` (ff_hot,
+       full-scale overdrive): DEC's hold slack 31.30 ns at the fast corner, worst hold slack of the
+       block 0.117 ns at the fast corner (flow_hold_slack row, routed block). With the earlier
+       0.332 ns, the comparator bench's fastest 0.5 LSB decision, DEC's hold slack was about
+       31.4 ns.
    * - 4
      - With the bottom pairs floating for bit 9, the top-plate common mode falls to about 0.40 V, so
        an lv NMOS pair either starves its tail or outgrows the parasitic budget.

@@ -155,7 +155,7 @@ benches/crimsar_sar_reset_tb.sv holds PD high from power-up with CLK unknown for
 
 The run takes about 1.5 s. The logic's planted faults (next section) were each shown failing a row on a patched copy, and every check of the bench was shown failing on a throw-away patch of the RTL except the bench's cycle limit, which no logic fault can reach and which was shown only by lowering the limit in a copy of the bench.
 
-The kit's stock OpenROAD flow (OpenROAD-flow-scripts in FLOW_HOME, platform ihp-sg13g2, unmodified) takes the same RTL from synthesis to a routed and filled block. scripts/flow.py runs it with the design settings in flow/config.mk on two cores with a fixed seed, so every host routes the same block, and then times the final block with its extracted parasitics by flow/slack.tcl, one corner at a time with only that corner's Liberty loaded. The corners are the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, and the SDC (flow/crimsar_sar.sdc) derates every delay by 5 % both ways. CLK is constrained at 62.5 ns, since the 1 MHz clock of the slow range only stretches every path. DEC is launched by CLK's falling edge, because STROBE rises there and the comparator's SR latch holds DEC until the next strobe. Its minimum input delay is the fastest STROBE to DEC decision, 0.332 ns from the comparator bench at ff_hot (slow range, schematic), and its maximum is the specification's 25 ns decision time plus 2 ns for CLK to STROBE (design review, finding 3). PD is asynchronous and gets a one-period bound with no hold check. The outputs have no output delay, since the analog controls are timed in the convert bench with the logic as transistors and DOUT is read while DONE is high for a whole cycle, and the DOUT latches get no clock, because DONE opens them for all of state 14 while no decision changes. The timing report lists those latch pins and outputs as unconstrained.
+The kit's stock OpenROAD flow (OpenROAD-flow-scripts in FLOW_HOME, platform ihp-sg13g2, unmodified) takes the same RTL from synthesis to a routed and filled block. scripts/flow.py runs it with the design settings in flow/config.mk on two cores with a fixed seed, so every host routes the same block, and then times the final block with its extracted parasitics by flow/slack.tcl, one corner at a time with only that corner's Liberty loaded. The corners are the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, and the SDC (flow/crimsar_sar.sdc) derates every delay by 5 % both ways. CLK is constrained at 62.5 ns, since the 1 MHz clock of the slow range only stretches every path. DEC is launched by CLK's falling edge, because STROBE rises there and the comparator's SR latch holds DEC until the next strobe. Its minimum input delay is the fastest STROBE to DEC decision, 0.225 ns at ff_hot with a full-scale overdrive (slow range, schematic, `make comparator_overdrive`, Recorded runs), and its maximum is the specification's 25 ns decision time plus 2 ns for CLK to STROBE (design review, finding 3). PD is asynchronous and gets a one-period bound with no hold check. The outputs have no output delay, since the analog controls are timed in the convert bench with the logic as transistors and DOUT is read while DONE is high for a whole cycle, and the DOUT latches get no clock, because DONE opens them for all of state 14 while no decision changes. The timing report lists those latch pins and outputs as unconstrained.
 
 | Row or figure | Limit | Figure | Run |
 |---|---|---|---|

@@ -211,7 +211,7 @@ The logic is 22 flip-flops, the 10 DOUT latches and the clock gate's latch. It i
 | the kit's stock OpenROAD flow with the slow and fast Liberty and a 5 % derate | 0 routing and antenna violations, setup slack 4.083 ns, hold slack 0.117 ns | routed block |
 | routed block | 15698 um2 die, 7804 um2 core, 230 cells | routed block |
 
-DEC is constrained as launched by CLK's falling edge, with a minimum delay of 0.332 ns, the fastest STROBE to DEC decision at ff_hot on the schematic, and a maximum of 27 ns. The routed block is not the netlist that the converter benches simulate, which is the Yosys netlist at the typical corner.
+DEC is constrained as launched by CLK's falling edge, with a minimum delay of 0.225 ns, the fastest STROBE to DEC decision at ff_hot on the schematic (full-scale overdrive, Recorded runs, "Comparator decision time against overdrive"), and a maximum of 27 ns. Run 4 of the performance table still had 0.332 ns, the comparator bench's fastest 0.5 LSB decision. With 0.225 ns, `signoff sim signoff/crimsar.toml flow --corner tt` on the constraints of commit 42d5b62 gave the same figures (0 violations, 4.083 ns of setup slack, 0.117 ns of hold slack), and DEC's own hold slack at the fast corner is 31.30 ns. The routed block is not the netlist that the converter benches simulate, which is the Yosys netlist at the typical corner.
 
 ## Not met
 
