@@ -990,7 +990,9 @@ beyond the convert bench's eight conversions. At 0.5 LSB and ss_cold the sweep g
 run of commit 457e321, far inside the 25 ns and 500 ns of the comparator_time rows. Below about
 20 LSB the decision time grows by a roughly constant step for each halving of the overdrive, as a
 regenerative latch's does, and above about 50 LSB it flattens at the latch's and the SR stage's
-fixed delay.
+fixed delay. The fastest single decision of the sweep, 0.225 ns from STROBE to DEC in the slow range at
+ff_hot with a full-scale overdrive, is the flow's minimum input delay on DEC (design review,
+finding 3); the comparator bench's fastest at 0.5 LSB is 0.332 ns.
 
 Switch SFDR against input frequency
 -----------------------------------
