@@ -12,15 +12,14 @@ import numpy as np
 
 import adc_metrics
 import model
+import model_blocks
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SAMPLE_CORNERS = ("tt", "ss_cold")
-LSB_MV = 2000 / adc_metrics.CODES  # differential
 SAMPLE_RATE = 1e6
 SAMPLE_RECORD = 32                 # held samples of the sample bench
 SWITCH_SFDR_LIMIT_DB = 68
 
-FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 SEED_FOLDER = re.compile(r"(?P<corner>\w+?)_sample_(?P<seed>\d+)")
 
 # 800 x 500 px
@@ -34,45 +33,27 @@ class PlotError(Exception):
 
 
 # PRINTED FIGURES
-def read_figures(path):
-    """Every 'name = value' line of a log as text, value unparsed. A name printed twice with two
-    values is an error."""
+# A log's figures are read as the model's block runs read theirs, each printed exactly once.
+def read_log(path):
     try:
-        lines = Path(path).read_text(encoding="utf-8", errors="replace").splitlines()
+        return Path(path).read_text(encoding="utf-8", errors="replace")
     except OSError as error:
         raise PlotError(f"cannot read {path}: {error}") from None
 
-    figures = {}
-    for line in lines:
-        match = FIGURE_LINE.match(line)
-        if not match:
-            continue
-        name, value = match.groups()
-        if figures.get(name, value) != value:
-            raise PlotError(f"{path}: {name} is printed as {figures[name]} and as {value}")
-        figures[name] = value
-    return figures
 
-
-def figure(figures, name, path):
-    if name not in figures:
-        raise PlotError(f"{path}: no figure {name}")
+def figure(text, name, path):
     try:
-        value = float(figures[name])
-    except ValueError:
-        raise PlotError(f"{path}: {name} = {figures[name]} is not a number") from None
-    if not math.isfinite(value):
-        raise PlotError(f"{path}: {name} = {figures[name]} is not finite")
-    return value
+        return model_blocks.figure(text, name)
+    except model_blocks.BlockError as error:
+        raise PlotError(f"{path}: {error}") from None
 
 
-def same_as_printed(computed, printed, path):
-    """The model bench prints with six significant digits, so the same code must print the same."""
+def same_as_printed(computed, text, path):
+    """The model bench prints with six significant digits, so the same codes must print the same."""
     for name, value in computed.items():
-        if name not in printed:
-            raise PlotError(f"{path}: no figure {name}")
-        if f"{value:.6g}" != printed[name]:
-            raise PlotError(f"{path}: {name} = {printed[name]}, but the codes give {value:.6g}")
+        printed = figure(text, name, path)
+        if float(f"{value:.6g}") != printed:
+            raise PlotError(f"{path}: {name} = {printed:.6g}, but the codes give {value:.6g}")
 
 
 def run_label(folder_name):
@@ -87,7 +68,7 @@ def model_sine(run):
     codes = adc_metrics.read_codes(run / "sine" / "codes.txt", model.SINE_CONVERSIONS)
     figures = adc_metrics.sine(codes, model.SINE_CYCLES, phase=model.SINE_PHASE)
     same_as_printed({name: figures[name] for name in ("sndr_db", "enob_bits", "sfdr_db", "signal_dbfs")},
-                    read_figures(run / "command.log"), run / "command.log")
+                    read_log(run / "command.log"), run / "command.log")
     return codes, figures
 
 
@@ -97,7 +78,7 @@ def model_ramp(run):
     same_as_printed({"dnl_lsb": abs(figures["dnl_lsb"]), "dnl_code": figures["dnl_code"],
                      "inl_lsb": abs(figures["inl_lsb"]), "inl_code": figures["inl_code"],
                      "missing_codes": figures["missing_codes"]},
-                    read_figures(run / "command.log"), run / "command.log")
+                    read_log(run / "command.log"), run / "command.log")
     return figures
 
 
@@ -179,12 +160,12 @@ def read_comparator(folder):
         times = {"fast": [], "slow": []}
         for overdrive in overdrives:
             log = runs[overdrive] / "run.log"
-            figures = read_figures(log)
+            text = read_log(log)
             for name, values in times.items():
-                wrong = figure(figures, f"wrong_{name}", log)
+                wrong = figure(text, f"wrong_{name}", log)
                 if wrong not in (0, 1, 2, 3, 4):
                     raise PlotError(f"{log}: wrong_{name} = {wrong:g} is no count of four decisions")
-                values.append(math.nan if wrong else figure(figures, f"decide_{name}_ns", log))
+                values.append(math.nan if wrong else figure(text, f"decide_{name}_ns", log))
         sweep[corner] = (np.array(overdrives), {name: np.array(values) for name, values in times.items()})
     return sweep
 
@@ -202,7 +183,7 @@ def read_sample(folder):
         values = []
         for frequency in frequencies:
             log = runs[frequency] / "post.log"
-            values.append(figure(read_figures(log), "sfdr_db", log))
+            values.append(figure(read_log(log), "sfdr_db", log))
         sweep[corner] = (np.array(frequencies), np.array(values))
     return sweep
 

@@ -19,38 +19,38 @@ LSB = 2.0 / 1024
 # PRINTED FIGURES
 def test_measures_of_a_run_are_read():
     log = CASES / "comparator_overdrive_right.log"
-    figures = plots.read_figures(log)
-    assert plots.figure(figures, "decide_fast_ns", log) == pytest.approx(0.724684)
-    assert plots.figure(figures, "wrong_fast", log) == 0
-    assert plots.figure(figures, "wrong_slow", log) == 0
+    text = plots.read_log(log)
+    assert plots.figure(text, "decide_fast_ns", log) == pytest.approx(0.724684)
+    assert plots.figure(text, "wrong_fast", log) == 0
+    assert plots.figure(text, "wrong_slow", log) == 0
 
 
 def test_failed_measure_is_an_error(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("decide_fast_ns      =   failed\nwrong_fast          =  0.00000e+00\n")
-    figures = plots.read_figures(log)
-    with pytest.raises(plots.PlotError, match="not a number"):
-        plots.figure(figures, "decide_fast_ns", log)
-    with pytest.raises(plots.PlotError, match="no figure"):
-        plots.figure(figures, "decide_ns", log)
+    text = plots.read_log(log)
+    with pytest.raises(plots.PlotError, match="no number"):
+        plots.figure(text, "decide_fast_ns", log)
+    with pytest.raises(plots.PlotError, match="0 times"):
+        plots.figure(text, "decide_ns", log)
 
 
-def test_name_printed_with_two_values_is_an_error(tmp_path):
+def test_name_printed_twice_is_an_error(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("sfdr_db = 74.76\nsfdr_db = 75.00\n")
-    with pytest.raises(plots.PlotError, match="printed as"):
-        plots.read_figures(log)
+    with pytest.raises(plots.PlotError, match="2 times"):
+        plots.figure(plots.read_log(log), "sfdr_db", log)
 
 
 def test_missing_log_is_an_error(tmp_path):
     with pytest.raises(plots.PlotError, match="cannot read"):
-        plots.read_figures(tmp_path / "run.log")
+        plots.read_log(tmp_path / "run.log")
 
 
 def test_figure_differing_from_the_printed_one_is_an_error(tmp_path):
-    plots.same_as_printed({"sndr_db": 59.492541}, {"sndr_db": "59.4925"}, tmp_path)
+    plots.same_as_printed({"sndr_db": 59.492541}, "sndr_db = 59.4925\n", tmp_path)
     with pytest.raises(plots.PlotError, match="the codes give"):
-        plots.same_as_printed({"sndr_db": 59.4926}, {"sndr_db": "59.4925"}, tmp_path)
+        plots.same_as_printed({"sndr_db": 59.4926}, "sndr_db = 59.4925\n", tmp_path)
 
 
 def test_aliased_third_harmonic_of_the_model_sine():
