@@ -163,16 +163,17 @@ model_records: synth layout
 	$(RECORD_SIM) model_at_rows --corner ff_hot
 
 # DATASHEET SWEEPS
-# The comparator bench's sequence from 0.05 LSB to full scale, and the sample bench at odd k/32 of
-# 1 MS/s. Each run holds one overdrive or one frequency, so JOBS=3 runs three at once.
+# The sign-off's comparator and sample benches swept by signoff's --at: the overdrive from 0.05 LSB
+# to full scale, and the input at odd k/32 of 1 MS/s. Each run holds one overdrive or one
+# frequency, so JOBS=3 runs three at once.
 OVERDRIVES := 0.05,0.1,0.2,0.5,1,2,5,10,20,50,100,200,512
 FREQUENCIES := 31250,93750,218750,343750,468750
 
 comparator_overdrive: synth layout
-	$(RECORD_SIM) comparator_overdrive --corner tt,ss_cold,ff_hot --at overdrive=$(OVERDRIVES)
+	$(RECORD_SIM) comparator --corner tt,ss_cold,ff_hot --at overdrive=$(OVERDRIVES)
 
 sample_frequency: synth layout
-	$(RECORD_SIM) sample_frequency --corner tt,ss_cold --at fin=$(FREQUENCIES)
+	$(RECORD_SIM) sample --corner tt,ss_cold --at fin=$(FREQUENCIES)
 
 # DATASHEET PLOTS
 # The PNGs in doc/ are drawn by scripts/plots.py from the model bench's run folder and the two
@@ -195,8 +196,8 @@ $(PLOT_VENV)/installed:
 
 plots: $(PLOT_VENV)/installed
 	MPLBACKEND=Agg $(PLOT_VENV)/bin/python scripts/plots.py --model $(MODEL_RUN) --model-run "$(MODEL_LABEL)" \
-		--comparator build/signoff/records.comparator_overdrive/spec/comparator_overdrive \
-		--sample build/signoff/records.sample_frequency/spec/sample_frequency \
+		--comparator build/signoff/records.comparator_overdrive/spec/comparator \
+		--sample build/signoff/records.sample_frequency/spec/sample \
 		--sweep-commit $(RUN_COMMIT) --out doc
 
 # Each block's shortest bench at the crossings of the specification's ranges. A failing

@@ -1,10 +1,13 @@
-comparator decision time, 0.5 LSB after a full-scale opposite decision, fast and slow range
+comparator decision time after a full-scale opposite decision, fast and slow range
 
 * One cycle of tracking, then eight decisions. Common mode 0.40 V for decisions 1 to 4 and
 * 0.65 V for decisions 5 to 8. The differential input steps at each cycle start, in the order
-* -FS, +0.5 LSB, +FS, -0.5 LSB, and STROBE is high in the second half of each decision cycle.
+* -FS, +overdrive, +FS, -overdrive, and STROBE is high in the second half of each decision cycle.
+* The overdrive is in LSB (2 V / 1024 differential): 0.5 LSB for the decision-time rows, and
+* swept by signoff's --at up to full scale (512 LSB) for the records.
+.param overdrive=0.5
 .param tfast=62.5n tslow=1u edge=1n
-.param cml=0.40 cmh=0.65 full=0.5 half=0.49m
+.param cml=0.40 cmh=0.65 full=0.5 half={overdrive/1024}
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -87,4 +90,19 @@ Cdecs decs 0 20f
 .meas tran slow_high_down trig v(strobes) val={vdd/2} td={8.5*tslow-2*edge} rise=1 targ v(decs) val={vdd/2} td={8.5*tslow-2*edge} fall=1
 .meas tran decide_fast_ns param='1e9*max(max(fast_low_up, fast_low_down), max(fast_high_up, fast_high_down))'
 .meas tran decide_slow_ns param='1e9*max(max(slow_low_up, slow_low_down), max(slow_high_up, slow_high_down))'
+
+* DECISIONS RIGHT
+* A wrong decision leaves DEC where it was, and the measure above would then find the next
+* cycle's edge, so DEC is read once more just before each following input step. The decision time
+* printed for a range with a wrong decision is not one.
+.meas tran fast_low_up_dec find v(decf) at={3*tfast-edge}
+.meas tran fast_low_down_dec find v(decf) at={5*tfast-edge}
+.meas tran fast_high_up_dec find v(decf) at={7*tfast-edge}
+.meas tran fast_high_down_dec find v(decf) at={9*tfast-edge}
+.meas tran slow_low_up_dec find v(decs) at={3*tslow-edge}
+.meas tran slow_low_down_dec find v(decs) at={5*tslow-edge}
+.meas tran slow_high_up_dec find v(decs) at={7*tslow-edge}
+.meas tran slow_high_down_dec find v(decs) at={9*tslow-edge}
+.meas tran wrong_fast param='(fast_low_up_dec < vdd/2) + (fast_low_down_dec > vdd/2) + (fast_high_up_dec < vdd/2) + (fast_high_down_dec > vdd/2)'
+.meas tran wrong_slow param='(slow_low_up_dec < vdd/2) + (slow_low_down_dec > vdd/2) + (slow_high_up_dec < vdd/2) + (slow_high_down_dec > vdd/2)'
 .end
