@@ -866,17 +866,22 @@ their rows, by 0.64 dB.
 Comparator decision time against overdrive
 ------------------------------------------
 
-``make comparator_overdrive`` runs ``benches/comparator_overdrive.sp``, the comparator bench's
-sequence with the overdrive as a parameter, at tt, ss_cold and ff_hot, one run for each of 13
-overdrives from 0.05 LSB to full scale (512 LSB, 1 LSB = 1.953 mV differential). Both ranges run
+``make comparator_overdrive`` runs the sign-off's comparator bench with its overdrive set by
+signoff's --at, at tt, ss_cold and ff_hot, one run for each of 13 overdrives from 0.05 LSB to full
+scale (512 LSB, 1 LSB = 1.953 mV differential). Both ranges run
 side by side, each with its own bias and a kit flip-flop on DEC: one cycle of tracking, then eight
 decisions, at 0.40 V of common mode for the first four and 0.65 V for the last four, with the
 input stepping to the other sign of full scale before each small one. Each range's figure is the
 slowest of its four small-input decisions, STROBE to DEC at half VDD. DEC is read again just
 before the next input step, and a decision that went the wrong way is counted, since the timing
 measure would then find a later edge. Schematic comparator and bias. The runs were made on
-commit 19e4fe9, 39 runs of 124 s of simulator time on average, and the table holds the figures
-that ``make plots`` prints from them (the datasheet's decision-time plot).
+commit b9b2bf9, 39 runs of 101 s of simulator time on average, and the table holds the figures
+that ``make plots`` prints from them (the datasheet's decision-time plot). signoff also holds
+every run to the comparator_time rows, so the target ends with an error: the two runs with wrong
+decisions read 63.3 ns in the fast range, the next cycle's edge. The rows are set at 0.5 LSB.
+
+A first sweep on commit 19e4fe9 ran a copy of the bench with one supply for both ranges; it gave
+the same wrong decisions, the same fastest decision and figures within 0.02 ns of these.
 
 .. list-table::
    :header-rows: 1
@@ -892,14 +897,14 @@ that ``make plots`` prints from them (the datasheet's decision-time plot).
      - 0.725 ns
      - 0.769 ns
      - wrong
-     - 2.226 ns
+     - 2.213 ns
      - 0.439 ns
      - 0.462 ns
    * - 0.1 LSB
      - 0.697 ns
      - 0.736 ns
      - wrong
-     - 2.096 ns
+     - 2.098 ns
      - 0.430 ns
      - 0.452 ns
    * - 0.2 LSB
@@ -908,7 +913,7 @@ that ``make plots`` prints from them (the datasheet's decision-time plot).
      - 1.654 ns
      - 1.966 ns
      - 0.424 ns
-     - 0.435 ns
+     - 0.434 ns
    * - 0.5 LSB
      - 0.631 ns
      - 0.656 ns
@@ -927,27 +932,27 @@ that ``make plots`` prints from them (the datasheet's decision-time plot).
      - 0.581 ns
      - 0.590 ns
      - 1.241 ns
-     - 1.521 ns
-     - 0.380 ns
+     - 1.524 ns
+     - 0.381 ns
      - 0.375 ns
    * - 5 LSB
      - 0.546 ns
-     - 0.550 ns
+     - 0.551 ns
      - 1.109 ns
-     - 1.284 ns
+     - 1.287 ns
      - 0.360 ns
      - 0.354 ns
    * - 10 LSB
-     - 0.520 ns
-     - 0.523 ns
-     - 1.013 ns
+     - 0.522 ns
+     - 0.522 ns
+     - 1.011 ns
      - 1.097 ns
      - 0.345 ns
      - 0.336 ns
    * - 20 LSB
      - 0.502 ns
      - 0.500 ns
-     - 0.928 ns
+     - 0.927 ns
      - 0.935 ns
      - 0.330 ns
      - 0.320 ns
@@ -986,8 +991,9 @@ At ss_cold in the fast range both decisions at 0.40 V of common mode went the wr
 one. Every other decision of the sweep was right, at 0.65 V of common mode, in the slow range and
 at tt and ff_hot. The model has no such memory, and its effect on the codes was not simulated
 beyond the convert bench's eight conversions. At 0.5 LSB and ss_cold the sweep gives 1.466 ns and
-1.806 ns, against 1.465 ns and 1.803 ns from the sign-off's comparator bench in the clean-clone
-run of commit 457e321, far inside the 25 ns and 500 ns of the comparator_time rows. Below about
+1.806 ns, against 1.465 ns and 1.803 ns in the clean-clone run of commit 457e321, whose bench
+stepped by 0.49 mV, a little more than 0.5 LSB; both are far inside the 25 ns and 500 ns of the
+comparator_time rows. Below about
 20 LSB the decision time grows by a roughly constant step for each halving of the overdrive, as a
 regenerative latch's does, and above about 50 LSB it flattens at the latch's and the SR stage's
 fixed delay. The fastest single decision of the sweep, 0.225 ns from STROBE to DEC in the slow range at
@@ -997,11 +1003,12 @@ finding 3); the comparator bench's fastest at 0.5 LSB is 0.332 ns.
 Switch SFDR against input frequency
 -----------------------------------
 
-``make sample_frequency`` runs the sample bench (the bootstrapped switches on the extracted array
+``make sample_frequency`` runs the sign-off's sample bench (the bootstrapped switches on the extracted array
 top plates, 32 held samples of a 2 V differential peak-to-peak sine at 1 MS/s, with the
 comparator and the drivers) at tt and ss_cold with the input at 1, 3, 7, 11 and 15 thirty-seconds
 of 1 MS/s, and ``scripts/sfdr.py`` takes the SFDR of the held samples. The runs were made on commit
-19e4fe9, 250 s to 375 s of simulator time each.
+b9b2bf9, 228 s to 292 s of simulator time each. A first sweep on commit 19e4fe9, under a second
+name for the same bench, gave the same figures.
 
 .. list-table::
    :header-rows: 1

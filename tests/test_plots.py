@@ -78,7 +78,7 @@ def test_comparator_sweep_is_read(tmp_path):
     overdrives, times = sweep["ss_cold"]
     assert list(overdrives) == [0.05, 512]
     assert times["fast"] == pytest.approx([0.724684] * 2)
-    assert times["slow"] == pytest.approx([0.769071] * 2)
+    assert times["slow"] == pytest.approx([0.769067] * 2)
 
 
 def test_range_with_a_wrong_decision_has_no_decision_time(tmp_path):
@@ -86,7 +86,7 @@ def test_range_with_a_wrong_decision_has_no_decision_time(tmp_path):
     # wrong way, the slow range's four were right.
     overdrives, times = plots.read_comparator(comparator_sweep(tmp_path, case="wrong"))["tt"]
     assert np.isnan(times["fast"]).all()
-    assert times["slow"] == pytest.approx([2.22616] * 2)
+    assert times["slow"] == pytest.approx([2.2134] * 2)
 
 
 def test_count_of_wrong_decisions_beyond_four_is_an_error(tmp_path):

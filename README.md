@@ -28,7 +28,7 @@ crimsar is a 10-bit differential SAR ADC hard macro on IHP SG13G2 for a low-powe
 
 ## Results
 
-Every figure below comes from the schematic (kit models, junction areas and estimated wire loads) with the capacitor arrays and their switches extracted from their layout, and with the logic as stdcell transistors wherever the whole converter runs. signoff labels these rows "schematic", since every other block is. The model rows are the real-number model's, with its parameters from block decks on the same schematic and extracted arrays, and are marked as model figures. The convert and powerdown figures were printed by `signoff sim signoff/crimsar.toml BENCH` at commit cea1400, which brought the park pattern, the sample figures at commit 1f11619 and the cdac figures by `signoff sim signoff/cdac.toml cdac` at commit 1375298. The comparator rows, whose benches hold no logic and no array, are from the clean-clone `.ci/run` at commit 20bc5d2. A clean-clone `.ci/run` at commit 457e321 printed every figure of this table again to the last digit, model figures included, with 4987875151 of simulator work against the budget of 5230137156 and 120.4 CPU-minutes of sign-off on the eight-core development machine (1697 s of wall time, SIGNOFF OPEN for the converter and SIGNOFF PASS for the arrays). Those CPU-minutes were counted with eight runs at once on eight cores; on a two-core host 1.5 times slower they come to about 90 minutes of sign-off wall time, inside the 120 minutes that CI has but without much room.
+Every figure below comes from the schematic (kit models, junction areas and estimated wire loads) with the capacitor arrays and their switches extracted from their layout, and with the logic as stdcell transistors wherever the whole converter runs. signoff labels these rows "schematic", since every other block is. The model rows are the real-number model's, with its parameters from block decks on the same schematic and extracted arrays, and are marked as model figures. The convert and powerdown figures were printed by `signoff sim signoff/crimsar.toml BENCH` at commit cea1400, which brought the park pattern, the sample figures at commit 1f11619 and the cdac figures by `signoff sim signoff/cdac.toml cdac` at commit 1375298. The comparator rows, whose benches hold no logic and no array, are from the clean-clone `.ci/run` at commit 20bc5d2. Up to that run the comparator bench stepped by 0.49 mV. Since commit b9b2bf9 it steps by exactly 0.5 LSB (0.488 mV) and takes the overdrive as a parameter for the records' sweep, whose 0.5 LSB runs at ss_cold gave 1.466 ns and 1.806 ns (`make comparator_overdrive`, Recorded runs). A clean-clone `.ci/run` at commit 457e321 printed every figure of this table again to the last digit, model figures included, with 4987875151 of simulator work against the budget of 5230137156 and 120.4 CPU-minutes of sign-off on the eight-core development machine (1697 s of wall time, SIGNOFF OPEN for the converter and SIGNOFF PASS for the arrays). Those CPU-minutes were counted with eight runs at once on eight cores; on a two-core host 1.5 times slower they come to about 90 minutes of sign-off wall time, inside the 120 minutes that CI has but without much room.
 
 | Row | Limit | Figure | Bench, corner |
 |---|---|---|---|
