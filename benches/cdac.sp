@@ -9,7 +9,15 @@ crimsar cdac: group weights of both arrays, held by the sampling switches and lo
 * Moves 0 to 8 leave about 1 LSB on the top plates, the step between the two codes that
 * bit b separates, so every weight is taken where the comparator decides. Steps of whole
 * groups from mid-scale would swing the top plates by up to 0.5 V and fold the top-plate
-* parasitic's voltage dependence, which the transition levels never see, into the weights.
+* parasitic's voltage dependence into the weights.
+* Ten whole plate patterns then follow from the same hold, half a cycle each, for codes 1023,
+* 1, 257, 385, 449, 497, 527, 575, 639 and 767 (every group but the dummy driven as the code's
+* last decision drives it). Each pattern comes from the one before by driving or flipping
+* groups, never by sharing them again, because a share at ss_cold leaves up to 1 LSB after
+* half a cycle. The charge that a pattern moves takes the plates from zero to minus the code's
+* transition level, and by the symmetry of the two plates the same charge takes a held level
+* to balance in a conversion. So each read is the transition level of the held top plates, with
+* the comparator balanced and every charge on the plates that depends on their voltage.
 * The same refresh, tracking and hold then take an input of -vend, near the bottom of the
 * range, and the last move puts every group, dummy included, up (P plates to REFP and N plates
 * to REFN). That is code 0's last decision with the dummy added, so its residue gives the
@@ -17,9 +25,11 @@ crimsar cdac: group weights of both arrays, held by the sampling switches and lo
 * charge over the whole swing, which the mid-scale steps do not see.
 .param tcycle=62.5n edge=1n tstep=0.25n
 .param tshare={tcycle} tlshort={4.5*tcycle} thold={5*tcycle} tfirst={6*tcycle}
-.param tsecond={tfirst+10*tcycle} tmove={tcycle/2-edge}
+.param tlevels={tfirst+10*tcycle} tlevel={tcycle/2}
+.param tsecond={tlevels+10*tlevel} tmove={tcycle/2-edge}
 .param vrefp=1.0 vrefn=0 vend=0.95
 .csparam tcycle={tcycle} tstep={tstep} tfirst={tfirst} tsecond={tsecond} vrefp={vrefp} vrefn={vrefn}
+.csparam tlevels={tlevels} tlevel={tlevel}
 .csparam vend={vend}
 
 * SUPPLIES AND REFERENCES
@@ -81,39 +91,77 @@ VALL all_src track_src pwl(0 0 {tsecond} 0 {tsecond+edge} {-vdd} {tsecond+tshare
 VREFRESH refresh_src 0 pwl(0 {vdd} {tshare} {vdd} {tshare+edge} 0 {tsecond} 0 {tsecond+edge} {vdd}
 + {tsecond+tshare} {vdd} {tsecond+tshare+edge} 0)
 VLOW low_src 0 0
-VSHARE9 share9_src all_src pulse(0 {-vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 1)
-VSHARE8 share8_src all_src pulse(0 {-vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 2)
-VSHARE7 share7_src all_src pulse(0 {-vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 3)
-VSHARE6 share6_src all_src pulse(0 {-vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 4)
-VSHARE5 share5_src all_src pulse(0 {-vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 5)
-VSHARE4 share4_src all_src pulse(0 {-vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 6)
-VSHARE3 share3_src all_src pulse(0 {-vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 7)
-VSHARE2 share2_src all_src pulse(0 {-vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 8)
-VSHARE1 share1_src all_src pulse(0 {-vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 9)
+
+* LEVEL PATTERNS
+* Groups 9 to 1 stay driven for all ten patterns. Groups 9 and 3 to 1 switch alike, as do 5 and
+* 4. The N lines of group 9 and the P lines of the others chain on the refresh as above.
+VLEVELS levels_src all_src pwl(0 0 {tlevels} 0 {tlevels+edge} {-vdd} {tsecond} {-vdd} {tsecond+edge} 0)
+VLEVELNA levelna_src 0 pwl(0 0 {tlevels} 0 {tlevels+edge} {vdd} {tlevels+tlevel} {vdd}
++ {tlevels+tlevel+edge} 0 {tlevels+6*tlevel} 0 {tlevels+6*tlevel+edge} {vdd} {tsecond} {vdd} {tsecond+edge} 0)
+VLEVELN9 leveln9_src refresh_src pwl(0 0 {tlevels} 0 {tlevels+edge} {vdd} {tlevels+tlevel} {vdd}
++ {tlevels+tlevel+edge} 0 {tlevels+6*tlevel} 0 {tlevels+6*tlevel+edge} {vdd} {tsecond} {vdd} {tsecond+edge} 0)
+VLEVELNB levelnb_src 0 pwl(0 0 {tlevels} 0 {tlevels+edge} {vdd} {tlevels+tlevel} {vdd}
++ {tlevels+tlevel+edge} 0 {tlevels+2*tlevel} 0 {tlevels+2*tlevel+edge} {vdd} {tlevels+6*tlevel} {vdd}
++ {tlevels+6*tlevel+edge} 0)
+VLEVELNC levelnc_src 0 pwl(0 0 {tlevels} 0 {tlevels+edge} {vdd} {tlevels+tlevel} {vdd}
++ {tlevels+tlevel+edge} 0 {tlevels+3*tlevel} 0 {tlevels+3*tlevel+edge} {vdd} {tlevels+6*tlevel} {vdd}
++ {tlevels+6*tlevel+edge} 0 {tlevels+9*tlevel} 0 {tlevels+9*tlevel+edge} {vdd} {tsecond} {vdd} {tsecond+edge} 0)
+VLEVELND levelnd_src 0 pwl(0 0 {tlevels} 0 {tlevels+edge} {vdd} {tlevels+tlevel} {vdd}
++ {tlevels+tlevel+edge} 0 {tlevels+4*tlevel} 0 {tlevels+4*tlevel+edge} {vdd} {tlevels+6*tlevel} {vdd}
++ {tlevels+6*tlevel+edge} 0 {tlevels+8*tlevel} 0 {tlevels+8*tlevel+edge} {vdd} {tsecond} {vdd} {tsecond+edge} 0)
+VLEVELNE levelne_src 0 pwl(0 0 {tlevels} 0 {tlevels+edge} {vdd} {tlevels+tlevel} {vdd}
++ {tlevels+tlevel+edge} 0 {tlevels+5*tlevel} 0 {tlevels+5*tlevel+edge} {vdd} {tlevels+6*tlevel} {vdd}
++ {tlevels+6*tlevel+edge} 0 {tlevels+7*tlevel} 0 {tlevels+7*tlevel+edge} {vdd} {tsecond} {vdd} {tsecond+edge} 0)
+VLEVELPA levelpa_src refresh_src pwl(0 0 {tlevels+tlevel} 0 {tlevels+tlevel+edge} {vdd}
++ {tlevels+6*tlevel} {vdd} {tlevels+6*tlevel+edge} 0)
+VLEVELP9 levelp9_src 0 pwl(0 0 {tlevels+tlevel} 0 {tlevels+tlevel+edge} {vdd}
++ {tlevels+6*tlevel} {vdd} {tlevels+6*tlevel+edge} 0)
+VLEVELPB levelpb_src refresh_src pwl(0 0 {tlevels+tlevel} 0 {tlevels+tlevel+edge} {vdd}
++ {tlevels+2*tlevel} {vdd} {tlevels+2*tlevel+edge} 0 {tlevels+6*tlevel} 0 {tlevels+6*tlevel+edge} {vdd}
++ {tsecond} {vdd} {tsecond+edge} 0)
+VLEVELPC levelpc_src refresh_src pwl(0 0 {tlevels+tlevel} 0 {tlevels+tlevel+edge} {vdd}
++ {tlevels+3*tlevel} {vdd} {tlevels+3*tlevel+edge} 0 {tlevels+6*tlevel} 0 {tlevels+6*tlevel+edge} {vdd}
++ {tlevels+9*tlevel} {vdd} {tlevels+9*tlevel+edge} 0)
+VLEVELPD levelpd_src refresh_src pwl(0 0 {tlevels+tlevel} 0 {tlevels+tlevel+edge} {vdd}
++ {tlevels+4*tlevel} {vdd} {tlevels+4*tlevel+edge} 0 {tlevels+6*tlevel} 0 {tlevels+6*tlevel+edge} {vdd}
++ {tlevels+8*tlevel} {vdd} {tlevels+8*tlevel+edge} 0)
+VLEVELPE levelpe_src refresh_src pwl(0 0 {tlevels+tlevel} 0 {tlevels+tlevel+edge} {vdd}
++ {tlevels+5*tlevel} {vdd} {tlevels+5*tlevel+edge} 0 {tlevels+6*tlevel} 0 {tlevels+6*tlevel+edge} {vdd}
++ {tlevels+7*tlevel} {vdd} {tlevels+7*tlevel+edge} 0)
+
+VSHARE9 share9_src levels_src pulse(0 {-vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 1)
+VSHARE8 share8_src levels_src pulse(0 {-vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 2)
+VSHARE7 share7_src levels_src pulse(0 {-vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 3)
+VSHARE6 share6_src levels_src pulse(0 {-vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 4)
+VSHARE5 share5_src levels_src pulse(0 {-vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 5)
+VSHARE4 share4_src levels_src pulse(0 {-vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 6)
+VSHARE3 share3_src levels_src pulse(0 {-vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 7)
+VSHARE2 share2_src levels_src pulse(0 {-vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 8)
+VSHARE1 share1_src levels_src pulse(0 {-vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 9)
 VSHARE0 share0_src all_src pulse(0 {-vdd} {tfirst+9*tcycle} {edge} {edge} {tmove} {tcycle} 1)
-VPUP9 pup9_src 0 pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tsecond} 2)
-VPUP8 pup8_src refresh_src pulse(0 {vdd} {tfirst+1*tcycle} {edge} {edge} {tmove} {tsecond-1*tcycle} 2)
-VPUP7 pup7_src refresh_src pulse(0 {vdd} {tfirst+2*tcycle} {edge} {edge} {tmove} {tsecond-2*tcycle} 2)
-VPUP6 pup6_src refresh_src pulse(0 {vdd} {tfirst+3*tcycle} {edge} {edge} {tmove} {tsecond-3*tcycle} 2)
-VPUP5 pup5_src refresh_src pulse(0 {vdd} {tfirst+4*tcycle} {edge} {edge} {tmove} {tsecond-4*tcycle} 2)
-VPUP4 pup4_src refresh_src pulse(0 {vdd} {tfirst+5*tcycle} {edge} {edge} {tmove} {tsecond-5*tcycle} 2)
-VPUP3 pup3_src refresh_src pulse(0 {vdd} {tfirst+6*tcycle} {edge} {edge} {tmove} {tsecond-6*tcycle} 2)
-VPUP2 pup2_src refresh_src pulse(0 {vdd} {tfirst+7*tcycle} {edge} {edge} {tmove} {tsecond-7*tcycle} 2)
-VPUP1 pup1_src refresh_src pulse(0 {vdd} {tfirst+8*tcycle} {edge} {edge} {tmove} {tsecond-8*tcycle} 2)
+VPUP9 pup9_src levelp9_src pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tsecond} 2)
+VPUP8 pup8_src levelpb_src pulse(0 {vdd} {tfirst+1*tcycle} {edge} {edge} {tmove} {tsecond-1*tcycle} 2)
+VPUP7 pup7_src levelpc_src pulse(0 {vdd} {tfirst+2*tcycle} {edge} {edge} {tmove} {tsecond-2*tcycle} 2)
+VPUP6 pup6_src levelpd_src pulse(0 {vdd} {tfirst+3*tcycle} {edge} {edge} {tmove} {tsecond-3*tcycle} 2)
+VPUP5 pup5_src levelpe_src pulse(0 {vdd} {tfirst+4*tcycle} {edge} {edge} {tmove} {tsecond-4*tcycle} 2)
+VPUP4 pup4_src levelpe_src pulse(0 {vdd} {tfirst+5*tcycle} {edge} {edge} {tmove} {tsecond-5*tcycle} 2)
+VPUP3 pup3_src levelpa_src pulse(0 {vdd} {tfirst+6*tcycle} {edge} {edge} {tmove} {tsecond-6*tcycle} 2)
+VPUP2 pup2_src levelpa_src pulse(0 {vdd} {tfirst+7*tcycle} {edge} {edge} {tmove} {tsecond-7*tcycle} 2)
+VPUP1 pup1_src levelpa_src pulse(0 {vdd} {tfirst+8*tcycle} {edge} {edge} {tmove} {tsecond-8*tcycle} 2)
 VPUP0 pup0_src refresh_src pulse(0 {vdd} {tfirst+9*tcycle} {edge} {edge} {tmove} {tsecond-9*tcycle} 2)
-VNUP8 nup8_src 0 pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 1)
-VNUP7 nup7_src 0 pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 2)
-VNUP6 nup6_src 0 pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 3)
-VNUP5 nup5_src 0 pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 4)
-VNUP4 nup4_src 0 pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 5)
-VNUP3 nup3_src 0 pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 6)
-VNUP2 nup2_src 0 pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 7)
-VNUP1 nup1_src 0 pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 8)
+VNUP8 nup8_src levelnb_src pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 1)
+VNUP7 nup7_src levelnc_src pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 2)
+VNUP6 nup6_src levelnd_src pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 3)
+VNUP5 nup5_src levelne_src pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 4)
+VNUP4 nup4_src levelne_src pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 5)
+VNUP3 nup3_src levelna_src pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 6)
+VNUP2 nup2_src levelna_src pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 7)
+VNUP1 nup1_src levelna_src pulse(0 {vdd} {tfirst} {edge} {edge} {tmove} {tcycle} 8)
 VLSHORT lshort_src 0 pwl(0 0 {tshare} 0 {tshare+edge} {vdd} {tlshort} {vdd} {tlshort+edge} 0
 + {tsecond+tshare} 0 {tsecond+tshare+edge} {vdd} {tsecond+tlshort} {vdd} {tsecond+tlshort+edge} 0)
 RSHARE9 share9_src share9 50
 RPUP9 pup9_src pup9 50
-RNUP9 refresh_src nup9 50
+RNUP9 leveln9_src nup9 50
 RSHARE8 share8_src share8 50
 RPUP8 pup8_src pup8 50
 RNUP8 nup8_src nup8 50
@@ -217,7 +265,9 @@ XCWTOPN topn 0 cparasitic c=10f
 * as one. The steps of groups 9 to 1 add up to held_gain times reach_v, because the charge
 * that a large input leaves is less than the mid-scale steps see. weights.txt holds each
 * step over held_gain, in LSB of the 2 V full scale, so the transition levels clip at
-* reach_v. settle_lsb is the most that a level read moved in the 5 ns before the read.
+* reach_v. The transition levels are each pattern's read less the base before the first
+* pattern, negated, in LSB of the held top plates, and go to levels.txt with their codes.
+* settle_lsb is the most that a read moved in the 5 ns before the read.
 .control
 run
 linearize v(topp) v(topn)
@@ -240,6 +290,19 @@ while m < 11
   let m = m + 1
 end
 let residue = differential[floor((tsecond + tfirst + 0.5*tcycle - 0.25n)/tstep + 0.5)]
+let pattern_codes = vector(10)
+compose pattern_codes values 1023 1 257 385 449 497 527 575 639 767
+let level = vector(10)
+let level_base = differential[floor((tlevels - 0.25n)/tstep + 0.5)]
+let p = 0
+while p < 10
+  let end_time = tlevels + (p + 1)*tlevel
+  let read = differential[floor((end_time - 0.25n)/tstep + 0.5)]
+  let read_early = differential[floor((end_time - 5n)/tstep + 0.5)]
+  let level[p] = (level_base - read)/lsb
+  let settle = max(settle, abs(read - read_early)/lsb)
+  let p = p + 1
+end
 let own = vector(10)
 let own[0] = step[9]/lsb
 let total = 0
@@ -266,6 +329,11 @@ setscale group
 set wr_singlescale
 set wr_vecnames
 wrdata weights.txt weight
+setplot new
+let code = {$stepplot}.pattern_codes
+let level = {$stepplot}.level
+setscale code
+wrdata levels.txt level
 rusage all
 .endc
 .end

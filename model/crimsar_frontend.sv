@@ -15,6 +15,10 @@ module crimsar_frontend (
   // PARAMETERS
   // Written by the bench before PD falls
   real weight [9:0];                       // group steps, LSB
+  real charge_slope;                       // held charge, LSB of the weights per LSB held
+  real charge_bend_lsb;
+  real charge_bend_v;
+  real charge_cube_per_v3;                 // LSB of the weights per V^3 held
   real offset_v;
   real comparator_noise_v;                 // rms
   real ktc_noise_v;                        // rms
@@ -53,12 +57,20 @@ module crimsar_frontend (
   end
 
   // ARRAYS
-  // Every pair is shared at the hold. Afterwards group g adds nothing while shared, +weight[g]
-  // with its P plate at REFP and its N plate at REFN, and -weight[g] the other way round. The
-  // dummy group 0 never moves in a conversion. The sum runs in LSB from group 9 down, in the
-  // order of sar_code() in scripts/weight_codes.py, so that both round alike at a transition.
+  // The held plates take charge_lsb() of the weights to balance. Its bend is the gate charge of
+  // the preamp's input pair, which steers with the held differential, and its cubic term the
+  // rest of the plates' voltage dependence. Every pair is shared at
+  // the hold. Afterwards group g adds nothing while shared, +weight[g] with its P plate at REFP
+  // and its N plate at REFN, and -weight[g] the other way round. The dummy group 0 never moves
+  // in a conversion. The sum runs in LSB from group 9 down, in the order of sar_code() in
+  // scripts/weight_codes.py, so that both round alike at a transition.
+  function automatic real charge_lsb(real held);
+    return charge_slope * (held / LSB_V) + charge_bend_lsb * $tanh(held / charge_bend_v)
+         + charge_cube_per_v3 * held * held * held;
+  endfunction
+
   function automatic real residue_lsb();
-    real residue = held_v / LSB_V;
+    real residue = charge_lsb(held_v);
     for (int g = 9; g >= 1; g--) begin
       if (!SHARE[g] && PUP[g] && !NUP[g])      residue += weight[g];
       else if (!SHARE[g] && NUP[g] && !PUP[g]) residue -= weight[g];

@@ -21,7 +21,7 @@ module crimsar_model_tb;
   );
 
   // PARAMETER NAMES
-  localparam int PARAMETERS = 20;
+  localparam int PARAMETERS = 24;
 
   function automatic string parameter_name(int index);
     case (index)
@@ -35,6 +35,10 @@ module crimsar_model_tb;
       17:      return "delay_per_v2_s";
       18:      return "square_per_v";
       19:      return "cube_per_v2";
+      20:      return "charge_slope";
+      21:      return "charge_bend_lsb";
+      22:      return "charge_bend_v";
+      23:      return "charge_cube_per_v3";
       default: return $sformatf("weight%0d", 9 - index);
     endcase
   endfunction
@@ -128,6 +132,7 @@ module crimsar_model_tb;
 
     for (index = 0; index < PARAMETERS; index++)
       if (!found[index]) $fatal(1, "model: %s: no %s", parameters_path, parameter_name(index));
+    if (setting("charge_bend_v") <= 0.0) $fatal(1, "model: %s: charge_bend_v is not positive", parameters_path);
   endtask
 
   // STIMULUS FILE
@@ -171,6 +176,10 @@ module crimsar_model_tb;
     model.frontend.delay_per_v2_s     = setting("delay_per_v2_s");
     model.frontend.square_per_v       = setting("square_per_v");
     model.frontend.cube_per_v2        = setting("cube_per_v2");
+    model.frontend.charge_slope       = setting("charge_slope");
+    model.frontend.charge_bend_lsb    = setting("charge_bend_lsb");
+    model.frontend.charge_bend_v      = setting("charge_bend_v");
+    model.frontend.charge_cube_per_v3 = setting("charge_cube_per_v3");
     model.frontend.noise_on           = noise_on;
     model.frontend.noise_state        = seed;
   endtask

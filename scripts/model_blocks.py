@@ -33,6 +33,13 @@ DECKS = {
 
 NONLINEAR_TERMS = ("delay_per_v_s", "delay_per_v2_s", "square_per_v", "cube_per_v2")
 
+# The preamp's input pair steers its tail with the held differential, and its gate charge on the
+# top plates goes with it, so the charge that takes a held level to balance bends about
+# mid-scale. A cubic term takes the rest of the plates' voltage dependence, largest at ss_cold.
+# The widths of the bend that the fit tries, in V:
+CHARGE_WIDTHS = np.geomspace(0.005, 2.0, 600)
+CHARGE_SLOPE = (0.9, 1.1)
+
 PARAMETER_LINE = r"^\.param\s+{name}\s*=\s*\S+\s*$"
 FIGURE_LINE = r"^\s*{name}\s*=\s*(\S+)\s*$"
 
@@ -133,9 +140,9 @@ def sampling_fit(held, instants, source, frequency):
     """The sampling equation of the held samples against the source at the nominal instants.
 
     held = c0 + g*(v + (a + d1*v + d2*v^2)*dv/dt) + s2*v^2 + s3*v^3, in V. The source is fitted
-    with a sine of the known frequency, so its slope is known at every instant. Every term is
-    returned over the gain g, because the cdac bench's weights already refer the transitions to
-    the input. A fit that leaves more than 0.1 mV rms fails."""
+    with a sine of the known frequency, so its slope is known at every instant. The delays come
+    out of the fitted coefficients over g and the other terms as fitted, because the array's
+    transfer takes the held top plates as they are. A fit that leaves more than 0.1 mV rms fails."""
     held = np.asarray(held, dtype=float)
     if len(held) < 8:
         raise BlockError(f"{len(held)} held samples cannot fix the seven terms of the sampling equation")
@@ -154,13 +161,13 @@ def sampling_fit(held, instants, source, frequency):
     if not 0.9 < gain < 1.1:
         raise BlockError(f"the held samples follow the source with a gain of {gain:.4f}")
     return {
-        "sample_offset_v": offset / gain,
-        "sample_gain": 1.0,
+        "sample_offset_v": offset,
+        "sample_gain": gain,
         "aperture_s": aperture / gain,
         "delay_per_v_s": delay_per_v / gain,
         "delay_per_v2_s": delay_per_v2 / gain,
-        "square_per_v": square / gain,
-        "cube_per_v2": cube / gain,
+        "square_per_v": square,
+        "cube_per_v2": cube,
     }, gain, misfit
 
 
@@ -169,11 +176,43 @@ def harmonics(parameters, amplitude, frequency, points=64):
     angle = 2 * math.pi * np.arange(points) / points
     values = amplitude * np.sin(angle)
     slopes = amplitude * 2 * math.pi * frequency * np.cos(angle)
+    gain = parameters["sample_gain"]
     held = sampling_terms(values, slopes) @ np.array([
-        parameters["sample_offset_v"], 1.0, parameters["aperture_s"], parameters["square_per_v"],
-        parameters["delay_per_v_s"], parameters["cube_per_v2"], parameters["delay_per_v2_s"]])
+        parameters["sample_offset_v"], gain, gain * parameters["aperture_s"], parameters["square_per_v"],
+        gain * parameters["delay_per_v_s"], parameters["cube_per_v2"], gain * parameters["delay_per_v2_s"]])
     spectrum = np.abs(np.fft.rfft(held))
     return tuple(20 * math.log10(max(spectrum[order], 1e-300) / spectrum[1]) for order in (2, 3))
+
+
+# HELD CHARGE
+def charge_fit(levels, weights):
+    """The held charge of the top plates against the transition levels of whole plate patterns.
+
+    q(h) = k*h/LSB + b*tanh(h/w) + c*h^3, in LSB of the weights with h in V, is the charge that
+    takes held top plates at h to balance. Each measured level T(c) must give the weights' own
+    level of code c, so k, b and c are fitted by least squares at each width w tried and the
+    best width is kept. Returns the parameters and the misfit, the worst distance of a measured
+    level from the one that q puts there, in LSB."""
+    codes = sorted(levels)
+    if len(codes) < 5:
+        raise BlockError(f"{len(codes)} transition levels cannot fix the four terms of the held charge")
+    measured = np.array([levels[code] for code in codes])
+    own = cdac_dnl.transitions(weights)
+    target = np.array([own[code - 1] for code in codes])
+    best = None
+    held = measured * cdac_dnl.LSB_V
+    for width in CHARGE_WIDTHS:
+        columns = np.column_stack([measured, np.tanh(held / width), held ** 3])
+        terms, *_ = np.linalg.lstsq(columns, target, rcond=None)
+        error = float(np.sum((columns @ terms - target) ** 2))
+        if best is None or error < best[0]:
+            best = (error, width, terms, columns @ terms)
+    _, width, (slope, bend, cube), fitted = best
+    if not CHARGE_SLOPE[0] < slope < CHARGE_SLOPE[1]:
+        raise BlockError(f"the transition levels follow the weights with a slope of {slope:.4f}")
+    misfit = float(np.max(np.abs(fitted - target)) / slope)
+    return {"charge_slope": float(slope), "charge_bend_lsb": float(bend), "charge_bend_v": float(width),
+            "charge_cube_per_v3": float(cube)}, misfit
 
 
 # ALL BLOCKS
@@ -212,8 +251,12 @@ def block_parameters(folder, header, netlist, temperature, seeded, workers=1, sa
     folder = Path(folder)
     try:
         weights = cdac_dnl.read_weights(folder / "cdac" / "weights.txt")
+        levels = cdac_dnl.read_levels(folder / "cdac" / "levels.txt")
+        _, levels_inl = cdac_dnl.inl(levels)
+        _, weights_inl = cdac_dnl.weights_inl(weights, levels)
     except ValueError as error:
         raise BlockError(str(error)) from None
+    charge, charge_misfit = charge_fit(levels, weights)
     noise_v = figure(logs["noise"], "noise_uv") * 1e-6
     capacitance = figure(logs["capacitance"], "capacitance_pf") * 1e-12
     if capacitance <= 0:
@@ -221,11 +264,16 @@ def block_parameters(folder, header, netlist, temperature, seeded, workers=1, sa
     ktc_v = math.sqrt(BOLTZMANN * (temperature + 273.15) / capacitance)
 
     parameters = {f"weight{group}": weights[group] for group in range(10)}
+    parameters.update(charge)
     parameters.update({"comparator_noise_v": noise_v, "ktc_noise_v": ktc_v,
                        "offset_v": figure(logs["offset"], "offset_mv") * 1e-3 if seeded else 0.0})
     figures = {"reach_v": figure(logs["cdac"], "reach_v"), "held_gain": figure(logs["cdac"], "held_gain"),
                "comparator_noise_uv": noise_v * 1e6, "sampling_capacitance_pf": capacitance * 1e12,
-               "ktc_noise_uv": ktc_v * 1e6, "offset_mv": parameters["offset_v"] * 1e3}
+               "ktc_noise_uv": ktc_v * 1e6, "offset_mv": parameters["offset_v"] * 1e3,
+               "levels_inl_lsb": abs(levels_inl), "weights_inl_lsb": abs(weights_inl),
+               "charge_slope": charge["charge_slope"], "charge_bend_lsb": charge["charge_bend_lsb"],
+               "charge_bend_mv": charge["charge_bend_v"] * 1e3,
+               "charge_cube_per_v3": charge["charge_cube_per_v3"], "charge_misfit_lsb": charge_misfit}
     if sampling:
         base = folder / "sampling"
         try:

@@ -13,7 +13,8 @@ BUILT = ROOT / "build" / "model" / "crimsar_model.vvp"
 
 NAMES = [f"weight{group}" for group in range(9, -1, -1)] + [
     "offset_v", "comparator_noise_v", "ktc_noise_v", "sample_offset_v", "sample_gain", "aperture_s",
-    "delay_per_v_s", "delay_per_v2_s", "square_per_v", "cube_per_v2"]
+    "delay_per_v_s", "delay_per_v2_s", "square_per_v", "cube_per_v2", "charge_slope", "charge_bend_lsb",
+    "charge_bend_v", "charge_cube_per_v3"]
 
 CODES = 1024
 FAST_PERIOD_NS = 62.5
@@ -37,6 +38,8 @@ def ideal_parameters(weights=None):
     parameters = {name: 0.0 for name in NAMES}
     parameters.update({f"weight{group}": weight for group, weight in weights.items()})
     parameters["sample_gain"] = 1.0
+    parameters["charge_slope"] = 1.0
+    parameters["charge_bend_v"] = 0.1
     return parameters
 
 

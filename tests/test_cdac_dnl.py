@@ -129,3 +129,81 @@ def test_malformed_tables_are_refused(tmp_path, text):
 
 def test_wrdata_table_is_read(tmp_path):
     assert cdac_dnl.read_weights(CASES / "cdac_weights_ideal.txt") == IDEAL
+
+
+# TRANSITION LEVELS
+LEVEL_CODES = [1023, 1, 257, 385, 449, 497, 527, 575, 639, 767]
+
+
+def ideal_levels(**offsets):
+    levels = {code: code - 512.0 for code in LEVEL_CODES}
+    for name, value in offsets.items():
+        levels[int(name[1:])] += value
+    return levels
+
+
+def test_committed_ideal_levels_are_read():
+    assert cdac_dnl.read_levels(CASES / "cdac_levels_ideal.txt") == ideal_levels()
+
+
+def test_straight_levels_have_no_inl():
+    code, value = cdac_dnl.inl(ideal_levels())
+    assert value == pytest.approx(0.0, abs=1e-12)
+    _, value = cdac_dnl.weights_inl(IDEAL, LEVEL_CODES)
+    assert value == pytest.approx(0.0, abs=1e-12)
+
+
+def test_inl_of_one_level_away_from_the_line():
+    assert cdac_dnl.inl(ideal_levels(c385=0.6)) == (385, pytest.approx(0.6, rel=1e-9))
+    # a span 2 LSB longer tilts the line under the middle levels
+    code, value = cdac_dnl.inl(ideal_levels(c1=-1.0, c1023=1.0))
+    assert code == 257 or code == 767
+    assert abs(value) == pytest.approx(255 - 255 * 1022 / 1024, rel=1e-9)
+
+
+@pytest.mark.parametrize("low, high, expected", [
+    (-0.7, 0.5, (449, -0.7)),
+    (-0.5, 0.7, (639, 0.7)),
+])
+def test_inl_worst_in_both_orders(low, high, expected):
+    code, value = cdac_dnl.inl(ideal_levels(c449=low, c639=high))
+    assert (code, value) == (expected[0], pytest.approx(expected[1], rel=1e-9))
+
+
+def test_weights_inl_at_the_measured_codes():
+    # Group 7 heavy and group 6 light by 0.4 LSB leave the end points where they were and move
+    # the level of code 385 (bit 7 set, bit 6 clear) by +0.8 and that of 639 by -0.8.
+    assert cdac_dnl.weights_inl(changed(w7=0.4, w6=-0.4), LEVEL_CODES) == (385, pytest.approx(0.8, rel=1e-9))
+    assert cdac_dnl.weights_inl(changed(w7=-0.4, w6=0.4), LEVEL_CODES) == (385, pytest.approx(-0.8, rel=1e-9))
+
+
+@pytest.mark.parametrize("name", ["cdac_levels_garbled.txt", "cdac_levels_truncated.txt", "absent.txt"])
+def test_bad_levels_file_fails(name):
+    done = run(CASES / "cdac_weights_ideal.txt", "--levels", CASES / name)
+    assert done.returncode != 0
+    assert "levels_inl_lsb" not in done.stdout
+    assert done.stderr.startswith("cdac_dnl:")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    " code level\n 1 -511\n 1023 511\n 1 -511\n",
+    " code level\n 1 -511\n 1023 511\n 0 -512\n",
+    " code level\n 1 -511\n 1023 511\n 300.5 -211\n",
+    " code level\n 1 511\n 1023 -511\n",
+    " code level\n 1 -511\n 1023 nan\n",
+    " group weight\n 1 -511\n 1023 511\n",
+])
+def test_malformed_level_tables_are_refused(tmp_path, text):
+    path = tmp_path / "levels.txt"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        cdac_dnl.read_levels(path)
+
+
+def test_script_prints_both_inl_figures():
+    done = run(CASES / "cdac_weights_ideal.txt", "--levels", CASES / "cdac_levels_ideal.txt")
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["levels_inl_lsb"]) == pytest.approx(0.0, abs=1e-4)
+    assert float(figures["weights_inl_lsb"]) == pytest.approx(0.0, abs=1e-4)

@@ -117,6 +117,24 @@ def test_sampling_terms(built, tmp_path, changes, vin_lsb, slope, code):
     assert codes == [code]
 
 
+# HELD CHARGE
+# The bend adds up to its full size well away from mid-scale and is odd about it.
+@pytest.mark.parametrize("changes, vin_lsb, code", [
+    ({}, 99.2, 611),
+    ({"charge_bend_lsb": 2.0, "charge_bend_v": 0.05}, 99.2, 613),     # 101.198 LSB
+    ({"charge_bend_lsb": 4.0, "charge_bend_v": 0.05}, 99.2, 615),
+    ({"charge_bend_lsb": -2.0, "charge_bend_v": 0.05}, 99.2, 609),
+    ({"charge_bend_lsb": 2.0, "charge_bend_v": 0.05}, -99.2, 410),    # -101.198 LSB
+    ({"charge_bend_lsb": 2.0, "charge_bend_v": 5.0}, 99.2, 611),      # 99.278 LSB
+    ({"charge_slope": 1.01}, 400.3, 916),                             # 404.303 LSB
+    ({"charge_cube_per_v3": 2.0}, 400.3, 913),                        # 401.257 LSB
+    ({"charge_cube_per_v3": 4.0}, 400.3, 914),                        # 402.214 LSB
+    ({"charge_cube_per_v3": 2.0}, -400.3, 110),                       # -401.257 LSB
+])
+def test_held_charge(built, tmp_path, changes, vin_lsb, code):
+    assert convert(built, tmp_path, [vin_lsb * LSB], {**IDEAL, **changes}, noise=False) == [code]
+
+
 # NOISE
 NOISY = {**IDEAL, "comparator_noise_v": 0.5 * LSB, "ktc_noise_v": 0.3 * LSB}
 SPREAD_INPUT = [0.5 * LSB] * 64
@@ -185,6 +203,7 @@ def test_prepared_run_passes(built, tmp_path):
     ("cube_per_v2 0.0", "cube_per_v3 0.0"),                     # unknown
     ("weight0 1.0\n", "weight0 1.0\nweight0 1.0\n"),            # twice
     ("offset_v 0.0", "offset_v 1e999"),                         # not finite
+    ("charge_bend_v 0.1", "charge_bend_v 0.0"),                 # no width
 ])
 def test_bad_parameters_fail(built, tmp_path, old, new):
     parameters, stimulus = prepared(tmp_path)

@@ -74,10 +74,11 @@ def test_sampling_fit_known_terms():
     fitted, gain, misfit = model_blocks.sampling_fit(held, instants, values, FREQUENCY)
     assert gain == pytest.approx(0.99, rel=1e-6)
     assert fitted["aperture_s"] == pytest.approx(-1e-9, rel=1e-4)
-    assert fitted["cube_per_v2"] == pytest.approx(70e-6 / 0.99, rel=1e-3)
+    assert fitted["cube_per_v2"] == pytest.approx(70e-6, rel=1e-3)
+    assert fitted["square_per_v"] == pytest.approx(30e-6, rel=1e-3)
     assert fitted["delay_per_v_s"] == pytest.approx(-3e-12, rel=1e-3)
-    assert fitted["sample_offset_v"] == pytest.approx(20e-6 / 0.99, rel=1e-3)
-    assert fitted["sample_gain"] == 1.0
+    assert fitted["sample_offset_v"] == pytest.approx(20e-6, rel=1e-3)
+    assert fitted["sample_gain"] == pytest.approx(0.99, rel=1e-6)
     assert misfit < 1e-9
 
 
@@ -100,17 +101,86 @@ def test_sampling_fit_fails_on_short_inverted_or_noisy_records():
 
 
 def test_harmonics_of_a_cubic_term():
-    # v + s3*v^3 at amplitude A has a third harmonic of s3*A^3/4 against A(1 + 3/4 s3 A^2)
-    parameters = {"sample_offset_v": 0, "aperture_s": 0, "square_per_v": 0, "delay_per_v_s": 0,
-                  "cube_per_v2": 1e-3, "delay_per_v2_s": 0}
+    # g*v + s3*v^3 at amplitude A has a third harmonic of s3*A^3/4 against A(g + 3/4 s3 A^2)
+    parameters = {"sample_offset_v": 0, "sample_gain": 1.0, "aperture_s": 0, "square_per_v": 0,
+                  "delay_per_v_s": 0, "cube_per_v2": 1e-3, "delay_per_v2_s": 0}
     second, third = model_blocks.harmonics(parameters, 1.0, FREQUENCY)
     assert third == pytest.approx(20 * math.log10(1e-3 / 4 / (1 + 0.75e-3)), abs=0.01)
     assert second < -200
+    parameters["sample_gain"] = 0.5
+    _, third = model_blocks.harmonics(parameters, 1.0, FREQUENCY)
+    assert third == pytest.approx(20 * math.log10(1e-3 / 4 / (0.5 + 0.75e-3)), abs=0.01)
 
 
 def test_scale_distortion_sets_the_worst_harmonic():
-    parameters = {"sample_offset_v": 0, "aperture_s": -1e-9, "square_per_v": 1e-5, "delay_per_v_s": 0,
-                  "cube_per_v2": 1e-4, "delay_per_v2_s": 0}
+    parameters = {"sample_offset_v": 0, "sample_gain": 0.99, "aperture_s": -1e-9, "square_per_v": 1e-5,
+                  "delay_per_v_s": 0, "cube_per_v2": 1e-4, "delay_per_v2_s": 0}
     model_blocks.scale_distortion(parameters, 68.0, 1.0, FREQUENCY)
     assert max(model_blocks.harmonics(parameters, 1.0, FREQUENCY)) == pytest.approx(-68.0, abs=0.01)
     assert parameters["aperture_s"] == -1e-9
+
+
+# HELD CHARGE
+LSB = 2.0 / 1024
+IDEAL_WEIGHTS = {group: 2.0 ** (group - 1) if group else 1.0 for group in range(10)}
+LEVEL_CODES = [1023, 1, 257, 385, 449, 497, 527, 575, 639, 767]
+
+
+def bent_levels(slope, bend, width, cube=0.0, weights=IDEAL_WEIGHTS, codes=LEVEL_CODES):
+    """The held level T of each code at which slope*T + bend*tanh(T*LSB/width) + cube*(T*LSB)^3
+    is the weights' own level, by Newton's method."""
+    own = model_blocks.cdac_dnl.transitions(weights)
+    levels = {}
+    for code in codes:
+        target, level = own[code - 1], own[code - 1] / slope
+        for _ in range(50):
+            held = level * LSB
+            value = slope * level + bend * math.tanh(held / width) + cube * held ** 3 - target
+            level -= value / (slope + bend * LSB / width / math.cosh(held / width) ** 2 + 3 * cube * held ** 2 * LSB)
+        levels[code] = level
+    return levels
+
+
+def test_charge_fit_known_bend():
+    levels = bent_levels(0.992, 0.55, 0.1, 0.3)
+    fitted, misfit = model_blocks.charge_fit(levels, IDEAL_WEIGHTS)
+    assert fitted["charge_slope"] == pytest.approx(0.992, rel=1e-4)
+    assert fitted["charge_bend_lsb"] == pytest.approx(0.55, rel=0.02)
+    assert fitted["charge_bend_v"] == pytest.approx(0.1, rel=0.02)
+    assert fitted["charge_cube_per_v3"] == pytest.approx(0.3, rel=0.02)
+    assert misfit < 0.002
+
+
+@pytest.mark.parametrize("cube", [-1.0, 1.0, 2.0])
+def test_charge_fit_tells_cubes_apart(cube):
+    fitted, _ = model_blocks.charge_fit(bent_levels(1.0, 0.5, 0.1, cube), IDEAL_WEIGHTS)
+    assert fitted["charge_cube_per_v3"] == pytest.approx(cube, rel=0.05)
+
+
+@pytest.mark.parametrize("bend", [-0.4, 0.2, 0.8])
+def test_charge_fit_tells_bends_apart(bend):
+    fitted, _ = model_blocks.charge_fit(bent_levels(1.0, bend, 0.08), IDEAL_WEIGHTS)
+    assert fitted["charge_bend_lsb"] == pytest.approx(bend, rel=0.05)
+
+
+def test_straight_levels_fit_without_a_bend():
+    fitted, misfit = model_blocks.charge_fit({code: code - 512.0 for code in LEVEL_CODES}, IDEAL_WEIGHTS)
+    assert fitted["charge_slope"] == pytest.approx(1.0, abs=1e-9)
+    assert fitted["charge_bend_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert fitted["charge_cube_per_v3"] == pytest.approx(0.0, abs=1e-9)
+    assert misfit < 1e-9
+
+
+def test_charge_misfit_shows_a_level_off_the_curve():
+    levels = bent_levels(0.992, 0.55, 0.1)
+    levels[449] += 0.3
+    _, misfit = model_blocks.charge_fit(levels, IDEAL_WEIGHTS)
+    assert 0.1 < misfit < 0.3
+
+
+def test_charge_fit_fails_on_few_or_inverted_levels():
+    levels = bent_levels(0.992, 0.55, 0.1)
+    with pytest.raises(BlockError, match="four terms"):
+        model_blocks.charge_fit({code: levels[code] for code in (1, 1023, 257, 385)}, IDEAL_WEIGHTS)
+    with pytest.raises(BlockError, match="slope"):
+        model_blocks.charge_fit({code: -level for code, level in levels.items()}, IDEAL_WEIGHTS)
