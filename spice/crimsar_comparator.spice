@@ -1,8 +1,8 @@
 .subckt crimsar_comparator_preamp INP INN SAMPLE RANGE VBN OUTP OUTN VDD VSS
 
 * INPUT PAIR
-XMINP OUTN INP tail VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; weak inversion at 4 uA, 30 fF with Miller at ff_hot
-XMINN OUTP INN tail VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMINP OUTN INP tail VSS sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; weak inversion at 4 uA, small gate for a straight array transfer
+XMINN OUTP INN tail VSS sg13_lv_nmos w=2u l=0.25u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMTAIL tail VBN VSS VSS sg13_lv_nmos w=32u l=1u ng=8 as=10.88p ad=10.88p ps=64.68u pd=64.68u ; eight bias units, saturated at 60 mV
 
 * LOADS
