@@ -164,6 +164,55 @@ def test_average_power_counts_supply_reference_and_bias():
     assert high == pytest.approx(30e-6 * VDD + 2e-6 * 1.0 + 1e-6 * VDD, rel=1e-6)
 
 
+def pulse_table(start, stop, period, width, height, phase):
+    """A supply current of 5 uA with pulses of `height` A, `width` s wide, every `period` s from
+    `phase`, on time points at every pulse edge and a few between, as a simulator leaves them."""
+    edges = np.arange(start + phase, stop, period)
+    quiet = np.linspace(0, stop + 1e-6, 41)
+    time = np.unique(np.concatenate([quiet, edges, edges + 1e-12, edges + width, edges + width + 1e-12]))
+    current = np.full_like(time, 5e-6)
+    for edge in edges:
+        current[(time >= edge + 1e-12) & (time <= edge + width)] += height
+    return make_table(time, **{"i(vvdd)": -current, "i(vrefp)": np.zeros_like(time)})
+
+
+@pytest.mark.parametrize("phase", [0.2e-9, 0.45e-9, 1.3e-9])
+def test_average_power_integrates_pulses_narrower_than_any_grid(phase):
+    # 0.2 ns pulses of 200 uA every 62.5 ns add 0.64 uA to the 5 uA floor. An even grid of 4 ns
+    # on this 8 us window meets the pulses at eight phases 0.5 ns apart, so from 0.2 ns it misses
+    # every pulse (5 uA) and from 0.45 ns it samples one pulse in eight for 4 ns (6.6 uA).
+    window = (1e-6, 9e-6)
+    table = pulse_table(*window, 62.5e-9, 0.2e-9, 200e-6, phase)
+    power = convert.average_power(table, window, VDD, bias_on=False)
+    assert power == pytest.approx((5e-6 + 200e-6 * 0.2e-9 / 62.5e-9) * VDD, rel=1e-3)
+
+
+def test_average_power_takes_the_window_ends_between_points():
+    # A step from 10 to 30 uA at 1.5 us, points only every 0.4 us: the window from 1.1 to 1.7 us
+    # averages (0.4 us x 10 + 0.2 us x 30) / 0.6 us = 16.67 uA.
+    time = np.array([0, 0.3, 0.7, 1.5, 1.5 + 1e-9, 1.9, 2.3, 2.7, 3.1, 3.5, 4.0]) * 1e-6
+    supply = -np.where(time <= 1.5e-6, 10e-6, 30e-6)
+    table = make_table(time, **{"i(vvdd)": supply, "i(vrefp)": np.zeros_like(time)})
+    power = convert.average_power(table, (1.1e-6, 1.7e-6), VDD, bias_on=False)
+    assert power == pytest.approx((0.4 * 10e-6 + 0.2 * 30e-6) / 0.6 * VDD, rel=1e-3)
+
+
+@pytest.mark.parametrize("column", ["i(vvdd)", "i(vrefp)"])
+def test_average_power_fails_without_a_current(column):
+    table = make_table(np.linspace(0, 1e-6, 101))
+    del table[column]
+    with pytest.raises(ConvertError, match="no column"):
+        convert.average_power(table, (0.2e-6, 0.8e-6), VDD)
+
+
+@pytest.mark.parametrize("column", ["i(vvdd)", "i(vrefp)"])
+def test_average_power_fails_on_a_garbled_current(column):
+    table = make_table(np.linspace(0, 1e-6, 101))
+    table[column][50] = np.nan
+    with pytest.raises(ConvertError, match="not finite"):
+        convert.average_power(table, (0.2e-6, 0.8e-6), VDD)
+
+
 def test_window_outside_the_run_fails():
     table = make_table(np.linspace(0, 1e-6, 101))
     with pytest.raises(ConvertError):
