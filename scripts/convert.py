@@ -430,16 +430,27 @@ def sampling_instant(held, instants, source):
 
 
 def average_power(table, window, vdd, bias_on=True):
-    """Average power from VDD and REFP over a window, in W, with the bias current counted at VDD."""
+    """Average power from VDD and REFP over a window, in W, with the bias current counted at VDD.
+
+    The currents are integrated by the trapezoidal rule on the simulator's own time points inside
+    the window, with the window's ends interpolated, because the logic draws its current in
+    spikes of about 0.1 ns that any even grid would sample rather than integrate."""
     time = table["time"]
     start, stop = window
     if start < time[0] or stop > time[-1] or stop <= start:
         raise ConvertError(f"window {start:.4g} to {stop:.4g} s lies outside the run")
-    grid = np.linspace(start, stop, 2001)
-    supply = -np.interp(grid, time, table["i(vvdd)"]) * vdd
-    reference = -np.interp(grid, time, table["i(vrefp)"]) * REFP
-    power = np.trapezoid(supply + reference, grid) / (stop - start)
-    return float(power + (BIAS_CURRENT * vdd if bias_on else 0.0))
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    power = np.zeros_like(points)
+    for name, level in (("i(vvdd)", vdd), ("i(vrefp)", REFP)):
+        if name not in table:
+            raise ConvertError(f"the table has no column {name}")
+        current = np.asarray(table[name], dtype=float)
+        if len(current) != len(time) or not np.all(np.isfinite(current)):
+            raise ConvertError(f"the column {name} is not finite at every time point")
+        ends = np.interp([start, stop], time, current)
+        power -= np.concatenate([ends[:1], current[inside], ends[1:]]) * level
+    return float(np.trapezoid(power, points) / (stop - start) + (BIAS_CURRENT * vdd if bias_on else 0.0))
 
 
 def slow_power(fast_run, fast_quiescent, slow_quiescent, fast_rate=1e6, slow_rate=62.5e3):
