@@ -437,6 +437,10 @@ module crimsar_sar_tb;
     frontend.delay_per_v2_s     = 0.0;
     frontend.square_per_v       = 0.0;
     frontend.cube_per_v2        = 0.0;
+    frontend.charge_slope       = 1.0;
+    frontend.charge_bend_lsb    = 0.0;
+    frontend.charge_bend_v      = 0.1;
+    frontend.charge_cube_per_v3 = 0.0;
     frontend.noise_on           = 1'b0;
     frontend.noise_state        = 1;
 
