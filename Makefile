@@ -221,7 +221,7 @@ CDAC_RUN ?= build/signoff/cdac/spec
 datasheet:
 	test -n "$(LABEL)" || { echo "give LABEL, the words that name the run" >&2; exit 1; }
 	$(PYTHON) scripts/datasheet.py doc/datasheet.md --limits signoff/crimsar.limits.toml \
-		--limits signoff/cdac.limits.toml --run $(SPEC_RUN) "$(LABEL)" --run $(CDAC_RUN) "$(LABEL), signoff/cdac.toml"
+		--limits signoff/crimsar.toml --limits signoff/cdac.limits.toml --run $(SPEC_RUN) "$(LABEL)" --run $(CDAC_RUN) "$(LABEL), signoff/cdac.toml"
 
 # WHOLE SIGN-OFF
 signoff: synth layout

@@ -30,6 +30,7 @@ SOURCES = {
     "model_sndr": MODEL,
     "model_sndr_stretch": MODEL,
     "model_dnl": MODEL + ", fixed-seed mismatch",
+    "model_levels": "model against the transition levels of the extracted arrays, schematic switches and comparator",
     "powerdown_leakage": EXTRACTED_CONVERTER,
     "logic_bench": "RTL with the real-number front end, Icarus",
     "logic_reset": "RTL and synthesized gates, Icarus",
