@@ -22,6 +22,11 @@ records made after it are the ends of the full-scale ramp, the power-down entry 
 pattern, the model in the slow range and at the rows, and the two sweeps at the end of this page.
 Of the earlier records only the array weights with mismatch were rerun on the extracted arrays.
 
+The preamp's input pair was redrawn from w=4u l=1u to w=2u l=0.25u at commit 49be770 (array transfer
+note). The records made before it simulated the larger pair. Of them, the model in the slow range
+and at the rows and the two sweeps at the end of this page were rerun after it, and the transition
+levels below show both.
+
 Slow-range codes with every LSB bit on one side
 -----------------------------------------------
 
@@ -465,6 +470,146 @@ put them (codes 45 and 978). There convert fits 1.0469 code per LSB, 0.16 % less
 cannot meet both, and the difference was not traced further. With the weights of commit 7da8c1d's
 bench the same script gives -3 -1 +5 -5 +3 +1 -5 +5 at tt, the design review's figures.
 
+Transition levels of the arrays
+-------------------------------
+
+The cdac deck drives ten whole plate patterns from its mid-scale hold and reads each code's
+transition level, in LSB of the held top plates (array transfer note). The model bench prints the
+worst end-point INL of those levels beside the INL that the weights give at the same ten codes,
+fits the model's held charge to them, and runs the model on that transfer. The runs are
+``signoff sim signoff/crimsar.toml model --corner CORNER --samples 0``, on commit 6f5e928 with the
+preamp's input pair at w=4u l=1u, and on a copy of that tree with the pair at w=2u l=0.25u, the
+circuit of commit 49be770. Extracted arrays, the rest schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt, w=4u l=1u
+     - ss_cold
+     - ff_hot
+     - tt, w=2u l=0.25u
+     - ss_cold
+     - ff_hot
+   * - 1
+     - -485.438
+     - -485.745
+     - -483.509
+     - -488.794
+     - -489.887
+     - -487.366
+   * - 257
+     - -241.824
+     - -242.568
+     - -240.786
+     - -243.727
+     - -244.245
+     - -243.066
+   * - 385
+     - -120.052
+     - -120.455
+     - -119.495
+     - -121.257
+     - -121.460
+     - -120.987
+   * - 449
+     - -59.312
+     - -59.460
+     - -59.100
+     - -60.080
+     - -60.116
+     - -60.013
+   * - 497
+     - -14.040
+     - -14.112
+     - -13.929
+     - -14.244
+     - -14.298
+     - -14.161
+   * - 527
+     - 14.044
+     - 14.115
+     - 13.963
+     - 14.248
+     - 14.302
+     - 14.196
+   * - 575
+     - 59.312
+     - 59.457
+     - 59.127
+     - 60.085
+     - 60.119
+     - 60.045
+   * - 639
+     - 120.043
+     - 120.443
+     - 119.505
+     - 121.261
+     - 121.463
+     - 121.010
+   * - 767
+     - 241.812
+     - 242.545
+     - 240.783
+     - 243.730
+     - 244.243
+     - 243.079
+   * - 1023
+     - 485.409
+     - 485.666
+     - 483.486
+     - 488.796
+     - 489.888
+     - 487.363
+   * - worst INL of the levels
+     - 0.638 LSB
+     - 0.485 LSB
+     - 0.720 LSB
+     - 0.233 LSB
+     - 0.305 LSB
+     - 0.154 LSB
+   * - worst INL of the weights, same codes
+     - 0.213 LSB
+     - 0.297 LSB
+     - 0.129 LSB
+     - 0.213 LSB
+     - 0.297 LSB
+     - 0.129 LSB
+   * - held charge: slope, bend, width, cubic
+     - 1.0020, 0.614 LSB, 115.6 mV, 0.215 LSB/V^3
+     - 0.9983, 0.565 LSB, 105.7 mV, 2.155 LSB/V^3
+     - 1.0016, 0.935 LSB, 151.5 mV, 0.292 LSB/V^3
+     - 1.0034, 0.031 LSB, 114.5 mV, 0.021 LSB/V^3
+     - 1.0030, 0.030 LSB, 83.1 mV, 0.069 LSB/V^3
+     - 1.0039, 0.038 LSB, 141.2 mV, 0.020 LSB/V^3
+   * - worst distance of a level from the held charge
+     - 0.015 LSB
+     - 0.040 LSB
+     - 0.025 LSB
+     - 0.003 LSB
+     - 0.003 LSB
+     - 0.019 LSB
+   * - model SNDR, -1 dBFS at 471 kHz
+     - 58.13 dB
+     - 58.43 dB
+     - 56.29 dB
+     - 60.20 dB
+     - 60.20 dB
+     - 59.36 dB
+   * - model SFDR
+     - 64.2 dB
+     - 66.2 dB
+     - 60.8 dB
+     - 74.2 dB
+     - 73.7 dB
+     - 71.3 dB
+
+On the same circuit the model with the weights alone, as it was before commit 6f5e928, had
+signed 60.35, 60.29 and 59.49 dB (clean-clone ``.ci/run`` of 5aee914, as of 457e321). On the
+levels it missed model_sndr at ff_hot by 0.71 dB. The bend was 0.6 to 0.9 LSB over about 0.1 V of
+held differential, the steering range of the input pair, and fell to 0.03 to 0.04 LSB with the
+pair at an eighth of its gate area.
+
 Array weights and comparator offset with mismatch
 -------------------------------------------------
 
@@ -822,8 +967,9 @@ Model in the slow range and at the rows
 ``make model_records`` runs the model bench (scripts/model.py) with its block decks at each
 corner on the extracted arrays, in the slow range and once at ff_hot with two blocks forced to
 their rows (design review, findings 8 and 12). Every figure here is the model's, with its block
-parameters from the schematic and the extracted arrays. The runs were made on commit 34cc9fb,
-the slow-range ones before its last change, which only adds the printing of the forced values.
+parameters from the schematic and the extracted arrays, its held charge fitted to the cdac deck's
+transition levels, and the preamp's input pair at w=2u l=0.25u. The runs were made on commit
+61af6a0.
 
 In the slow range the comparator's noise is its .noise estimate with RANGE high, and the model
 runs its 1 MHz clock on the same -1 dBFS sine of 1931 cycles in 4096 conversions, now at 29.5 kHz.
@@ -839,29 +985,32 @@ than the slow range's 4 us.
      - Model SNDR at 62.5 kS/s
      - At 1 MS/s
    * - tt
-     - 124.2 uV
-     - 190.7 uV
-     - 60.62 dB
-     - 60.35 dB
+     - 137.8 uV
+     - 202.1 uV
+     - 60.43 dB
+     - 60.20 dB
    * - ss_cold
-     - 89.7 uV
-     - 129.6 uV
-     - 60.46 dB
-     - 60.29 dB
+     - 103.1 uV
+     - 147.4 uV
+     - 60.32 dB
+     - 60.20 dB
    * - ff_hot
-     - 166.7 uV
-     - 282.8 uV
-     - 59.96 dB
-     - 59.49 dB
+     - 176.3 uV
+     - 278.0 uV
+     - 59.80 dB
+     - 59.36 dB
 
 The RANGE-switched loads keep the slow range's noise below the fast range's at every corner, so
 the slow range loses no SNDR.
 
 At ff_hot with the comparator's noise set to its row (500 uV) and the switch's nonlinear terms
-scaled by 8.13 so that their worst harmonic for a full-scale sine at 15/32 of 1 MS/s is -68.0 dBc
-(the switch_sfdr row), the model gives 57.64 dB of SNDR (ENOB 9.28) and 65.6 dB of SFDR for the
+scaled by 12.24 so that their worst harmonic for a full-scale sine at 15/32 of 1 MS/s is -68.0 dBc
+(the switch_sfdr row), the model gives 57.49 dB of SNDR (ENOB 9.26) and 65.4 dB of SFDR for the
 -1 dBFS sine, against 57.7 dB in the plan's noise table. model_sndr still holds with both blocks at
-their rows, by 0.64 dB.
+their rows, by 0.49 dB.
+
+The same records before the model took the transition levels, with the input pair at w=4u l=1u
+(commit 34cc9fb), gave 60.62, 60.46 and 59.96 dB in the slow range and 57.64 dB at the rows.
 
 Comparator decision time against overdrive
 ------------------------------------------
@@ -875,13 +1024,15 @@ input stepping to the other sign of full scale before each small one. Each range
 slowest of its four small-input decisions, STROBE to DEC at half VDD. DEC is read again just
 before the next input step, and a decision that went the wrong way is counted, since the timing
 measure would then find a later edge. Schematic comparator and bias. The runs were made on
-commit b9b2bf9, 39 runs of 101 s of simulator time on average, and the table holds the figures
-that ``make plots`` prints from them (the datasheet's decision-time plot). signoff also holds
-every run to the comparator_time rows, so the target ends with an error: the two runs with wrong
-decisions read 63.3 ns in the fast range, the next cycle's edge. The rows are set at 0.5 LSB.
+commit e5c5134, with the preamp's input pair at w=2u l=0.25u, 39 runs of 151 s of simulator time
+on average with the machine shared, and the table holds the figures that ``make plots`` prints
+from them (the datasheet's decision-time plot). signoff also holds every run to the
+comparator_time rows, so the target ends with an error: the three runs with wrong decisions read
+63.2 to 63.3 ns in the fast range, the next cycle's edge. The rows are set at 0.5 LSB.
 
-A first sweep on commit 19e4fe9 ran a copy of the bench with one supply for both ranges; it gave
-the same wrong decisions, the same fastest decision and figures within 0.02 ns of these.
+The sweep before the input pair was redrawn (commit b9b2bf9, pair at w=4u l=1u) went wrong at
+0.05 and 0.1 LSB only, and its figures at 0.5 LSB and ss_cold were 1.466 ns and 1.806 ns. Its
+fastest single decision was the same 0.225 ns.
 
 .. list-table::
    :header-rows: 1
@@ -894,106 +1045,106 @@ the same wrong decisions, the same fastest decision and figures within 0.02 ns o
      - ff_hot, fast
      - ff_hot, slow
    * - 0.05 LSB
-     - 0.725 ns
-     - 0.769 ns
+     - 0.718 ns
+     - 0.762 ns
      - wrong
-     - 2.213 ns
-     - 0.439 ns
-     - 0.462 ns
+     - 1.896 ns
+     - 0.434 ns
+     - 0.463 ns
    * - 0.1 LSB
-     - 0.697 ns
-     - 0.736 ns
+     - 0.694 ns
+     - 0.729 ns
      - wrong
-     - 2.098 ns
-     - 0.430 ns
-     - 0.452 ns
+     - 1.815 ns
+     - 0.429 ns
+     - 0.429 ns
    * - 0.2 LSB
      - 0.667 ns
-     - 0.703 ns
-     - 1.654 ns
-     - 1.966 ns
-     - 0.424 ns
-     - 0.434 ns
+     - 0.696 ns
+     - wrong
+     - 1.679 ns
+     - 0.418 ns
+     - 0.433 ns
    * - 0.5 LSB
-     - 0.631 ns
-     - 0.656 ns
-     - 1.466 ns
-     - 1.806 ns
-     - 0.412 ns
-     - 0.405 ns
+     - 0.632 ns
+     - 0.648 ns
+     - 1.483 ns
+     - 1.523 ns
+     - 0.403 ns
+     - 0.407 ns
    * - 1 LSB
-     - 0.606 ns
-     - 0.621 ns
-     - 1.357 ns
-     - 1.674 ns
-     - 0.395 ns
+     - 0.605 ns
+     - 0.617 ns
+     - 1.284 ns
+     - 1.396 ns
+     - 0.390 ns
      - 0.388 ns
    * - 2 LSB
      - 0.581 ns
-     - 0.590 ns
-     - 1.241 ns
-     - 1.524 ns
-     - 0.381 ns
-     - 0.375 ns
+     - 0.586 ns
+     - 1.164 ns
+     - 1.283 ns
+     - 0.377 ns
+     - 0.373 ns
    * - 5 LSB
-     - 0.546 ns
-     - 0.551 ns
-     - 1.109 ns
-     - 1.287 ns
-     - 0.360 ns
+     - 0.545 ns
+     - 0.548 ns
+     - 1.030 ns
+     - 1.135 ns
+     - 0.356 ns
      - 0.354 ns
    * - 10 LSB
-     - 0.522 ns
-     - 0.522 ns
-     - 1.011 ns
-     - 1.097 ns
-     - 0.345 ns
-     - 0.336 ns
+     - 0.520 ns
+     - 0.520 ns
+     - 0.962 ns
+     - 1.018 ns
+     - 0.342 ns
+     - 0.338 ns
    * - 20 LSB
      - 0.502 ns
      - 0.500 ns
-     - 0.927 ns
-     - 0.935 ns
-     - 0.330 ns
+     - 0.908 ns
+     - 0.916 ns
+     - 0.328 ns
      - 0.320 ns
    * - 50 LSB
      - 0.481 ns
      - 0.479 ns
-     - 0.853 ns
-     - 0.874 ns
+     - 0.849 ns
+     - 0.849 ns
      - 0.312 ns
-     - 0.303 ns
+     - 0.304 ns
    * - 100 LSB
-     - 0.475 ns
      - 0.476 ns
-     - 0.843 ns
-     - 0.852 ns
-     - 0.306 ns
-     - 0.297 ns
-   * - 200 LSB
-     - 0.475 ns
      - 0.476 ns
-     - 0.839 ns
+     - 0.840 ns
      - 0.842 ns
+     - 0.306 ns
+     - 0.298 ns
+   * - 200 LSB
+     - 0.476 ns
+     - 0.476 ns
+     - 0.841 ns
+     - 0.841 ns
      - 0.303 ns
-     - 0.295 ns
+     - 0.296 ns
    * - 512 LSB
-     - 0.474 ns
+     - 0.473 ns
      - 0.475 ns
      - 0.840 ns
      - 0.841 ns
      - 0.298 ns
-     - 0.294 ns
+     - 0.293 ns
 
-At ss_cold in the fast range both decisions at 0.40 V of common mode went the wrong way at 0.05 and
-0.1 LSB (0.1 and 0.2 mV), each after a full-scale decision of the other sign, and were right at
-0.2 LSB. The comparator there carries between 0.1 and 0.2 LSB of its last decision into the next
-one. Every other decision of the sweep was right, at 0.65 V of common mode, in the slow range and
-at tt and ff_hot. The model has no such memory, and its effect on the codes was not simulated
-beyond the convert bench's eight conversions. At 0.5 LSB and ss_cold the sweep gives 1.466 ns and
-1.806 ns, against 1.465 ns and 1.803 ns in the clean-clone run of commit 457e321, whose bench
-stepped by 0.49 mV, a little more than 0.5 LSB; both are far inside the 25 ns and 500 ns of the
-comparator_time rows. Below about
+At ss_cold in the fast range both decisions at 0.40 V of common mode went the wrong way at 0.05,
+0.1 and 0.2 LSB (0.1 to 0.4 mV), each after a full-scale decision of the other sign, and were
+right at 0.5 LSB. The comparator there carries between 0.2 and 0.5 LSB of its last decision into
+the next one, more than the 0.1 to 0.2 LSB of the longer pair, because its tail runs starved at
+that common mode and cold (2.07 uA of supply against 5.43 uA, array transfer note). Every other
+decision of the sweep was right, at 0.65 V of common mode, in the slow range and at tt and ff_hot.
+The model has no such memory, and its effect on the codes was not simulated beyond the convert
+bench's eight conversions. At 0.5 LSB and ss_cold the sweep gives 1.483 ns and 1.523 ns, far
+inside the 25 ns and 500 ns of the comparator_time rows. Below about
 20 LSB the decision time grows by a roughly constant step for each halving of the overdrive, as a
 regenerative latch's does, and above about 50 LSB it flattens at the latch's and the SR stage's
 fixed delay. The fastest single decision of the sweep, 0.225 ns from STROBE to DEC in the slow range at
@@ -1007,8 +1158,9 @@ Switch SFDR against input frequency
 top plates, 32 held samples of a 2 V differential peak-to-peak sine at 1 MS/s, with the
 comparator and the drivers) at tt and ss_cold with the input at 1, 3, 7, 11 and 15 thirty-seconds
 of 1 MS/s, and ``scripts/sfdr.py`` takes the SFDR of the held samples. The runs were made on commit
-b9b2bf9, 228 s to 292 s of simulator time each. A first sweep on commit 19e4fe9, under a second
-name for the same bench, gave the same figures.
+e5c5134, with the preamp's input pair at w=2u l=0.25u, 430 s to 690 s of simulator time each with
+the machine shared. The sweep before the pair was redrawn (commit b9b2bf9, w=4u l=1u) gave 92.16 to
+92.45 dB at tt and 74.62 to 74.76 dB at ss_cold, with the aperture delays within 0.02 ns of these.
 
 .. list-table::
    :header-rows: 1
@@ -1019,34 +1171,32 @@ name for the same bench, gave the same figures.
      - Aperture delay at tt
      - At ss_cold
    * - 31.25 kHz
-     - 92.29 dB
-     - 74.62 dB
-     - -1.048 ns
-     - -2.264 ns
+     - 114.41 dB
+     - 103.86 dB
+     - -1.047 ns
+     - -2.261 ns
    * - 93.75 kHz
-     - 92.33 dB
-     - 74.63 dB
-     - -1.045 ns
-     - -2.258 ns
+     - 118.79 dB
+     - 103.61 dB
+     - -1.046 ns
+     - -2.260 ns
    * - 218.75 kHz
-     - 92.45 dB
-     - 74.69 dB
+     - 111.19 dB
+     - 104.88 dB
      - -1.042 ns
-     - -2.254 ns
+     - -2.257 ns
    * - 343.75 kHz
-     - 92.16 dB
-     - 74.71 dB
+     - 108.28 dB
+     - 104.58 dB
      - -1.037 ns
-     - -2.249 ns
+     - -2.252 ns
    * - 468.75 kHz
-     - 92.44 dB
-     - 74.76 dB
-     - -1.032 ns
-     - -2.244 ns
+     - 105.84 dB
+     - 103.43 dB
+     - -1.031 ns
+     - -2.248 ns
 
-The SFDR stays within 0.3 dB from 31 kHz to 469 kHz at both corners, so the switch's distortion
-does not grow with the input's slope: at ss_cold it comes from a term that is there at low
-frequency as well, which was not traced further. The 468.75 kHz runs repeat the sign-off's
-switch_sfdr figures (92.44 dB and 74.76 dB in the clean-clone run of commit 457e321) and its
-aperture delay at ss_cold (-2.244 ns).
-
+The SFDR stays above 103 dB at ss_cold and 105 dB at tt from 31 kHz to 469 kHz. Only the input
+pair changed between the two sweeps, so its gate charge, steered by the input through tracking
+and the hold, set the earlier 74.8 dB at ss_cold at every frequency. The spread between
+frequencies here was not traced.

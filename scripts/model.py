@@ -19,7 +19,7 @@ FAST_PERIOD_NS = 62.5
 SLOW_PERIOD_NS = 1000.0
 
 # SINE
-# -1 dBFS, 0.891 V peak, sits 60 mV (31 LSB) inside the ramp record's clip point of 0.951 V.
+# -1 dBFS, 0.891 V peak, sits 64 to 69 mV inside the cdac deck's reach of 0.956 to 0.960 V.
 # 1931 cycles in 4096 conversions is 471 kHz, coprime with the record, so every code of the
 # record is a new phase.
 SINE_AMPLITUDE = 10 ** (-1 / 20)  # V, differential peak
