@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed against the requirements before design work started, by working concrete
 cases through it at the worst corners. It was reviewed a second time later for the conversion
-sequence, and a third time after the corners, mismatch and drawn-core work (rows 20 to 22). Each
-row below is a case that held, with the fix taken and the test or run that covers it. Runs marked "not run yet" have not been made; they are listed in ``signoff/pending`` where
+sequence, and a third time after the corners, mismatch and drawn-core work (rows 20 to 22). Row 23
+is finding 23 of the later review of the repairs, and row 31 was found by measuring the arrays'
+transition levels. That review's findings 24 to 30 concern work not built yet and are not in this
+table. Each row below is a case that held, with the fix taken and the test or run that covers it. Runs marked "not run yet" have not been made; they are listed in ``signoff/pending`` where
 a row depends on them.
 
 .. list-table::
@@ -241,7 +243,18 @@ a row depends on them.
        15 fF wire and is loaded by both switches and a comparator's SAMPLE pin. convert prints the
        converter's own instant from its held top plates, with the preamp's pull after the hold
        fitted out (``sampling_instant_ns``).
-     - sample against convert's held-top-plate instant: -1.032 / -1.077 ns at tt, -0.778 / -0.794 ns
-       at ff_hot, met. At ss_cold -2.244 / -2.088 ns, 0.156 ns apart, unmet and listed in
-       ``signoff/pending``; on the earlier sequence, copies of the bench showed the convert figure
-       0.2 ns late there from the preamp's pull on eight phases (bootstrapped switch note).
+     - sample against convert's held-top-plate instant: -1.031 / -1.045 ns at tt, -2.248 / -2.237 ns
+       at ss_cold and -0.778 / -0.797 ns at ff_hot, met, in the sign-off run of 61af6a0. With the
+       preamp's input pair at w=4u l=1u ss_cold had been 0.156 ns apart from the preamp's pull on
+       eight phases (bootstrapped switch note).
+   * - 23
+     - Power averaged on a 4 ns grid sampled the logic's 0.1 ns spikes and read low.
+     - serious
+     - Trapezoidal rule on the simulator's own points, window ends interpolated.
+     - Pulse-train tests in ``tests/test_convert.py``; power rows in CI.
+   * - 31
+     - The input pair's steered gate charge bent the arrays' levels, which the model's straight
+       transfer missed (56.29 dB at ff_hot).
+     - serious
+     - Levels of whole plate patterns in the model, input pair at w=2u l=0.25u.
+     - model_levels, model_sndr (array transfer note).

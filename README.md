@@ -28,75 +28,82 @@ crimsar is a 10-bit differential SAR ADC hard macro on IHP SG13G2 for a low-powe
 
 ## Results
 
-Every figure below comes from the schematic (kit models, junction areas and estimated wire loads) with the capacitor arrays and their switches extracted from their layout, and with the logic as stdcell transistors wherever the whole converter runs. signoff labels these rows "schematic", since every other block is. The model rows are the real-number model's, with its parameters from block decks on the same schematic and extracted arrays, and are marked as model figures. The convert and powerdown figures were printed by `signoff sim signoff/crimsar.toml BENCH` at commit cea1400, which brought the park pattern, the sample figures at commit 1f11619 and the cdac figures by `signoff sim signoff/cdac.toml cdac` at commit 1375298. The comparator rows, whose benches hold no logic and no array, are from the clean-clone `.ci/run` at commit 20bc5d2. Up to that run the comparator bench stepped by 0.49 mV. Since commit b9b2bf9 it steps by exactly 0.5 LSB (0.488 mV) and takes the overdrive as a parameter for the records' sweep, whose 0.5 LSB runs at ss_cold gave 1.466 ns and 1.806 ns (`make comparator_overdrive`, Recorded runs). A clean-clone `.ci/run` at commit 457e321 printed every figure of this table again to the last digit, model figures included, with 4987875151 of simulator work against the budget of 5230137156 and 120.4 CPU-minutes of sign-off on the eight-core development machine (1697 s of wall time, SIGNOFF OPEN for the converter and SIGNOFF PASS for the arrays). Those CPU-minutes were counted with eight runs at once on eight cores; on a two-core host 1.5 times slower they come to about 90 minutes of sign-off wall time, inside the 120 minutes that CI has but without much room.
+Every figure below comes from the schematic (kit models, junction areas and estimated wire loads) with the capacitor arrays and their switches extracted from their layout, and with the logic as stdcell transistors wherever the whole converter runs. signoff labels these rows "schematic", since every other block is. The model rows are the real-number model's, with its parameters from block decks on the same schematic and extracted arrays, and are marked as model figures. Every figure is from `signoff run signoff/crimsar.toml` and `signoff run signoff/cdac.toml` on a clean clone of commit 61af6a0 on the eight-core development machine, whose circuits, benches and RTL are those of this text.
 
 | Row | Limit | Figure | Bench, corner |
 |---|---|---|---|
-| convert_error_tt, convert_error | 1.5 LSB, 3 LSB max | 0.338 LSB | convert, tt |
-| convert_error | 3 LSB max | 0.096 LSB | convert, ss_cold |
-| convert_error | 3 LSB max | 0.485 LSB | convert, ff_hot |
-| power_fast | 150 uW max | 24.78 uW | convert, tt |
-| power_slow | 15 uW max | 3.70 uW | convert, tt |
-| switch_sfdr | 68 dB min | 92.44 dB | sample, tt |
-| switch_sfdr | 68 dB min | 74.76 dB | sample, ss_cold |
-| switch_sfdr | 68 dB min | 87.98 dB | sample, ff_hot |
-| comparator_time_fast | 25 ns max | 1.465 ns | comparator, ss_cold |
-| comparator_time_slow | 500 ns max | 1.803 ns | comparator, ss_cold |
-| comparator_noise | 500 uV max | 190.67 uV | comparator_noise, tt |
-| comparator_noise | 500 uV max | 129.64 uV | comparator_noise, ss_cold |
-| comparator_noise | 500 uV max | 282.75 uV | comparator_noise, ff_hot |
-| powerdown_leakage (stretch) | 1 uA max | 0.687 uA | powerdown, tt at 85 C |
-| powerdown_leakage (stretch) | 1 uA max | 0.302 uA | powerdown, ss_cold at 85 C |
-| powerdown_leakage (stretch) | 1 uA max | 2.528 uA, not met | powerdown, ff_hot at 85 C |
-| cdac_dnl | 0.8 LSB max | 0.133, 0.268, 0.294 LSB | cdac (signoff/cdac.toml), tt, ss_cold, ff_hot, extracted arrays alone |
-| model_sndr, model_sndr_stretch | 57 dB min, 59 dB min (stretch) | 60.35 dB, model | model, tt |
-| model_sndr, model_sndr_stretch | 57 dB min, 59 dB min (stretch) | 60.29 dB, model | model, ss_cold |
-| model_sndr, model_sndr_stretch | 57 dB min, 59 dB min (stretch) | 59.49 dB, model | model, ff_hot |
-| model_dnl | 0.8 LSB max, 10 seeds | 0.082 to 0.311 LSB, model | model, tt, seeds 1 to 10 |
-| model_agreement | 1 LSB max | 0, 1 and 1 LSB, model against transistors | convert, tt, ss_cold, ff_hot |
+| convert_error_tt, convert_error | 1.5 LSB, 3 LSB max | 0.163 LSB | convert, tt |
+| convert_error | 3 LSB max | 0.236 LSB | convert, ss_cold |
+| convert_error | 3 LSB max | 0.411 LSB | convert, ff_hot |
+| power_fast | 150 uW max | 28.29 uW | convert, tt |
+| power_slow | 15 uW max | 3.85 uW | convert, tt |
+| switch_sfdr | 68 dB min | 105.84 dB | sample, tt |
+| switch_sfdr | 68 dB min | 103.43 dB | sample, ss_cold |
+| switch_sfdr | 68 dB min | 92.02 dB | sample, ff_hot |
+| comparator_time_fast | 25 ns max | 1.483 ns | comparator, ss_cold |
+| comparator_time_slow | 500 ns max | 1.523 ns | comparator, ss_cold |
+| comparator_noise | 500 uV max | 202.13 uV | comparator_noise, tt |
+| comparator_noise | 500 uV max | 147.44 uV | comparator_noise, ss_cold |
+| comparator_noise | 500 uV max | 278.05 uV | comparator_noise, ff_hot |
+| powerdown_leakage (stretch) | 1 uA max | 0.671 uA | powerdown, tt at 85 C |
+| powerdown_leakage (stretch) | 1 uA max | 0.296 uA | powerdown, ss_cold at 85 C |
+| powerdown_leakage (stretch) | 1 uA max | 2.483 uA, not met | powerdown, ff_hot at 85 C |
+| cdac_dnl | 0.8 LSB max | 0.133, 0.258, 0.294 LSB | cdac (signoff/cdac.toml), tt, ss_cold, ff_hot, extracted arrays alone |
+| model_sndr, model_sndr_stretch | 57 dB min, 59 dB min (stretch) | 60.20 dB, model | model, tt |
+| model_sndr, model_sndr_stretch | 57 dB min, 59 dB min (stretch) | 60.20 dB, model | model, ss_cold |
+| model_sndr, model_sndr_stretch | 57 dB min, 59 dB min (stretch) | 59.36 dB, model | model, ff_hot |
+| model_dnl | 0.8 LSB max, 10 seeds | 0.078 to 0.307 LSB, model | model, tt, seeds 1 to 10 |
+| model_levels (the project's own row) | 0.1 LSB max | 0.003, 0.003, 0.019 LSB, model against the measured levels | model, tt, ss_cold, ff_hot |
+| model_agreement | 1 LSB max | 1, 0 and 0 LSB, model against transistors | convert, tt, ss_cold, ff_hot |
 | logic_bench, logic_reset | 0 failed checks, 0 unknown outputs | 0 and 0, RTL and gates in Icarus | logic (SAR logic below) |
 | flow_violations | 0 | 0 | flow, routed block of 15698 um2 (SAR logic below) |
 | flow_setup_slack, flow_hold_slack | 0 ns min | 4.083 ns and 0.117 ns, worst of slow and fast with a 5 % derate | flow |
 
-With the arrays extracted the convert error is 0.338, 0.096 and 0.485 LSB, against 0.163, 0.162 and 0.214 LSB on the schematic arrays. The residuals of the eight codes from the fit are odd in the input and largest near +-0.2 V (0.34 LSB at tt, 0.48 LSB at ff_hot), where the INL from the extracted weights peaks (0.26 and 0.38 LSB near codes 392 and 630). A first layout gave 0.681 and 0.838 LSB at tt and ff_hot with twice that INL; the layout note has the unit parasitics behind it and the changes. The sample bench's SFDR at ss_cold rose from 69.21 dB on the schematic arrays to 74.78 dB because the extracted arrays carry about twice the top plates' common-mode capacitance, which halves the common-mode step that the switches leave at the hold, and the third harmonic follows that step (bootstrapped switch note).
+The preamp's input pair is drawn at w=2u l=0.25u. At w=4u l=1u its gate charge, which follows the tail as the held differential steers it, bent the arrays' transfer about mid-scale and cost the model 3.2 dB of SNDR at ff_hot once the model took the measured transition levels (array transfer note). The same charge turned the common-mode step that the switches leave at the hold into a third harmonic, so with the smaller pair the sample bench's SFDR rose from 74.76 to 103.43 dB at ss_cold and from 92.44 to 105.84 dB at tt, and the convert error fell from 0.338 and 0.485 LSB to 0.163 and 0.411 LSB at tt and ff_hot. It rose from 0.096 to 0.236 LSB at ss_cold. The figures before the change are from the clean-clone `.ci/run` of commit 457e321.
 
-The sample bench now holds the comparator and the DAC drivers, and the top plates have power-down clamps. The sample bench holds the comparator's preamp short until the held sample is read, because the preamp's swing after the hold belongs to the comparator's decisions and not to the switch (bootstrapped switch note). The power-down note has the clamps, where the leakage goes, and the three attempts on the stretch row.
+The sample bench holds the comparator and the DAC drivers, and the top plates have power-down clamps. The sample bench holds the comparator's preamp short until the held sample is read, because the preamp's swing after the hold belongs to the comparator's decisions and not to the switch (bootstrapped switch note). The power-down note has the clamps, where the leakage goes, and the three attempts on the stretch row.
 
-PD may rise in any state. The logic then drives every bottom-plate pair to the park pattern, group 9 with its P plate at REFN and every other group with its P plate at REFP, whose shift of the top plates from the shared levels is about 1 mV, so a held sample stays where it was and a tracking top plate hardly moves. The same pattern holds the plates in the wake and in states 15 and 0 of every conversion, with the sampling switches off in state 15 and the pairs shared from state 1 (power-down entry note). With VINP at 0.05 V and PD asserted in state 8, in state 15 and in the wake, the top plates stayed above -1.7 mV at ff_hot and -0.7 mV at ss_cold from PD's rising edge to the end of the next wake, and no thin-oxide device on the top plates or the preamp outputs saw more than 1.341 V and 1.094 V, against VDD plus 10 % (1.452 V and 1.188 V). Before the change the same entries took TOPP to -0.708 V at ff_hot (`make pd_entry`, records). The pattern costs 1.4 uW of fast power at tt and raised the power-down leakage at ff_hot from 2.317 to 2.528 uA.
+PD may rise in any state. The logic then drives every bottom-plate pair to the park pattern, group 9 with its P plate at REFN and every other group with its P plate at REFP, whose shift of the top plates from the shared levels is about 1 mV, so a held sample stays where it was and a tracking top plate hardly moves. The same pattern holds the plates in the wake and in states 15 and 0 of every conversion, with the sampling switches off in state 15 and the pairs shared from state 1 (power-down entry note). With VINP at 0.05 V and PD asserted in state 8, in state 15 and in the wake, the top plates stayed above -1.7 mV at ff_hot and -0.7 mV at ss_cold from PD's rising edge to the end of the next wake, and no thin-oxide device on the top plates or the preamp outputs saw more than 1.341 V and 1.094 V, against VDD plus 10 % (1.452 V and 1.188 V). Before the change the same entries took TOPP to -0.708 V at ff_hot (`make pd_entry` at commit cea1400, records, with the input pair at w=4u l=1u and not rerun since). The pattern cost 1.4 uW of fast power at tt by the even-grid average that the convert bench used then, and raised the power-down leakage at ff_hot from 2.317 to 2.528 uA.
 
-The convert bench also prints the aperture delay that its fit finds, and the sample bench prints its own from its held samples. Both are negative, so the held sample matches the input ahead of SAMPLE's falling crossing.
+The convert bench also prints the aperture delay that its fit finds and the converter's own sampling instant from its held top plates (`sampling_instant_ns`), and the sample bench prints its own from its held samples. All are negative, so the held sample matches the input ahead of SAMPLE's falling crossing.
 
 | Corner | convert, fitted | convert, held top plates | sample, held samples | convert gain |
 |---|---|---|---|---|
-| tt | -1.184 ns | -1.077 ns | -1.032 ns | 1.049 code per LSB |
-| ss_cold | -2.281 ns | -2.088 ns | -2.244 ns | 1.047 code per LSB |
-| ff_hot | -1.226 ns | -0.794 ns | -0.778 ns | 1.053 code per LSB |
+| tt | -1.304 ns | -1.045 ns | -1.031 ns | 1.042 code per LSB |
+| ss_cold | -2.163 ns | -2.237 ns | -2.248 ns | 1.040 code per LSB |
+| ff_hot | -1.203 ns | -0.797 ns | -0.778 ns | 1.045 code per LSB |
 
-The convert figures are from `signoff sim signoff/crimsar.toml convert` at commit cea1400, the held-top-plate instants (`sampling_instant_ns`) from scripts/convert.py --table on those runs' tables, and the sample instants from `signoff sim signoff/crimsar.toml sample` at commit 1f11619, extracted arrays, with SAMPLE driven and loaded as in the converter. The sample bench lies within 0.1 ns of the converter's own instant at tt and ff_hot. At ss_cold it is 0.156 ns away, unmet and listed in `signoff/pending`: the preamp's pull after the hold aliases onto the convert bench's eight phases there, and runs on the earlier sequence put the convert figure about 0.2 ns late for that reason (bootstrapped switch note).
+The sample bench lies within 0.02 ns of the converter's own instant at every corner (design review, finding 22). With the input pair at w=4u l=1u it had been 0.156 ns away at ss_cold, where the preamp's pull after the hold aliased onto the convert bench's eight phases (bootstrapped switch note).
 
-The comparator noise is a .noise estimate of the preamplifier at 0.55 V of input common mode, not a transient noise figure of the clocked comparator. The convert bench converts a -1 dBFS sine at 3/8 of the sample rate, so eight conversions take it at eight phases 45 degrees apart. It runs them in one deck from power-up, with the clock running from PD release as a microcontroller starts the macro. Each code's ideal is the input at the converter's own sampling instant, SAMPLE's falling crossing plus an aperture delay that is fitted together with the offset and gain, as in the three-parameter sine fit of the IEEE Standard for Terminology and Test Methods for Analog-to-Digital Converters. The error is the worst distance of the eight codes from that fit. The fitted gain, 1.047 to 1.053 code per LSB, is the untrimmed gain error expected from the top-plate parasitic, which every DAC step divides by while the input is held unattenuated. The sample bench prints its own aperture delay from its held samples, beside the one that convert fits.
+The comparator noise is a .noise estimate of the preamplifier at 0.55 V of input common mode, not a transient noise figure of the clocked comparator. The convert bench converts a -1 dBFS sine at 3/8 of the sample rate, so eight conversions take it at eight phases 45 degrees apart. It runs them in one deck from power-up, with the clock running from PD release as a microcontroller starts the macro. Each code's ideal is the input at the converter's own sampling instant, SAMPLE's falling crossing plus an aperture delay that is fitted together with the offset and gain, as in the three-parameter sine fit of the IEEE Standard for Terminology and Test Methods for Analog-to-Digital Converters. The error is the worst distance of the eight codes from that fit. The fitted gain, 1.040 to 1.045 code per LSB, is the untrimmed gain error expected from the top-plate parasitic, which every DAC step divides by while the input is held unattenuated.
+
+The convert bench takes the fast-range power as the supply and reference currents integrated by the trapezoidal rule on the simulator's own time points over the eight conversions, with the window's ends interpolated, plus the bias current at VDD. The logic draws its current in spikes of about 0.1 ns at each clock edge, which an even grid of 4 ns, as the bench used before, sampled rather than integrated: it signed 24.78 uW for a run whose own points give about 29 uW (design review, finding 23).
 
 Rows and checks not met are on `signoff/pending` with the reason.
 
 ## Model
 
-The real-number model (model/, run in Icarus) is the logic's own RTL with the sampling switches, arrays and comparator as equations, whose parameters come from short block decks at the corner and seed of each run: the group weights from the cdac deck, the switch's aperture delay and distortion from eight samples of the sample deck, the comparator's noise from its .noise estimate, kT/C from the differential top-plate capacitance, and with a seed the comparator's offset (model note). The model bench converts a -1 dBFS sine of 1931 cycles in 4096 conversions (471 kHz), whose 0.891 V peak sits 60 mV inside the ramp record's clip point of 0.951 V, and a ramp of 32768 conversions for DNL by code density, with the model's noise off. scripts/adc_metrics.py computes SNDR, ENOB, SFDR, DNL and INL with numpy's FFT and is tested on known answers, among them the ideal 10-bit quantizer's 61.96 dB. The convert bench runs the same decks and the model with its noise off on its own eight inputs, and prints the largest code difference from the transistors as model_lsb. The model figures below are from the clean-clone `.ci/run` at commit 4356d00, printed again to the last digit by the one at 457e321.
+The real-number model (model/, run in Icarus) is the logic's own RTL with the sampling switches, arrays and comparator as equations, whose parameters come from short block decks at the corner and seed of each run: the group weights from the cdac deck and the held charge fitted to the transition levels that the same deck measures with whole plate patterns, the switch's aperture delay and distortion from eight samples of the sample deck, the comparator's noise from its .noise estimate, kT/C from the differential top-plate capacitance, and with a seed the comparator's offset (model note). The model bench converts a -1 dBFS sine of 1931 cycles in 4096 conversions (471 kHz), whose 0.891 V peak sits 64 to 69 mV inside the cdac deck's reach of 0.956 to 0.960 V, and a ramp of 32768 conversions for DNL by code density, with the model's noise off. scripts/adc_metrics.py computes SNDR, ENOB, SFDR, DNL and INL with numpy's FFT and is tested on known answers, among them the ideal 10-bit quantizer's 61.96 dB. The convert bench runs the same decks and the model with its noise off on its own eight inputs, and prints the largest code difference from the transistors as model_lsb. The model figures below are from the sign-off run of commit 61af6a0 named above.
 
 | Figure (model) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| SNDR, -1 dBFS at 471 kHz, 1 MS/s | 60.35 dB | 60.29 dB | 59.49 dB |
-| ENOB | 9.73 bits | 9.72 bits | 9.59 bits |
-| SFDR | 75.6 dB | 74.9 dB | 72.8 dB |
-| worst \|DNL\|, no mismatch | 0.147 LSB | 0.279 LSB | 0.309 LSB |
-| worst \|INL\|, end points | 0.296 LSB | 0.518 LSB | 0.466 LSB |
-| comparator noise, .noise estimate | 190.7 uV | 129.6 uV | 282.8 uV |
-| kT/C, differential, on 0.674 / 0.737 / 0.612 pF | 78.4 uV | 66.1 uV | 89.9 uV |
-| aperture delay from the sample deck | -1.037 ns | -2.202 ns | -0.782 ns |
-| codes against the transistors | all eight equal | four differ by 1 | two differ by 1 |
+| SNDR, -1 dBFS at 471 kHz, 1 MS/s | 60.20 dB | 60.20 dB | 59.36 dB |
+| ENOB | 9.71 bits | 9.71 bits | 9.57 bits |
+| SFDR | 74.2 dB | 73.7 dB | 71.3 dB |
+| worst \|DNL\|, no mismatch | 0.139 LSB | 0.267 LSB | 0.315 LSB |
+| worst \|INL\|, end points | 0.296 LSB | 0.358 LSB | 0.471 LSB |
+| worst INL of the ten measured transition levels | 0.233 LSB | 0.305 LSB | 0.154 LSB |
+| worst INL of the weights at the same codes | 0.213 LSB | 0.297 LSB | 0.129 LSB |
+| held charge: bend, its width, cubic term | 0.031 LSB, 114 mV, 0.021 LSB/V^3 | 0.030 LSB, 83 mV, 0.069 LSB/V^3 | 0.038 LSB, 141 mV, 0.020 LSB/V^3 |
+| worst distance of a measured level from the held charge (model_levels) | 0.003 LSB | 0.003 LSB | 0.019 LSB |
+| comparator noise, .noise estimate | 202.1 uV | 147.4 uV | 278.0 uV |
+| kT/C, differential, on 0.662 / 0.723 / 0.600 pF | 79.1 uV | 66.7 uV | 90.8 uV |
+| sampling gain and aperture delay from the sample deck | 0.9964, -1.037 ns | 0.9967, -2.255 ns | 0.9961, -0.785 ns |
+| codes against the transistors | two differ by 1 | all eight equal | all eight equal |
 
-With mismatch at tt (seeds 1 to 10) the worst |DNL| was 0.082 to 0.311 LSB and the worst |INL| 0.19 to 0.42 LSB. In the slow range at 62.5 kS/s the model gives 60.62, 60.46 and 59.96 dB, and at ff_hot with the comparator's noise at 500 uV and the switch's worst harmonic at -68 dBc it gives 57.64 dB (`make model_records`, doc/records.rst). The DNL resolution of the ramp is 0.033 LSB (31 hits a code).
+With mismatch at tt (seeds 1 to 10) the worst |DNL| was 0.078 to 0.307 LSB and the worst |INL| 0.198 to 0.424 LSB. MODEL_RECORDS_SENTENCE The DNL resolution of the ramp is 0.033 LSB (31 hits a code).
 
-Block figures that no row holds. The convert figures are from the same run; the cdac_share figures are from the schematic arrays, before the layout, and were not rerun.
+Block figures that no row holds. The convert figures are from the same run, integrated on the simulator's own time points; the cdac_share figures are from the schematic arrays, before the layout, and were not rerun.
 
 | Figure | tt | ss_cold | Bench |
 |---|---|---|---|
@@ -104,25 +111,27 @@ Block figures that no row holds. The convert figures are from the same run; the 
 | share residue after the previous code 0x3FF or 0x000 | below 1e-5 mV | below 1e-5 mV | cdac_share |
 | driver delay | 1.10 ns | 1.49 ns | cdac_share |
 | break-before-make gap | 0.76 ns | 0.95 ns | cdac_share |
-| fast quiescent draw, clock stopped after the last conversion | 13.50 uW | | convert |
-| energy per conversion above it | 11.29 pJ | | convert |
-| slow quiescent draw, clock stopped in the wake state | 2.99 uW | | convert |
-| comparator input-referred offset, fast range, seeds 1 to 10, mean and standard deviation | -2.23 mV, 2.60 mV | -1.68 mV, 2.19 mV | comparator_offset |
-| largest offset of those ten | -5.05 mV | -4.21 mV | comparator_offset |
+| fast quiescent draw, clock stopped after the last conversion | 12.99 uW | | convert |
+| energy per conversion above it | 15.31 pJ | | convert |
+| slow quiescent draw, clock stopped in the wake state | 2.90 uW | | convert |
+| Walden figure of merit, fast-range power at tt over 2^ENOB x 1 MS/s, ENOB from the model's SNDR | 33.9 fJ a conversion step, 37.3 fJ with the ENOB of ff_hot | | convert and model |
+| comparator input-referred offset, fast range, seeds 1 to 10, mean and standard deviation | -3.63 mV, 5.40 mV | -3.10 mV, 5.29 mV | comparator_offset |
+| largest offset of those ten | -11.28 mV | -10.94 mV | comparator_offset |
 
-The offset bench bisects a DC differential input at 0.55 V of common mode, one strobe a step, down to 5 uV. With a seed, signoff loads the kit's mismatch sections (mos_tt_mismatch and the like), whose MOS and resistor parameters are drawn with agauss and gauss. In a plain ngspice deck with those sections, two equal devices got different delvto under each seed, other values under another seed, and the same values after alterparam and reset. Without a seed the bench gives 0.002 mV at tt and at ss_cold, within the bisection's resolution.
+The offset figures are from `make comparator_offset` at tt and ss_cold on commit 61af6a0. With the input pair at w=4u l=1u the same seeds gave -2.23 and -1.68 mV of mean and 2.60 and 2.19 mV of standard deviation; the pair's eighth of the gate area doubles the spread, which stays untrimmed like every error of the macro. The offset bench bisects a DC differential input at 0.55 V of common mode, one strobe a step, down to 5 uV. With a seed, signoff loads the kit's mismatch sections (mos_tt_mismatch and the like), whose MOS and resistor parameters are drawn with agauss and gauss. In a plain ngspice deck with those sections, two equal devices got different delvto under each seed, other values under another seed, and the same values after alterparam and reset. Without a seed the bench gives 0.002 mV at tt and at ss_cold, within the bisection's resolution.
 
-The cdac bench measures the group weights of both arrays with the sampling switches holding and the comparator loading the top plates. Each weight is taken from a move that leaves about 1 LSB on the top plates, where the comparator decides, and scripts/cdac_dnl.py turns the weights into the transition levels of merged-capacitor switching and the worst |DNL| over codes 1 to 1022. The top plates carry the converter's 10 fF route, and the preamp outputs stay shorted so that every read finds them balanced, as at a transition. A second sample of -0.95 V then takes code 0's last decision, whose residue gives the reach, and the weights are scaled so that their transition levels clip there, because the held charge of a large input is 0.7 to 1.1 % less than the mid-scale steps see (Recorded runs, "Array weights and the converter's gain"). The weights are written to weights.txt in the run folder for the model. The figures below are on the extracted arrays, from `signoff sim signoff/cdac.toml cdac` at each corner on commit 06d49e5 (row cdac_dnl, at most 0.8 LSB), with the switches, comparator and drivers as schematic.
+The cdac bench measures the group weights of both arrays with the sampling switches holding and the comparator loading the top plates. Each weight is taken from a move that leaves about 1 LSB on the top plates, where the comparator decides, and scripts/cdac_dnl.py turns the weights into the transition levels of merged-capacitor switching and the worst |DNL| over codes 1 to 1022. The top plates carry the converter's 10 fF route, and the preamp outputs stay shorted so that every read finds them balanced, as at a transition. After the moves, ten whole plate patterns from the same mid-scale hold read the transition levels of ten codes (array transfer note), which go to levels.txt with the weights in weights.txt, and cdac_dnl.py prints their worst INL beside the weights' INL at the same codes. A second sample of -0.95 V then takes code 0's last decision, whose residue gives the reach, and the weights are scaled so that their transition levels clip there (held gain 0.9971, 0.9974 and 0.9971 at tt, ss_cold and ff_hot, the sampling pedestal and the held charge of a large input together; Recorded runs, "Array weights and the converter's gain"). The figures below are on the extracted arrays, from the sign-off run of commit 61af6a0 (row cdac_dnl, at most 0.8 LSB), with the switches, comparator and drivers as schematic.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| worst \|DNL\|, no mismatch | 0.133 LSB | 0.268 LSB | 0.294 LSB |
-| worst INL from the same weights, after a fitted line | 0.26 LSB | 0.35 LSB | 0.38 LSB |
-| reach, the transition out of code 0 (differential) | 0.952 V | 0.952 V | 0.948 V |
-| group 5 (1 unit) | 15.24 LSB | 15.25 LSB | 15.18 LSB |
-| group 4 (8 LSB units) | 7.612 LSB | 7.543 LSB | 7.666 LSB |
+| worst \|DNL\|, no mismatch | 0.133 LSB | 0.258 LSB | 0.294 LSB |
+| worst INL of the ten measured transition levels, end points | 0.233 LSB | 0.305 LSB | 0.154 LSB |
+| worst INL of the weights at the same codes | 0.213 LSB | 0.297 LSB | 0.129 LSB |
+| reach, the transition out of code 0 (differential) | 0.958 V | 0.960 V | 0.956 V |
+| group 5 (1 unit) | 15.34 LSB | 15.38 LSB | 15.30 LSB |
+| group 4 (8 LSB units) | 7.664 LSB | 7.610 LSB | 7.726 LSB |
 
-The coupling capacitor was sized on the extracted LSB top node, which carries 7.4 fF to its own TOP node besides 16 fF to VSS, and the units' parasitics were evened out in a third pass of the layout (layout note). The LSB section then sits within 0.1 % of its weight at tt, 1.1 % light at ss_cold and 1.0 % heavy at ff_hot, where the MIM and the wiring capacitance move apart. With the kit's capacitor and transistor mismatch at tt (`make cdac_mismatch`, seeds 1 to 10, extracted arrays) the worst |DNL| ranged from 0.073 to 0.298 LSB with a median of 0.130 LSB, against the specification's 0.8 LSB for the model. On the schematic arrays, before the layout, the same seeds gave 0.305 to 0.558 LSB.
+The coupling capacitor was sized on the extracted LSB top node, which carries 7.4 fF to its own TOP node besides 16 fF to VSS, and the units' parasitics were evened out in a third pass of the layout (layout note). The LSB section then sits within 0.1 % of its weight at tt, 1.0 % light at ss_cold and 1.0 % heavy at ff_hot, where the MIM and the wiring capacitance move apart. With the kit's capacitor and transistor mismatch at tt (`make cdac_mismatch`, seeds 1 to 10, extracted arrays, recorded with the input pair at w=4u l=1u) the worst |DNL| ranged from 0.073 to 0.298 LSB with a median of 0.130 LSB, against the specification's 0.8 LSB for the model. On the schematic arrays, before the layout, the same seeds gave 0.305 to 0.558 LSB.
 
 ## Drawn arrays
 
@@ -170,21 +179,21 @@ Setup is set by the DEC path, half a clock less the 27 ns input delay. DEC's hol
 
 ## Planted faults
 
-The sign-off plants each fault below in a copy of the project and reruns the row it names at every corner of that row. The logic's faults remake the gate netlist first.
+The sign-off plants each fault below in a copy of the project and reruns the row it names at every corner of that row. The logic's faults remake the gate netlist first. The figures of the first three are from the sign-off run of commit 61af6a0.
 
 | Fault | Slip | Row | Caught |
 |---|---|---|---|
-| bias_diode_width | the bias mirror diode drawn at w=40u in place of w=4u | comparator_noise | yes, 1683, 1647 and 1415 uV at tt, ss_cold and ff_hot (`signoff sim` on a patched copy) |
-| boost_bottom_body | XMBOT, the boost capacitor's bottom-plate NMOS, with its body on VSS instead of the isolated well | switch_sfdr | no, 91.90, 74.67 and 88.30 dB against 92.44, 74.76 and 87.98 dB clean; listed as a miss in `signoff/pending` |
+| bias_diode_width | the bias mirror diode drawn at w=40u in place of w=4u | comparator_noise | yes, 1879, 1879 and 1502 uV at tt, ss_cold and ff_hot |
+| boost_bottom_body | XMBOT, the boost capacitor's bottom-plate NMOS, with its body on VSS instead of the isolated well | switch_sfdr | no, 107.99, 103.13 and 92.94 dB against 105.84, 103.43 and 92.02 dB clean; listed as a miss in `signoff/pending` |
 | unit_wrong_plate | one unit of group 9 in each array given group 8 in the layout's group map, so its bottom plate lands on the group 8 line beside it | lvs (signoff/cdac.toml) | yes, by the LVS match |
-| preamp_tail_units | XMTAIL, the preamp's tail, drawn as one bias unit (w=4u, ng=1) in place of eight | model_sndr | yes at ff_hot, 56.49 dB from 757 uV of comparator noise; 58.76 dB at tt (`signoff sim --samples 0` on a patched copy, model) |
+| preamp_tail_units | XMTAIL, the preamp's tail, drawn as one bias unit (w=4u, ng=1) in place of eight | model_sndr | yes at ff_hot, 56.32 dB from 763 uV of comparator noise; 58.44 dB at tt and 59.44 dB at ss_cold (model) |
 | late_capture | decision 5 captured in state 9 in place of state 8 | logic_bench | yes, 171 failed checks (scripts/logic.py on a patched copy) |
 | early_done | DONE decoded in state 13 in place of state 14 | logic_bench | yes, 338 failed checks (same) |
 | awake_reset | the wake flag without its reset from run | logic_reset | yes, 1032 unknown output bits on the RTL (same). Yosys takes the unreset flag for a constant, so the gates show none. |
 
 ## Simulator time
 
-The whole converter is about 2100 MOS (1458 of them in the synthesized logic and 476 in the DAC drivers) and 108 cap_cmim, all PSP 103 instances whose evaluation takes 90 % of a run. The convert decks use KLU, the trapezoidal rule at reltol 2e-4, and clock edges written as runs of breakpoints. Against Gear at reltol 1e-4 on the two-conversion deck of the first timeline (four edge segments) these settings gave the same codes and every comparator input within 0.1 mV at each corner, in 60 % of the CPU time. On the deck of one run from power-up (`make integration`, doc/records.rst) they did so at tt and ff_hot, while at ss_cold one decision flipped where the reference's comparator input was 19 uV. On the present deck, rerun at ss_cold only, the codes agreed and every strobe was within 0.072 mV. The simulation-time note in doc/notes has the measured account, the ff_hot stall and its cause (a NaN from the PSP model at a Newton iterate, from which ngspice cannot recover), and the settings that were tried and rejected. In the sign-off run on two cores, the convert bench took 1017 s of simulator CPU time at tt, 1016 s at ss_cold and 904 s at ff_hot, one deck of about 19000 time points each with no stalled run. Another machine of the same kind took 1520 to 1586 s for the same decks, so the bench allows 53 minutes a corner, twice the slowest of these. On the extracted arrays, in the clean-clone run at 20bc5d2 on eight cores, it took 1019 s at tt, 1034 s at ss_cold and 991 s at ff_hot, again with no stalled run. The extracted cdac bench runs on Sparse, because KLU lost its way at the first share on that netlist (simulation-time note), and takes about a minute a corner.
+The whole converter is about 2100 MOS (1458 of them in the synthesized logic and 476 in the DAC drivers) and 108 cap_cmim, all PSP 103 instances whose evaluation takes 90 % of a run. The convert decks use KLU, the trapezoidal rule at reltol 2e-4, and clock edges written as runs of breakpoints. Against Gear at reltol 1e-4 on the two-conversion deck of the first timeline (four edge segments) these settings gave the same codes and every comparator input within 0.1 mV at each corner, in 60 % of the CPU time. On the deck of one run from power-up (`make integration`, doc/records.rst) they did so at tt and ff_hot, while at ss_cold one decision flipped where the reference's comparator input was 19 uV. On the present deck, rerun at ss_cold only, the codes agreed and every strobe was within 0.072 mV. The simulation-time note in doc/notes has the measured account, the ff_hot stall and its cause (a NaN from the PSP model at a Newton iterate, from which ngspice cannot recover), and the settings that were tried and rejected. In the sign-off run on two cores, the convert bench took 1017 s of simulator CPU time at tt, 1016 s at ss_cold and 904 s at ff_hot, one deck of about 19000 time points each with no stalled run. Another machine of the same kind took 1520 to 1586 s for the same decks, so the bench allows 53 minutes a corner, twice the slowest of these. On the extracted arrays, in the clean-clone run at 20bc5d2 on eight cores, it took 1019 s at tt, 1034 s at ss_cold and 991 s at ff_hot, again with no stalled run. The extracted cdac bench runs on Sparse, because KLU lost its way at the first share on that netlist (simulation-time note), and takes about a minute and a half a corner with its ten level patterns. In the sign-off run of commit 61af6a0 the convert decks did 93674 to 97687 iterations a corner, as before, and the whole sign-off did 5127253049 of simulator work against the budget of 5230137156, in 248 ngspice runs. Its CPU times are not given, because other runs shared the cores.
 
 ## Getting started
 

@@ -101,7 +101,7 @@ These were taken before the park pattern. With it (commit 1f11619 for the testbe
 | ss_cold | -2.244 | -2.088 | 0.156 ns | -2.281 | 74.76 |
 | ff_hot | -0.778 | -0.794 | 0.016 ns | -1.226 | 87.98 |
 
-The testbench lies within 0.1 ns of the converter's instant at tt and ff_hot and misses it by 0.156 ns at ss_cold, which stays listed in `signoff/pending`. Three attempts on the convert side are recorded here:
+The testbench lay within 0.1 ns of the converter's instant at tt and ff_hot and missed it by 0.156 ns at ss_cold, which was listed in `signoff/pending` until the preamp's input pair was redrawn (below). Three attempts on the convert side are recorded here:
 
 1. The pull fitted from 3 to 15 ns after the crossing and removed (the script as it stands): 0.156 ns apart at ss_cold.
 2. A cubic term in the held value added to the delay, gain and offset fit, on the same tables: every instant moved by less than 1 ps.
@@ -123,6 +123,18 @@ The third harmonic that sets switch_sfdr at ss_cold forms at the hold. On the to
 | extracted (the 74.78 dB run) | 74.78 | 0.181 mV | 0.72 mV/V3 | -32.9 mV |
 
 The third harmonic is 0.52 to 0.55 % of the common-mode step in all four, so it scales with that step. While the groups share, their bottom plates float, and the top plates have little capacitance to VSS in common mode, so the charge the switches leave at the hold moves both plates far. From the first two rows, the step is about 7.2 fC on 62 fF of common-mode capacitance without wire loads. The same charge gives 116 fF with the estimated wire loads and 220 fF on the extracted arrays. TOPP's 27.6 fF to VSS alone would leave about -80 mV, so most of the extracted common-mode capacitance comes from the other parasitics of the drawn arrays, which we did not split further. The SFDR at ss_cold rose with the extraction because the common-mode step at the hold halved.
+
+## With the input pair redrawn
+
+The preamp's input pair is now w=2u l=0.25u, an eighth of its former gate area (array transfer note). Its gate charge, steered by the held differential, had turned the common-mode step at the hold into the third harmonic above, and its pull on the plates after the hold had moved the convert bench's instant at ss_cold. In the sign-off run of commit 61af6a0 on a clean clone:
+
+| Corner | sample testbench, aperture_ns | convert, sampling_instant_ns | Apart | sfdr_db |
+|---|---|---|---|---|
+| tt | -1.031 | -1.045 | 0.014 ns | 105.84 |
+| ss_cold | -2.248 | -2.237 | 0.011 ns | 103.43 |
+| ff_hot | -0.778 | -0.797 | 0.019 ns | 92.02 |
+
+The testbench now lies within 0.02 ns of the converter's instant at every corner, and switch_sfdr is held with more than 24 dB to spare. The planted fault with XMBOT's body on VSS gives 107.99, 103.13 and 92.94 dB in the same run, still far from the row, so it stays a listed miss.
 
 ## Design failures
 

@@ -41,6 +41,8 @@ With every pair held in the park pattern, the same bench (`signoff sim signoff/c
 | ss_cold | 0.297 uA | 0.004 uA | 0.302 |
 | ff_hot | 2.423 uA | 0.106 uA | 2.528 |
 
+With the preamp's input pair at w=2u l=0.25u (array transfer note), the sign-off run of commit 61af6a0 gave 0.646 + 0.024 = 0.671 uA at tt, 0.292 + 0.004 = 0.296 uA at ss_cold and 2.378 + 0.106 = 2.483 uA at ff_hot, into VDD and REFP.
+
 The REFP current is new. Nine P plates and LTOPP now sit at REFP, so their off REFN switches hold 1 V and leak from REFP to REFN. At ff_hot that is 0.106 uA, and the draw into VDD rose by about 0.1 uA as well, which we did not split by block. The stretch row was already missed at ff_hot and is missed by more (2.53 uA against 1 uA). Any complementary pattern has one plate of every pair at REFP, so this cost comes with the fix. The tables below were taken with every plate at REFN.
 
 ## Where the current goes
