@@ -12,22 +12,30 @@ CODES = 1 << BITS
 LSB_V = 2.0 / CODES  # 2 V differential full scale
 
 
-def read_weights(path):
-    """{group: step in LSB} from the wrdata table (columns group, weight) that the cdac bench writes."""
+def read_pairs(path, columns):
+    """[(line number, first, second)] of a two-column wrdata table with the given column names."""
     try:
         with open(path, encoding="ascii") as handle:
             lines = [line.split() for line in handle.read().splitlines() if line.strip()]
     except (OSError, UnicodeDecodeError) as error:
         raise ValueError(f"cannot read {path}: {error}") from None
-    if not lines or [name.lower() for name in lines[0]] != ["group", "weight"]:
-        raise ValueError(f"{path}: expected the columns group weight")
+    if not lines or [name.lower() for name in lines[0]] != list(columns):
+        raise ValueError(f"{path}: expected the columns {' '.join(columns)}")
 
-    weights = {}
+    pairs = []
     for number, fields in enumerate(lines[1:], start=2):
         try:
-            group, weight = (float(field) for field in fields)
+            first, second = (float(field) for field in fields)
         except ValueError:
             raise ValueError(f"{path}:{number}: expected two numbers, got {' '.join(fields)!r}") from None
+        pairs.append((number, first, second))
+    return pairs
+
+
+def read_weights(path):
+    """{group: step in LSB} from the wrdata table (columns group, weight) that the cdac bench writes."""
+    weights = {}
+    for number, group, weight in read_pairs(path, ("group", "weight")):
         if not math.isfinite(weight) or weight <= 0:
             raise ValueError(f"{path}:{number}: group {group:g} has no positive weight")
         weights[group] = weight
@@ -39,20 +47,8 @@ def read_weights(path):
 def read_levels(path):
     """{code: transition level in LSB} from the wrdata table (columns code, level) that the cdac
     bench writes. Codes 1 and 1023 must be there, as the end points of the INL."""
-    try:
-        with open(path, encoding="ascii") as handle:
-            lines = [line.split() for line in handle.read().splitlines() if line.strip()]
-    except (OSError, UnicodeDecodeError) as error:
-        raise ValueError(f"cannot read {path}: {error}") from None
-    if not lines or [name.lower() for name in lines[0]] != ["code", "level"]:
-        raise ValueError(f"{path}: expected the columns code level")
-
     levels = {}
-    for number, fields in enumerate(lines[1:], start=2):
-        try:
-            code, level = (float(field) for field in fields)
-        except ValueError:
-            raise ValueError(f"{path}:{number}: expected two numbers, got {' '.join(fields)!r}") from None
+    for number, code, level in read_pairs(path, ("code", "level")):
         if code != int(code) or not 1 <= code < CODES or not math.isfinite(level):
             raise ValueError(f"{path}:{number}: code {code:g} with level {level:g} is out of range")
         if int(code) in levels:
