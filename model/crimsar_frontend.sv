@@ -59,11 +59,11 @@ module crimsar_frontend (
   // ARRAYS
   // The held plates take charge_lsb() of the weights to balance. Its bend is the gate charge of
   // the preamp's input pair, which steers with the held differential, and its cubic term the
-  // rest of the plates' voltage dependence. Every pair is shared at
-  // the hold. Afterwards group g adds nothing while shared, +weight[g] with its P plate at REFP
-  // and its N plate at REFN, and -weight[g] the other way round. The dummy group 0 never moves
-  // in a conversion. The sum runs in LSB from group 9 down, in the order of sar_code() in
-  // scripts/weight_codes.py, so that both round alike at a transition.
+  // rest of the plates' voltage dependence. Every pair is shared at the hold. Afterwards group g
+  // adds nothing while shared, +weight[g] with its P plate at REFP and its N plate at REFN, and
+  // -weight[g] the other way round. The dummy group 0 never moves in a conversion. The sum runs
+  // in LSB from group 9 down, in the order of sar_code() in scripts/weight_codes.py, so that both
+  // round alike at a transition.
   function automatic real charge_lsb(real held);
     return charge_slope * (held / LSB_V) + charge_bend_lsb * $tanh(held / charge_bend_v)
          + charge_cube_per_v3 * held * held * held;
